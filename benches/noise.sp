@@ -1,0 +1,31 @@
+* VICDAC differential output noise at full-scale code
+* ==============================================================================
+* noise.sp  Output noise at code 63, awake and unmuted
+* ==============================================================================
+
+.include ../spice/vicdac_core.spice
+.include include/channel.spice
+.include include/static_inputs.spice
+
+Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
++     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
+
+.control
+op
+let vcm = (v(outp) + v(outn))/2
+if abs(vcm - 2.0) > 0.02
+  echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V"
+else
+  let vc_mv = (v(outp) - v(outn))*1e3
+  print vc_mv
+
+  * Spot noise first, since the single point run leaves no integrated plot.
+  noise v(outp,outn) Vvdd lin 1 1meg 1meg
+  let vn_1mhz_nv = onoise_spectrum[0]*1e9
+  print vn_1mhz_nv
+
+  noise v(outp,outn) Vvdd dec 20 10k 10meg
+  let vn_int_uv = onoise_total*1e6
+  print vn_int_uv
+end
+.endc

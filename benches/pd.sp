@@ -1,0 +1,35 @@
+* VICDAC supply current in power-down
+* ==============================================================================
+* pd.sp  vdd and vddd current with en low and the clock running
+* ==============================================================================
+
+* The sequencer is the synthesised netlist on vddd, held in power-down by en low
+* while the 100 MHz clock keeps running into its clock gate. The PTAT reference
+* is fed from the bench and is not counted. The average is taken over 300 ns.
+
+.include ../spice/vicdac.spice
+.include ../spice/vicdac_core.spice
+.include ../spice/vicdac_seq_gates.spice
+.include include/channel.spice
+.include include/sequencer_inputs.spice
+
+.param code = 63
+.include include/code_inputs.spice
+
+Ven    en_drive  0  0
+Ren    en_drive  en  2k
+
+Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
++      en clk rst_n count7 count6 count5 count4 count3 count2 count1 count0
++      outp outn ready vicdac
+
+.control
+save outp outn vvdd#branch vvddd#branch
+tran 0.2n 600n 0 1n
+meas tran i_vdd_a  avg par('-i(vvdd)')  from=300n to=600n
+meas tran i_vddd_a avg par('-i(vvddd)') from=300n to=600n
+let i_vdd_ua  = abs(i_vdd_a)*1e6
+let i_vddd_ua = abs(i_vddd_a)*1e6
+let i_pd_ua = i_vdd_ua + i_vddd_ua
+print i_vdd_ua i_vddd_ua i_pd_ua
+.endc

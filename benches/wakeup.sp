@@ -1,0 +1,37 @@
+* VICDAC wake-up with the sequencer in the loop
+* ==============================================================================
+* wakeup.sp  Enable edge to Vc within 0.8 mV of final at code 63
+* ==============================================================================
+
+* The channel starts powered down (en low) with the outputs parked on vcm_ref.
+* en rises at 50 ns; measure.tcl settle gives the time from that edge until Vc
+* stays within 0.8 mV of its value at the end of the run.
+
+.include ../spice/vicdac.spice
+.include ../spice/vicdac_core.spice
+.include ../spice/vicdac_seq.spice
+.include include/channel.spice
+.include include/sequencer_inputs.spice
+
+.param code = 63
+.include include/code_inputs.spice
+
+Ven    en_drive  0  PWL(0 0 50n 0 50.1n {vddd})
+Ren    en_drive  en  2k
+
+Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
++      en clk rst_n count7 count6 count5 count4 count3 count2 count1 count0
++      outp outn ready vicdac
+
+.control
+save outp outn ready
+tran 0.2n 1.6u 0 1n
+let vc = v(outp) - v(outn)
+meas tran vc_final_mv find par('(v(outp) - v(outn))*1e3') at=1.6u
+meas tran t_ready_ns when v(ready) = 0.5 rise=1
+let t_ready_ns = t_ready_ns*1e9
+print t_ready_ns
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat vc
+.endc

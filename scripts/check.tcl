@@ -1,0 +1,72 @@
+# ==============================================================================
+# check.tcl  Project tests, sign-off runs and the open items
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+set passed 0
+set failed 0
+set misses {}
+
+proc run {args} {
+    return [catch {exec {*}$args >@ stdout 2>@ stderr}]
+}
+
+# ------------------------------------------------------------------------------
+# Unit tests
+# ------------------------------------------------------------------------------
+
+# A skipped test counts as failed, because nothing but signoff/pending may stand
+# unmet.
+foreach test [lsort [glob -directory tests *.test]] {
+    puts "==== [file tail $test]"
+    set status [catch {exec tclsh $test 2>@1} output]
+    puts $output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total good skipped bad]} {
+        puts "[file tail $test]: no tcltest summary line, so the file counts as one failure"
+        incr failed
+        lappend misses [file tail $test]
+        continue
+    }
+    incr passed $good
+    incr failed [expr {$skipped + $bad}]
+    if {$skipped + $bad} {
+        lappend misses [file tail $test]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Sign-off
+# ------------------------------------------------------------------------------
+
+foreach config [lsort [glob -directory signoff *.toml]] {
+    if {[string match *.limits.toml $config]} {
+        continue
+    }
+    puts "==== signoff run $config"
+    if {[run signoff run $config]} {
+        incr failed
+        lappend misses $config
+    } else {
+        incr passed
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Open items
+# ------------------------------------------------------------------------------
+
+puts "==== signoff/pending"
+set stream [open signoff/pending r]
+puts [string trimright [read $stream]]
+close $stream
+
+if {[info exists env(CI_START)]} {
+    puts "run time: [expr {[clock seconds] - $env(CI_START)}] s"
+}
+if {[llength $misses]} {
+    puts "failed: [join $misses {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,424 @@
+# ==============================================================================
+# measure.tcl  Figures computed from bench waveforms
+# ==============================================================================
+#
+# Run as a bench's post command, for example
+#   tclsh scripts/measure.tcl transfer $SIGNOFF_DIR/transfer.dat 27
+# Each command prints lines 'name = number'. Any missing, short or garbled input
+# stops it with an error and exit code 1, so no figure is printed from bad data.
+
+namespace eval measure {
+    variable boltzmann 1.380649e-23
+    variable charge    1.602176634e-19
+    # Full-scale Vc in units of VT, for a weight of 0.9: 2 * atanh(0.9)
+    variable full_scale_vt 2.944439
+}
+
+# ------------------------------------------------------------------------------
+# Tables written by ngspice's wrdata (wr_singlescale, wr_vecnames)
+# ------------------------------------------------------------------------------
+
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set stream [open $path r]
+    set lines [split [string trim [read $stream]] "\n"]
+    close $stream
+    if {[llength $lines] < 2} {
+        error "$path holds no data rows"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "$path has no header line of vector names"
+        }
+        dict set table $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "$path line $row has [llength $words] values, not [llength $names]"
+        }
+        foreach name $names word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "$path line $row: '$word' is not a finite number"
+            }
+            dict lappend table $name [expr {double($word)}]
+        }
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name (there are: [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# Time from start until the signal last leaves final +- band, with the entry into
+# the band interpolated. The signal must end inside the band.
+proc measure::settle_time {times values final band start} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "settling needs equal time and value lists of two or more samples"
+    }
+    if {$band <= 0} {
+        error "settling band must be positive, not $band"
+    }
+    if {[lindex $times end] <= $start} {
+        error "no sample after the start time $start"
+    }
+    if {abs([lindex $values end] - $final) > $band} {
+        error "the signal ends [expr {[lindex $values end] - $final}] from its final value, outside +-$band"
+    }
+    set last -1
+    set index 0
+    foreach time $times value $values {
+        if {$time >= $start && abs($value - $final) > $band} {
+            set last $index
+        }
+        incr index
+    }
+    if {$last < 0} {
+        return 0.0
+    }
+    set time [lindex $times $last]
+    set value [lindex $values $last]
+    set next_time [lindex $times $last+1]
+    set next_value [lindex $values $last+1]
+    set edge [expr {$value > $final ? $final + $band : $final - $band}]
+    return [expr {$time + ($edge - $value) * ($next_time - $time) / ($next_value - $value) - $start}]
+}
+
+# First time a signal falls through half its starting value.
+proc measure::falling_edge {times values} {
+    set level [expr {0.5 * [lindex $values 0]}]
+    if {[lindex $values 0] <= 0} {
+        error "a falling edge needs a signal that starts high"
+    }
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne {} && $previous_value > $level && $value <= $level} {
+            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "the signal never falls through $level"
+}
+
+# Value at a time, linear between samples.
+proc measure::value_at {times values at} {
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "time $at lies outside the run ([lindex $times 0] to [lindex $times end])"
+    }
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($value - $previous_value) * ($at - $previous_time) / ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Transfer
+# ------------------------------------------------------------------------------
+
+proc measure::thermal_voltage {celsius} {
+    variable boltzmann
+    variable charge
+    if {![string is double -strict $celsius] || $celsius < -273.15} {
+        error "'$celsius' is not a temperature in Celsius"
+    }
+    return [expr {$boltzmann * ($celsius + 273.15) / $charge}]
+}
+
+# Ideal Vc of a code (0 to 63), or of mute.
+proc measure::ideal_vc {code celsius} {
+    variable full_scale_vt
+    set vt [thermal_voltage $celsius]
+    if {$code eq "mute"} {
+        return 0.0
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "'$code' is not a code from 0 to 63 or mute"
+    }
+    return [expr {(2.0 * $code - 63.0) / 63.0 * $full_scale_vt * $vt}]
+}
+
+# Endpoint INL in LSB of a list of outputs in code order, and the span.
+proc measure::inl {values} {
+    set count [llength $values]
+    if {$count < 3} {
+        error "INL needs three or more codes, not $count"
+    }
+    set first [lindex $values 0]
+    set span [expr {[lindex $values end] - $first}]
+    if {$span == 0} {
+        error "the output does not move with the code"
+    }
+    set lsb [expr {$span / ($count - 1)}]
+    set worst 0.0
+    set code 0
+    foreach value $values {
+        set error [expr {abs(($value - $first) / $lsb - $code)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+        incr code
+    }
+    return [list $worst $span]
+}
+
+proc measure::full_scale_error_pct {span celsius} {
+    variable full_scale_vt
+    set ideal [expr {2.0 * $full_scale_vt * [thermal_voltage $celsius]}]
+    return [expr {abs($span / $ideal - 1.0) * 100.0}]
+}
+
+# ------------------------------------------------------------------------------
+# Weight drift
+# ------------------------------------------------------------------------------
+
+proc measure::drift_pct {cold room hot} {
+    if {$room == 0} {
+        error "the weight at 27 C is zero"
+    }
+    set worst 0.0
+    foreach weight [list $cold $hot] {
+        set drift [expr {abs($weight / $room - 1.0) * 100.0}]
+        if {$drift > $worst} {
+            set worst $drift
+        }
+    }
+    return $worst
+}
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+# Middlebrook's double injection: T = (Tv Ti - 1) / (Tv + Ti + 2), with complex
+# numbers as {real imaginary}.
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    if {$size == 0} {
+        error "division by zero in the loop-gain combination"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
+}
+
+proc measure::middlebrook {voltage_ratio current_ratio} {
+    lassign [complex_multiply $voltage_ratio $current_ratio] real imaginary
+    set numerator [list [expr {$real - 1.0}] $imaginary]
+    lassign $voltage_ratio vr vi
+    lassign $current_ratio cr ci
+    set denominator [list [expr {$vr + $cr + 2.0}] [expr {$vi + $ci}]]
+    return [complex_divide $numerator $denominator]
+}
+
+# Phase margin in degrees of a loop gain given as lists of frequency, real and
+# imaginary parts. The loop must be negative feedback (T real and positive at the
+# lowest frequency) and must cross unity gain once going down in the range.
+proc measure::phase_margin {frequencies reals imaginaries} {
+    set count [llength $frequencies]
+    if {$count < 2 || [llength $reals] != $count || [llength $imaginaries] != $count} {
+        error "phase margin needs equal lists of two or more points"
+    }
+    set pi [expr {acos(-1.0)}]
+    set first_real [lindex $reals 0]
+    set first_imaginary [lindex $imaginaries 0]
+    if {$first_real <= 0 || abs($first_imaginary) > $first_real} {
+        error "the loop gain at the lowest frequency is not positive ($first_real, $first_imaginary): not negative feedback, or the probe is reversed"
+    }
+    if {hypot($first_real, $first_imaginary) <= 1.0} {
+        error "the loop gain is below unity at the lowest frequency"
+    }
+    set phase 0.0
+    set previous_angle [expr {atan2($first_imaginary, $first_real)}]
+    set previous_phase $previous_angle
+    set previous_gain [expr {hypot($first_real, $first_imaginary)}]
+    set previous_frequency [lindex $frequencies 0]
+    foreach frequency [lrange $frequencies 1 end] real [lrange $reals 1 end] imaginary [lrange $imaginaries 1 end] {
+        set angle [expr {atan2($imaginary, $real)}]
+        set step [expr {$angle - $previous_angle}]
+        while {$step > $pi} {set step [expr {$step - 2 * $pi}]}
+        while {$step < -$pi} {set step [expr {$step + 2 * $pi}]}
+        set phase [expr {$previous_phase + $step}]
+        set gain [expr {hypot($real, $imaginary)}]
+        if {$previous_gain >= 1.0 && $gain < 1.0} {
+            set share [expr {log($previous_gain) / (log($previous_gain) - log($gain))}]
+            set crossing_phase [expr {$previous_phase + $share * ($phase - $previous_phase)}]
+            set crossing [expr {exp(log($previous_frequency) + $share * (log($frequency) - log($previous_frequency)))}]
+            return [list [expr {180.0 + $crossing_phase * 180.0 / $pi}] $crossing]
+        }
+        set previous_angle $angle
+        set previous_phase $phase
+        set previous_gain $gain
+        set previous_frequency $frequency
+    }
+    error "the loop gain does not fall through unity in the range"
+}
+
+# ------------------------------------------------------------------------------
+# Commands
+# ------------------------------------------------------------------------------
+
+proc measure::say {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# transfer FILE CELSIUS: columns code and vc
+proc measure::command_transfer {path celsius} {
+    set table [read_table $path]
+    set codes [column $table code]
+    set values [column $table vc]
+    set expected 0
+    foreach code $codes {
+        if {round($code) != $expected} {
+            error "$path: codes must run 0, 1, 2 and so on; found $code in place of $expected"
+        }
+        incr expected
+    }
+    lassign [inl $values] worst span
+    say inl_lsb $worst
+    say fs_error_pct [full_scale_error_pct $span $celsius]
+}
+
+# weight FILE: columns temp and weight, one row each at -40, 27 and 85 C
+proc measure::command_weight {path} {
+    set table [read_table $path]
+    set weights {}
+    foreach temp [column $table temp] weight [column $table weight] {
+        dict set weights [expr {round($temp)}] $weight
+    }
+    foreach temp {-40 27 85} {
+        if {![dict exists $weights $temp]} {
+            error "$path has no weight at $temp C"
+        }
+    }
+    say drift_pct [drift_pct [dict get $weights -40] [dict get $weights 27] [dict get $weights 85]]
+}
+
+# loop FILE NAME...: for each loop NAME, columns NAME_tv_re, NAME_tv_im,
+# NAME_ti_re and NAME_ti_im against frequency
+proc measure::command_loop {path args} {
+    if {![llength $args]} {
+        error "name at least one loop"
+    }
+    set table [read_table $path]
+    set frequencies [column $table frequency]
+    set lowest {}
+    foreach loop $args {
+        set reals {}
+        set imaginaries {}
+        foreach vr [column $table ${loop}_tv_re] vi [column $table ${loop}_tv_im] cr [column $table ${loop}_ti_re] ci [column $table ${loop}_ti_im] {
+            lassign [middlebrook [list $vr $vi] [list $cr $ci]] real imaginary
+            lappend reals $real
+            lappend imaginaries $imaginary
+        }
+        lassign [phase_margin $frequencies $reals $imaginaries] margin crossing
+        say pm_${loop}_deg $margin
+        say fc_${loop}_mhz [expr {$crossing / 1e6}]
+        if {$lowest eq {} || $margin < $lowest} {
+            set lowest $margin
+        }
+    }
+    say pm_deg $lowest
+}
+
+# settle FILE NAME COLUMN START BAND: time in ns from START (s) until COLUMN stays
+# within BAND (V) of its last value
+proc measure::command_settle {path name signal start band} {
+    set table [read_table $path]
+    set times [column $table time]
+    set values [column $table $signal]
+    set time [settle_time $times $values [lindex $values end] $band $start]
+    say $name [expr {$time * 1e9}]
+}
+
+# startup FILE RELEASE COLUMN...: time in ns from the first fall of RELEASE
+# through half its starting value until every COLUMN stays within 1 % of its
+# step, the step being its change from that moment to the end of the run
+proc measure::command_startup {path release args} {
+    if {![llength $args]} {
+        error "name at least one bias rail"
+    }
+    set table [read_table $path]
+    set times [column $table time]
+    set start [falling_edge $times [column $table $release]]
+    set worst {}
+    foreach signal $args {
+        set values [column $table $signal]
+        set final [lindex $values end]
+        set step [expr {abs($final - [value_at $times $values $start])}]
+        if {$step < 1e-3} {
+            error "$signal moves only [expr {$step * 1e3}] mV after power-down release, so it was never cut"
+        }
+        set time [settle_time $times $values $final [expr {0.01 * $step}] $start]
+        if {$worst eq {} || $time > $worst} {
+            set worst $time
+        }
+    }
+    say t_bias_ns [expr {$worst * 1e9}]
+}
+
+# function FILE CELSIUS TIME:CODE...: worst error of column vc at each checkpoint
+# against the ideal Vc, in % of full scale (code 63)
+proc measure::command_function {path celsius args} {
+    if {![llength $args]} {
+        error "name at least one checkpoint as TIME:CODE"
+    }
+    set table [read_table $path]
+    set times [column $table time]
+    set values [column $table vc]
+    set full_scale [ideal_vc 63 $celsius]
+    set worst 0.0
+    foreach checkpoint $args {
+        if {![regexp {^([0-9.eE+-]+):(\w+)$} $checkpoint -> at code]} {
+            error "checkpoint '$checkpoint' is not TIME:CODE"
+        }
+        set error [expr {abs([value_at $times $values $at] - [ideal_vc $code $celsius]) / $full_scale * 100.0}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    say error_pct $worst
+}
+
+proc measure::main {arguments} {
+    set commands {transfer weight loop settle startup function}
+    set command [lindex $arguments 0]
+    if {$command ni $commands} {
+        error "usage: measure.tcl [join $commands |] FILE ..."
+    }
+    command_$command {*}[lrange $arguments 1 end]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "measure.tcl"} {
+    if {[catch {measure::main $argv} message]} {
+        puts stderr "measure.tcl: error: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,360 @@
+# ==============================================================================
+# measure.test  Known-answer tests of the bench measurements
+# ==============================================================================
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set script [file join $here .. scripts measure.tcl]
+source $script
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] measure_test_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
+proc near {value expected tolerance} {
+    if {abs($value - $expected) <= $tolerance} {
+        return ok
+    }
+    return "$value, not $expected +- $tolerance"
+}
+
+proc write_file {name text} {
+    set path [file join [temporaryDirectory] $name]
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+    return $path
+}
+
+proc run_command {args} {
+    global script
+    set status [catch {exec tclsh $script {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+test table-1 {columns are read by name} -body {
+    set path [write_file good.dat " time  v(a)\n 0.0  1.5\n 1e-9 2.5\n"]
+    set table [measure::read_table $path]
+    list [measure::column $table time] [measure::column $table v(a)]
+} -result {{0.0 1e-9} {1.5 2.5}}
+
+test table-2 {a missing file fails} -body {
+    measure::read_table [file join [temporaryDirectory] absent.dat]
+} -returnCodes error -match glob -result {no data file*}
+
+test table-3 {a garbled number fails} -body {
+    measure::read_table [write_file garbled.dat "time v\n0 1\n1e-9 1.2x\n"]
+} -returnCodes error -match glob -result {*is not a finite number}
+
+test table-4 {a short row fails} -body {
+    measure::read_table [write_file short.dat "time v\n0 1\n1e-9\n"]
+} -returnCodes error -match glob -result {*has 1 values, not 2}
+
+test table-5 {nan fails} -body {
+    measure::read_table [write_file nan.dat "time v\n0 nan\n"]
+} -returnCodes error -match glob -result {*is not a finite number}
+
+test table-6 {a table with no header fails} -body {
+    measure::read_table [write_file bare.dat "0 1\n1 2\n"]
+} -returnCodes error -match glob -result {*no header line*}
+
+test table-7 {an absent column fails} -body {
+    measure::column [measure::read_table [write_file one.dat "time v\n0 1\n"]] vc
+} -returnCodes error -match glob -result {no column vc*}
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+# Exponential from 1 V towards 0 V with tau = 10 ns, starting at 50 ns: the last
+# exit from a 1 mV band is tau * ln(1000) = 69.08 ns after the start.
+proc decay {sign} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        lappend times $time
+        lappend values [expr {$time < 50e-9 ? $sign * 1.0 : $sign * exp(-($time - 50e-9) / 10e-9)}]
+    }
+    return [list $times $values]
+}
+
+test settle-1 {falling exponential settles at tau ln 1000} -body {
+    lassign [decay 1] times values
+    near [expr {[measure::settle_time $times $values 0.0 1e-3 50e-9] * 1e9}] 69.08 0.1
+} -result ok
+
+test settle-2 {rising exponential settles at the same time} -body {
+    lassign [decay -1] times values
+    near [expr {[measure::settle_time $times $values 0.0 1e-3 50e-9] * 1e9}] 69.08 0.1
+} -result ok
+
+test settle-3 {a wider band settles sooner} -body {
+    lassign [decay 1] times values
+    near [expr {[measure::settle_time $times $values 0.0 1e-2 50e-9] * 1e9}] 46.05 0.1
+} -result ok
+
+test settle-4 {a signal that ends outside the band fails} -body {
+    lassign [decay 1] times values
+    measure::settle_time $times $values 0.5 1e-3 50e-9
+} -returnCodes error -match glob -result {the signal ends*}
+
+test settle-5 {a signal inside the band from the start settles at once} -body {
+    measure::settle_time {0 1e-9 2e-9} {0.0 0.0001 0.0} 0.0 1e-3 0.5e-9
+} -result 0.0
+
+test command-settle {the settle command prints ns from a file} -body {
+    lassign [decay 1] times values
+    set text "time vc\n"
+    foreach time $times value $values {
+        append text "$time $value\n"
+    }
+    lassign [run_command settle [write_file decay.dat $text] t_wake_ns vc 50e-9 1e-3] status output
+    regexp {t_wake_ns = (\S+)} $output -> value
+    list $status [near $value 69.08 0.1]
+} -result {0 ok}
+
+# ------------------------------------------------------------------------------
+# Start-up of several rails
+# ------------------------------------------------------------------------------
+
+proc rails_file {} {
+    set text "time pd fast slow\n"
+    for {set step 0} {$step <= 2000} {incr step} {
+        set time [expr {$step * 0.5e-9}]
+        set pd [expr {$time < 100e-9 ? 1.2 : 0.0}]
+        set age [expr {max(0.0, $time - 100e-9)}]
+        append text "$time $pd [expr {1.0 - exp(-$age / 5e-9)}] [expr {2.0 + exp(-$age / 20e-9)}]\n"
+    }
+    return [write_file rails.dat $text]
+}
+
+test startup-1 {the slowest rail sets the figure, in either column order} -body {
+    set path [rails_file]
+    lassign [run_command startup $path pd fast slow] status first
+    lassign [run_command startup $path pd slow fast] status second
+    regexp {t_bias_ns = (\S+)} $first -> one
+    regexp {t_bias_ns = (\S+)} $second -> two
+    list [near $one 92.10 0.3] [near $two 92.10 0.3]
+} -result {ok ok}
+
+test startup-2 {a rail that never moves fails} -body {
+    set path [write_file flat.dat "time pd flat\n0 1.2 1.0\n1e-7 0 1.0\n2e-7 0 1.0\n"]
+    lindex [run_command startup $path pd flat] 0
+} -result 1
+
+test startup-3 {a release that never falls fails} -body {
+    set path [write_file stuck.dat "time pd rail\n0 1.2 0.0\n1e-7 1.2 0.5\n2e-7 1.2 1.0\n"]
+    lindex [run_command startup $path pd rail] 0
+} -result 1
+
+test edge-1 {the release edge is interpolated at half the start level} -body {
+    near [measure::falling_edge {0 1e-9 2e-9 3e-9} {1.2 1.2 0.0 0.0}] 1.5e-9 1e-15
+} -result ok
+
+# ------------------------------------------------------------------------------
+# Transfer
+# ------------------------------------------------------------------------------
+
+proc ramp {bumps} {
+    set values {}
+    for {set code 0} {$code < 64} {incr code} {
+        set value [expr {-0.0762 + $code * 0.00242}]
+        if {[dict exists $bumps $code]} {
+            set value [expr {$value + [dict get $bumps $code] * 0.00242}]
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+test inl-1 {a straight line has no INL} -body {
+    near [lindex [measure::inl [ramp {}]] 0] 0.0 1e-9
+} -result ok
+
+test inl-2 {the larger of two bumps is the INL} -body {
+    list [near [lindex [measure::inl [ramp {10 0.3 40 -0.4}]] 0] 0.4 1e-6] \
+         [near [lindex [measure::inl [ramp {10 -0.4 40 0.3}]] 0] 0.4 1e-6]
+} -result {ok ok}
+
+test inl-3 {the span is last minus first} -body {
+    near [lindex [measure::inl [ramp {}]] 1] [expr {63 * 0.00242}] 1e-9
+} -result ok
+
+test inl-4 {a flat output fails} -body {
+    measure::inl {1 1 1 1}
+} -returnCodes error -result {the output does not move with the code}
+
+test fullscale-1 {one percent high and two percent low} -body {
+    set ideal [expr {2 * 2.944439 * 1.380649e-23 * 300.15 / 1.602176634e-19}]
+    list [near [measure::full_scale_error_pct [expr {1.01 * $ideal}] 27] 1.0 1e-6] \
+         [near [measure::full_scale_error_pct [expr {0.98 * $ideal}] 27] 2.0 1e-6]
+} -result {ok ok}
+
+test fullscale-2 {the ideal full scale follows VT} -body {
+    near [expr {[measure::ideal_vc 63 27] * 1e3}] 76.15 0.05
+} -result ok
+
+test command-transfer {the transfer command checks the code column} -body {
+    set text "code vc\n"
+    foreach value [ramp {}] code [list 0 1 2 3 5] {
+        if {$code eq {}} break
+        append text "$code $value\n"
+    }
+    lindex [run_command transfer [write_file gap.dat $text] 27] 0
+} -result 1
+
+test command-transfer-2 {the transfer command prints both figures} -body {
+    set text "code vc\n"
+    set code 0
+    foreach value [ramp {20 0.25}] {
+        append text "$code $value\n"
+        incr code
+    }
+    lassign [run_command transfer [write_file ramp.dat $text] 27] status output
+    regexp {inl_lsb = (\S+)} $output -> inl
+    regexp {fs_error_pct = (\S+)} $output -> error
+    list $status [near $inl 0.25 1e-4] [expr {$error < 0.2}]
+} -result {0 ok 1}
+
+# ------------------------------------------------------------------------------
+# Weight drift
+# ------------------------------------------------------------------------------
+
+test drift-1 {the worse end sets the drift, in either order} -body {
+    list [near [measure::drift_pct 0.91 0.90 0.88] 2.2222 1e-3] \
+         [near [measure::drift_pct 0.88 0.90 0.91] 2.2222 1e-3]
+} -result {ok ok}
+
+test command-weight {a missing temperature fails} -body {
+    lindex [run_command weight [write_file twotemps.dat "temp weight\n-40 0.9\n27 0.9\n"]] 0
+} -result 1
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+proc two_pole {gain first second frequency} {
+    set a [list 1.0 [expr {$frequency / $first}]]
+    set b [list 1.0 [expr {$frequency / $second}]]
+    return [measure::complex_divide [list $gain 0.0] [measure::complex_multiply $a $b]]
+}
+
+proc two_pole_margin {gain first second} {
+    # |T| = 1 solves (1 + x/first^2)(1 + x/second^2) = gain^2 for x = f^2.
+    set a [expr {1.0 / ($first * $first * $second * $second)}]
+    set b [expr {1.0 / ($first * $first) + 1.0 / ($second * $second)}]
+    set c [expr {1.0 - $gain * $gain}]
+    set crossing [expr {sqrt((-$b + sqrt($b * $b - 4 * $a * $c)) / (2 * $a))}]
+    return [expr {180.0 - (atan($crossing / $first) + atan($crossing / $second)) * 180.0 / acos(-1.0)}]
+}
+
+proc sweep {gain first second} {
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
+    for {set point 0} {$point <= 200} {incr point} {
+        set frequency [expr {10.0 ** (1 + $point * 0.04)}]
+        lassign [two_pole $gain $first $second $frequency] real imaginary
+        lappend frequencies $frequency
+        lappend reals $real
+        lappend imaginaries $imaginary
+    }
+    return [list $frequencies $reals $imaginaries]
+}
+
+test margin-1 {second pole at the unity-gain frequency gives 52 degrees} -body {
+    near [lindex [measure::phase_margin {*}[sweep 1000.0 1e3 1e6]] 0] [two_pole_margin 1000.0 1e3 1e6] 0.3
+} -result ok
+
+test margin-2 {second pole at three times the unity-gain frequency} -body {
+    near [lindex [measure::phase_margin {*}[sweep 1000.0 1e3 3e6]] 0] [two_pole_margin 1000.0 1e3 3e6] 0.3
+} -result ok
+
+test margin-3 {the crossing frequency is returned} -body {
+    set crossing [lindex [measure::phase_margin {*}[sweep 1000.0 1e3 1e7]] 1]
+    near [expr {$crossing / 1e6}] 0.995 0.01
+} -result ok
+
+test margin-4 {a reversed probe fails} -body {
+    lassign [sweep 1000.0 1e3 1e6] frequencies reals imaginaries
+    set negative {}
+    foreach real $reals {lappend negative [expr {-$real}]}
+    set flipped {}
+    foreach imaginary $imaginaries {lappend flipped [expr {-$imaginary}]}
+    measure::phase_margin $frequencies $negative $flipped
+} -returnCodes error -match glob -result {*not negative feedback*}
+
+test margin-5 {a loop that never falls through unity fails} -body {
+    measure::phase_margin {*}[sweep 1e9 1e3 1e12]
+} -returnCodes error -match glob -result {*does not fall through unity*}
+
+test middlebrook-1 {the double injection combines back to the loop gain} -body {
+    set loop {3.0 -4.0}
+    set voltage_ratio {5.0 1.0}
+    # Ti chosen so that (Tv Ti - 1) / (Tv + Ti + 2) = T.
+    lassign [measure::complex_multiply $loop [list [expr {[lindex $voltage_ratio 0] + 2}] [lindex $voltage_ratio 1]]] real imaginary
+    set numerator [list [expr {1.0 + $real}] $imaginary]
+    set denominator [list [expr {[lindex $voltage_ratio 0] - [lindex $loop 0]}] [expr {[lindex $voltage_ratio 1] - [lindex $loop 1]}]]
+    set current_ratio [measure::complex_divide $numerator $denominator]
+    lassign [measure::middlebrook $voltage_ratio $current_ratio] real imaginary
+    list [near $real 3.0 1e-9] [near $imaginary -4.0 1e-9]
+} -result {ok ok}
+
+test loop-deck {the probe and combination recover a known loop in ngspice} -body {
+    set folder [file join [temporaryDirectory] loop]
+    file mkdir $folder
+    set deck [file join $here cases loop_known.sp]
+    exec sh -c "cd '$folder' && ngspice -b '$deck'" >& [file join $folder run.log]
+    lassign [run_command loop [file join $folder known.dat] known] status output
+    regexp {pm_known_deg = (\S+)} $output -> margin
+    regexp {fc_known_mhz = (\S+)} $output -> crossing
+    file delete -force $folder
+    list $status [near $margin 35.14 0.3] [near $crossing 0.2863 0.003]
+} -result {0 ok ok}
+
+# ------------------------------------------------------------------------------
+# Function checkpoints
+# ------------------------------------------------------------------------------
+
+test function-1 {the worst checkpoint is reported, in either order} -body {
+    set full [measure::ideal_vc 63 27]
+    set low [measure::ideal_vc 10 27]
+    set text "time vc\n0 [expr {$full * 1.01}]\n1e-6 [expr {$full * 1.01}]\n1.1e-6 [expr {$low + 0.03 * $full}]\n2e-6 [expr {$low + 0.03 * $full}]\n"
+    set path [write_file checkpoints.dat $text]
+    lassign [run_command function $path 27 0.5e-6:63 1.5e-6:10] status first
+    lassign [run_command function $path 27 1.5e-6:10 0.5e-6:63] status second
+    regexp {error_pct = (\S+)} $first -> one
+    regexp {error_pct = (\S+)} $second -> two
+    list [near $one 3.0 1e-3] [near $two 3.0 1e-3]
+} -result {ok ok}
+
+test function-2 {mute is held to zero volts} -body {
+    set full [measure::ideal_vc 63 27]
+    set path [write_file mute.dat "time vc\n0 [expr {0.02 * $full}]\n1e-6 [expr {0.02 * $full}]\n"]
+    lassign [run_command function $path 27 0.5e-6:mute] status output
+    regexp {error_pct = (\S+)} $output -> value
+    near $value 2.0 1e-3
+} -result ok
+
+test function-3 {a checkpoint outside the run fails} -body {
+    set path [write_file late.dat "time vc\n0 0\n1e-6 0\n"]
+    lindex [run_command function $path 27 2e-6:mute] 0
+} -result 1
+
+test function-4 {a code out of range fails} -body {
+    set path [write_file code.dat "time vc\n0 0\n1e-6 0\n"]
+    lindex [run_command function $path 27 0.5e-6:64] 0
+} -result 1
+
+foreach leftover [glob -nocomplain -directory $scratch *] {
+    file delete $leftover
+}
+cleanupTests
+file delete -force $scratch

@@ -1,0 +1,101 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {========================================================
+vicdac_mute.sch  Output mute and power-down parking switches
+========================================================} -400 -560 0 0 0.4 0.4 {}
+T {Ports} -400 -420 0 0 0.3 0.3 {}
+C {iopin.sym} -340 -380 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -340 -350 0 0 {name=p2 lab=vss}
+C {iopin.sym} -340 -320 0 0 {name=p3 lab=outp}
+C {iopin.sym} -340 -290 0 0 {name=p4 lab=outn}
+C {ipin.sym} -340 -260 0 0 {name=p5 lab=vcm_ref}
+C {ipin.sym} -340 -230 0 0 {name=p6 lab=mute}
+C {ipin.sym} -340 -200 0 0 {name=p7 lab=muteb}
+C {ipin.sym} -340 -170 0 0 {name=p8 lab=pd}
+C {ipin.sym} -340 -140 0 0 {name=p9 lab=pdb}
+T {Mute switch} 0 -420 0 0 0.3 0.3 {}
+T {At a 2.0 V common mode the nmos is nearly off at vdd 3.0 V,
+so the pmos sets the on resistance at the slow corners.} 0 -390 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -260 0 0 {name=MMP
+l=0.45u
+w=50u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 -230 2 0 {name=l10 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 40 -260 0 0 {name=l11 sig_type=std_logic lab=muteb}
+C {lab_pin.sym} 80 -290 2 0 {name=l12 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 80 -260 2 0 {name=l13 sig_type=std_logic lab=vdd}
+T {about 300 ohm at ss 85 C} 180 -270 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 -120 0 0 {name=MMN
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 80 -150 2 0 {name=l14 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 40 -120 0 0 {name=l15 sig_type=std_logic lab=mute}
+C {lab_pin.sym} 80 -90 2 0 {name=l16 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 80 -120 2 0 {name=l17 sig_type=std_logic lab=vss}
+T {helps at tt and ff, little off capacitance} 180 -130 0 0 0.2 0.2 {layer=8}
+T {Parking switches} 600 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -260 0 0 {name=MPP
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -230 2 0 {name=l18 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 640 -260 0 0 {name=l19 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 680 -290 2 0 {name=l20 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 680 -260 2 0 {name=l21 sig_type=std_logic lab=vdd}
+T {1.5 kohm is enough with the amplifier off} 780 -270 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 -120 0 0 {name=MPN
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 680 -150 2 0 {name=l22 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 640 -120 0 0 {name=l23 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 680 -90 2 0 {name=l24 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 680 -120 2 0 {name=l25 sig_type=std_logic lab=vss}
+T {helps at ff, small off load} 780 -130 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -260 0 0 {name=MNP
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -230 2 0 {name=l26 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1140 -260 0 0 {name=l27 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1180 -290 2 0 {name=l28 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 1180 -260 2 0 {name=l29 sig_type=std_logic lab=vdd}
+T {same as MPP} 1280 -270 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -120 0 0 {name=MNN
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1180 -150 2 0 {name=l30 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1140 -120 0 0 {name=l31 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1180 -90 2 0 {name=l32 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 1180 -120 2 0 {name=l33 sig_type=std_logic lab=vss}
+T {same as MPN} 1280 -130 0 0 0.2 0.2 {layer=8}
