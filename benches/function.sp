@@ -3,10 +3,13 @@
 * function.sp  Channel transient with the sequencer in the loop
 * ==============================================================================
 
-* Sequence: en rises at 50 ns with code 63, the code steps to 10 at 1.5 us, en
-* falls at 2.5 us and rises again at 3.0 us. measure.tcl function compares Vc
+* Sequence: en rises at 0.5 us with code 63, the code steps to 10 at 1.95 us,
+* en falls at 2.95 us and rises again at 3.45 us. measure.tcl function compares Vc
 * with its ideal value at the checkpoints of the bench's post command, where
 * mute and power-down count as 0 V.
+* The run starts from 0 V on every node (uic) and settles powered down before
+* en rises, because no operating-point search converges on the whole channel
+* with the quad load at every corner.
 
 .include ../spice/vicdac.spice
 .include ../spice/vicdac_core.spice
@@ -18,13 +21,13 @@
 * Stimulus
 * ------------------------------------------------------------------------------
 
-Ven     en_drive     0  PWL(0 0 50n 0 50.1n {vddd} 2.5u {vddd} 2.5001u 0 3.0u 0 3.0001u {vddd})
-Vcode5  code5_drive  0  PWL(0 {vddd} 1.5u {vddd} 1.5001u 0)
-Vcode4  code4_drive  0  PWL(0 {vddd} 1.5u {vddd} 1.5001u 0)
+Ven     en_drive     0  PWL(0 0 500n 0 500.1n {vddd} 2.95u {vddd} 2.9501u 0 3.45u 0 3.4501u {vddd})
+Vcode5  code5_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
+Vcode4  code4_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
 Vcode3  code3_drive  0  {vddd}
-Vcode2  code2_drive  0  PWL(0 {vddd} 1.5u {vddd} 1.5001u 0)
+Vcode2  code2_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
 Vcode1  code1_drive  0  {vddd}
-Vcode0  code0_drive  0  PWL(0 {vddd} 1.5u {vddd} 1.5001u 0)
+Vcode0  code0_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
 
 Ren     en_drive     en     2k
 Rcode5  code5_drive  code5  2k
@@ -40,14 +43,15 @@ Xdut    vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn vcemax
-tran 0.2n 4u 0 1n
+tran 0.2n 4.45u 0 1n uic
 let vc = v(outp) - v(outn)
-meas tran vc_held_mv   find par('(v(outp) - v(outn))*1e3') at=0.3u
-meas tran vc_code63_mv find par('(v(outp) - v(outn))*1e3') at=1.4u
-meas tran vc_code10_mv find par('(v(outp) - v(outn))*1e3') at=2.4u
-meas tran vc_off_mv    find par('(v(outp) - v(outn))*1e3') at=2.9u
-meas tran vc_again_mv  find par('(v(outp) - v(outn))*1e3') at=3.95u
-meas tran vce_max_v max v(vcemax)
+let vc_mv = vc*1e3
+meas tran vc_held_mv   find vc_mv at=0.75u
+meas tran vc_code63_mv find vc_mv at=1.85u
+meas tran vc_code10_mv find vc_mv at=2.85u
+meas tran vc_off_mv    find vc_mv at=3.35u
+meas tran vc_again_mv  find vc_mv at=4.4u
+meas tran vce_max_v max v(vcemax) from=400n to=4.45u
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat vc

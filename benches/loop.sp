@@ -8,6 +8,11 @@
 * loop: Vinj in series from the driving side to the loaded side, then Iinj into
 * the driving side. The voltage ratio is -v(drive)/v(load) and the current ratio
 * -(1 + i(Vinj))/i(Vinj); measure.tcl loop combines them.
+*
+* The output CMFB loop also sets the first-stage common mode, so with it closed
+* the return ratio at the cm1 break is dominated by the CMFB path and is negative
+* at low frequency. The first-stage loop is therefore measured with the CMFB
+* loop held open for AC by Lhold and Chold, which keep its DC operating point.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
@@ -24,22 +29,24 @@ Vinjp  fbp    outp   dc 0  ac 0
 Vinjn  fbn    outn   dc 0  ac 0
 Iinjp  0      outp   dc 0  ac 0
 Iinjn  0      outn   dc 0  ac 0
-Vinjc  cmfbi  cmfbo  dc 0  ac 0
+Vinjc  cmfbp  cmfbo  dc 0  ac 0
 Iinjc  0      cmfbo  dc 0  ac 0
+Lhold  cmfbp  cmfbi  1p
+Chold  cmfbi  0      1e-18
 Vinj1  cm1i   cm1o   dc 0  ac 0
 Iinj1  0      cm1o   dc 0  ac 0
 
 .control
 op
 let vcm = (v(outp) + v(outn))/2
-if abs(vcm - 2.0) > 0.02
+if abs(vcm - 2.0) gt 0.02
   echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V"
 else
 
   * Differential loop
   alter @vinjp[acmag] = 0.5
   alter @vinjn[acmag] = -0.5
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let ratio = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
   let dm_tv_re = real(ratio)
   let dm_tv_im = imag(ratio)
@@ -47,7 +54,7 @@ else
   alter @vinjn[acmag] = 0
   alter @iinjp[acmag] = 0.5
   alter @iinjn[acmag] = -0.5
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let current = i(vinjp) - i(vinjn)
   let ratio = -(1 + current)/current
   let dm_ti_re = real(ratio)
@@ -57,27 +64,29 @@ else
 
   * Output common-mode loop through the CMFB
   alter @vinjc[acmag] = 1
-  ac dec 20 1k 1g
-  let ratio = -v(cmfbo)/v(cmfbi)
+  ac dec 20 1 1g
+  let ratio = -v(cmfbo)/v(cmfbp)
   let cm_tv_re = real(ratio)
   let cm_tv_im = imag(ratio)
   alter @vinjc[acmag] = 0
   alter @iinjc[acmag] = 1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let ratio = -(1 + i(vinjc))/i(vinjc)
   let cm_ti_re = real(ratio)
   let cm_ti_im = imag(ratio)
   alter @iinjc[acmag] = 0
 
-  * First-stage common-mode loop
+  * First-stage common-mode loop, CMFB held
+  alter @lhold[inductance] = 1e9
+  alter @chold[capacitance] = 1e9
   alter @vinj1[acmag] = 1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let ratio = -v(cm1o)/v(cm1i)
   let cm1_tv_re = real(ratio)
   let cm1_tv_im = imag(ratio)
   alter @vinj1[acmag] = 0
   alter @iinj1[acmag] = 1
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let ratio = -(1 + i(vinj1))/i(vinj1)
   let cm1_ti_re = real(ratio)
   let cm1_ti_im = imag(ratio)

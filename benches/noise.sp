@@ -7,24 +7,28 @@
 .include include/channel.spice
 .include include/static_inputs.spice
 
+* Noise input source for ngspice's input referral; it drives nothing.
+Vnoise  noise_in  0  dc 0  ac 1
+Rnoise  noise_in  0  1k
+
 Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
 op
 let vcm = (v(outp) + v(outn))/2
-if abs(vcm - 2.0) > 0.02
+if abs(vcm - 2.0) gt 0.02
   echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V"
 else
   let vc_mv = (v(outp) - v(outn))*1e3
   print vc_mv
 
   * Spot noise first, since the single point run leaves no integrated plot.
-  noise v(outp,outn) Vvdd lin 1 1meg 1meg
-  let vn_1mhz_nv = onoise_spectrum[0]*1e9
+  noise v(outp,outn) Vnoise lin 1 1meg 1meg
+  let vn_1mhz_nv = onoise_spectrum*1e9
   print vn_1mhz_nv
 
-  noise v(outp,outn) Vvdd dec 20 10k 10meg
+  noise v(outp,outn) Vnoise dec 20 10k 10meg
   let vn_int_uv = onoise_total*1e6
   print vn_int_uv
 end

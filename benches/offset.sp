@@ -20,7 +20,7 @@ op
 let vcm = (v(outp) + v(outn))/2
 let vc31 = v(outp) - v(outn)
 set vc31 = "$&vc31"
-if abs(vcm - 2.0) > 0.02
+if abs(vcm - 2.0) gt 0.02
   echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V at code 31"
 else
   alter @ecode5[gain] = 1
@@ -32,7 +32,7 @@ else
   op
   let vcm = (v(outp) + v(outn))/2
   let vc32 = v(outp) - v(outn)
-  if abs(vcm - 2.0) > 0.02
+  if abs(vcm - 2.0) gt 0.02
     echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V at code 32"
   else
     let vos_mv = ($vc31 + vc32)/2*1e3

@@ -5,7 +5,8 @@
 
 * The sequencer is the synthesised netlist on vddd, held in power-down by en low
 * while the 100 MHz clock keeps running into its clock gate. The PTAT reference
-* is fed from the bench and is not counted. The average is taken over 300 ns.
+* is fed from the bench and is not counted. The DAC's bit nodes take about 0.5 us to discharge after pd, so the average
+* is taken from 600 to 900 ns.
 
 .include ../spice/vicdac.spice
 .include ../spice/vicdac_core.spice
@@ -23,11 +24,16 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 +      en clk rst_n count7 count6 count5 count4 count3 count2 count1 count0
 +      outp outn ready vicdac
 
+* The run starts from 0 V on every node (uic), because the gate-level
+* sequencer's flops have no operating point of their own.
+
 .control
 save outp outn vvdd#branch vvddd#branch
-tran 0.2n 600n 0 1n
-meas tran i_vdd_a  avg par('-i(vvdd)')  from=300n to=600n
-meas tran i_vddd_a avg par('-i(vvddd)') from=300n to=600n
+tran 0.5n 900n 0 1n uic
+let i_vdd = -i(vvdd)
+let i_vddd = -i(vvddd)
+meas tran i_vdd_a  avg i_vdd  from=600n to=900n
+meas tran i_vddd_a avg i_vddd from=600n to=900n
 let i_vdd_ua  = abs(i_vdd_a)*1e6
 let i_vddd_ua = abs(i_vddd_a)*1e6
 let i_pd_ua = i_vdd_ua + i_vddd_ua

@@ -22,12 +22,17 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 +      en clk rst_n count7 count6 count5 count4 count3 count2 count1 count0
 +      outp outn ready vicdac
 
+* The run starts from 0 V on every node (uic), because the gate-level
+* sequencer's flops have no operating point of their own.
+
 .control
 save outp outn ready vdd vddd vvdd#branch vvddd#branch
-tran 0.2n 1u 0 1n
+tran 0.2n 1u 0 1n uic
 meas tran t_ready_ns when v(ready) = 0.5 rise=1
-meas tran p_vdd_w  avg par('-v(vdd)*i(vvdd)')   from=0.8u to=1u
-meas tran p_vddd_w avg par('-v(vddd)*i(vvddd)') from=0.8u to=1u
+let p_vdd = -v(vdd)*i(vvdd)
+let p_vddd = -v(vddd)*i(vvddd)
+meas tran p_vdd_w  avg p_vdd  from=0.8u to=1u
+meas tran p_vddd_w avg p_vddd from=0.8u to=1u
 let t_ready_ns = t_ready_ns*1e9
 let p_mw = (p_vdd_w + p_vddd_w)*1e3
 let p_vddd_uw = p_vddd_w*1e6

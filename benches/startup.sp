@@ -3,9 +3,13 @@
 * startup.sp  Power-down release to every bias rail within 1 % of final
 * ==============================================================================
 
-* The channel starts powered down and en rises at 50 ns. measure.tcl startup
+* The channel starts powered down and en rises at 500 ns. measure.tcl startup
 * takes the fall of pd at the level shifter's input as the release and gives
-* the time until the last rail stays within 1 % of its step.
+* the time until the last rail stays within 1 % of its step, judged within the
+* mute hold, since unmute moves the CMFB and first-stage rails again.
+* The run starts from 0 V on every node (uic) and settles powered down before
+* en rises, because no operating-point search converges on the whole channel
+* with the quad load at every corner.
 
 .include ../spice/vicdac.spice
 .include ../spice/vicdac_core.spice
@@ -16,7 +20,7 @@
 .param code = 63
 .include include/code_inputs.spice
 
-Ven    en_drive  0  PWL(0 0 50n 0 50.1n {vddd})
+Ven    en_drive  0  PWL(0 0 500n 0 500.1n {vddd})
 Ren    en_drive  en  2k
 
 Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
@@ -24,9 +28,10 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 +      outp outn ready vicdac
 
 .control
-save xdut.pd xdut.xcore.vcasn xdut.xcore.vbn xdut.xcore.vcn xdut.xcore.vcp xdut.cmfb xdut.cm1
-tran 0.2n 800n 0 1n
+save xdut.pd xdut.mute xdut.xcore.vcasn xdut.xcore.vbn xdut.xcore.vcn xdut.xcore.vcp xdut.cmfb xdut.cm1
+tran 0.2n 1.2u 0 1n uic
 let pd    = v(xdut.pd)
+let mute  = v(xdut.mute)
 let vcasn = v(xdut.xcore.vcasn)
 let vbn   = v(xdut.xcore.vbn)
 let vcn   = v(xdut.xcore.vcn)
@@ -35,5 +40,5 @@ let cmfb  = v(xdut.cmfb)
 let cm1   = v(xdut.cm1)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat pd vcasn vbn vcn vcp cmfb cm1
+wrdata startup.dat pd mute vcasn vbn vcn vcp cmfb cm1
 .endc

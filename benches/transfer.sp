@@ -1,49 +1,58 @@
 * VICDAC transfer over all 64 codes
 * ==============================================================================
-* transfer.sp  Vc at every code from operating points
+* transfer.sp  Vc at every code from a slow code staircase
 * ==============================================================================
 
-* Each code is a separate operating point with the code pins set from vddd.
-* measure.tcl transfer turns the table into inl_lsb and fs_error_pct.
+* The code counts up from 0 to 63, one step every 60 ns from 400 ns, with
+* 100 ps edges through 2 kohm. The closed-loop time constant is under 10 ns, so
+* each code has settled below 0.01 LSB when it is sampled 56 ns into its
+* step. A DC sweep would have to find a new operating point across every
+* level-shifter latch flip, which takes 15 to 30 s a code on this circuit.
+* measure.tcl staircase turns the waveform into inl_lsb and fs_error_pct.
+* The run starts from 0 V on every node (uic) and settles at code 0 first,
+* because no operating-point search converges on the whole channel with the
+* quad load at every corner.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
-.include include/static_inputs.spice
 
-.param code = 0
+.param step = 60n
+.param start = 400n
+
+Vcode5  code5_drive  0  PULSE(0 {vddd} {start + 32*step} 100p 100p {32*step - 100p} {64*step})
+Vcode4  code4_drive  0  PULSE(0 {vddd} {start + 16*step} 100p 100p {16*step - 100p} {32*step})
+Vcode3  code3_drive  0  PULSE(0 {vddd} {start + 8*step}  100p 100p {8*step - 100p}  {16*step})
+Vcode2  code2_drive  0  PULSE(0 {vddd} {start + 4*step}  100p 100p {4*step - 100p}  {8*step})
+Vcode1  code1_drive  0  PULSE(0 {vddd} {start + 2*step}  100p 100p {2*step - 100p}  {4*step})
+Vcode0  code0_drive  0  PULSE(0 {vddd} {start + step}    100p 100p {step - 100p}    {2*step})
+Rcode5  code5_drive  code5  2k
+Rcode4  code4_drive  code4  2k
+Rcode3  code3_drive  code3  2k
+Rcode2  code2_drive  code2  2k
+Rcode1  code1_drive  code1  2k
+Rcode0  code0_drive  code0  2k
+
+Epd     pd_drive     0  vddd  0  0
+Emute   mute_drive   0  vddd  0  0
+Rpd     pd_drive     pd     2k
+Rmute   mute_drive   mute   2k
 
 Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
-echo "code vc" > transfer.dat
-let code = 0
-let guard = 0
-while code < 64
-  let bit5 = floor(code/32)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  alter @ecode5[gain] = $&bit5
-  alter @ecode4[gain] = $&bit4
-  alter @ecode3[gain] = $&bit3
-  alter @ecode2[gain] = $&bit2
-  alter @ecode1[gain] = $&bit1
-  alter @ecode0[gain] = $&bit0
-  op
-  let vcm = (v(outp) + v(outn))/2
-  let vc = v(outp) - v(outn)
-  if abs(vcm - 2.0) > 0.02
-    echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V at code $&code"
-    let guard = 1
-  end
-  echo "$&code $&vc" >> transfer.dat
-  let code = code + 1
-end
-if guard = 0
-  let vc_fs_mv = vc*1e3
-  print vc_fs_mv
+save outp outn
+tran 0.5n 4.26u 0 2n uic
+let vc = v(outp) - v(outn)
+let vcm = (v(outp) + v(outn))/2
+meas tran vcm_low min vcm from=400n to=4.24u
+meas tran vcm_high max vcm from=400n to=4.24u
+let cm_outside = (vcm_low lt 1.98) + (vcm_high gt 2.02)
+if cm_outside gt 0
+  echo "Error: output common mode runs from $&vcm_low to $&vcm_high V, more than 20 mV from 2.0 V"
+else
+  set wr_singlescale
+  set wr_vecnames
+  wrdata transfer.dat vc
 end
 .endc

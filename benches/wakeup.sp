@@ -4,8 +4,11 @@
 * ==============================================================================
 
 * The channel starts powered down (en low) with the outputs parked on vcm_ref.
-* en rises at 50 ns; measure.tcl settle gives the time from that edge until Vc
+* en rises at 500 ns; measure.tcl settle gives the time from that edge until Vc
 * stays within 0.8 mV of its value at the end of the run.
+* The run starts from 0 V on every node (uic) and settles powered down before
+* en rises, because no operating-point search converges on the whole channel
+* with the quad load at every corner.
 
 .include ../spice/vicdac.spice
 .include ../spice/vicdac_core.spice
@@ -16,7 +19,7 @@
 .param code = 63
 .include include/code_inputs.spice
 
-Ven    en_drive  0  PWL(0 0 50n 0 50.1n {vddd})
+Ven    en_drive  0  PWL(0 0 500n 0 500.1n {vddd})
 Ren    en_drive  en  2k
 
 Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
@@ -25,9 +28,10 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn ready
-tran 0.2n 1.6u 0 1n
+tran 0.2n 2.05u 0 1n uic
 let vc = v(outp) - v(outn)
-meas tran vc_final_mv find par('(v(outp) - v(outn))*1e3') at=1.6u
+let vc_mv = vc*1e3
+meas tran vc_final_mv find vc_mv at=2.05u
 meas tran t_ready_ns when v(ready) = 0.5 rise=1
 let t_ready_ns = t_ready_ns*1e9
 print t_ready_ns

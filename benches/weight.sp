@@ -1,10 +1,12 @@
 * VICDAC full-scale weight against temperature
 * ==============================================================================
-* weight.sp  Quad weight at code 63 at -40, 27 and 85 C
+* weight.sp  Quad weight at code 63 from 27 C to -40 C and to 85 C
 * ==============================================================================
 
 * The weight is the first quad pair's differential collector current over its
-* tail. measure.tcl weight gives the worse drift of -40 and 85 C against 27 C.
+* tail. Two temperature sweeps start from 27 C and walk in 1 C steps, so each
+* point starts from its neighbour's solution. measure.tcl weight gives the worse
+* drift of -40 and 85 C against 27 C.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
@@ -14,15 +16,23 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
-echo "temp weight" > weight.dat
-foreach celsius -40 27 85
-  option temp = $celsius
-  op
-  let vcm = (v(outp) + v(outn))/2
-  if abs(vcm - 2.0) > 0.02
-    echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V at $celsius C"
-  end
-  let weight = (i(v.xquad.vic1) - i(v.xquad.vic2))/(i(v.xquad.vic1) + i(v.xquad.vic2))
-  echo "$celsius $&weight" >> weight.dat
+save outp outn v.xquad.vic1#branch v.xquad.vic2#branch
+set wr_singlescale
+set wr_vecnames
+
+dc temp 27 85 1
+let weight = (i(v.xquad.vic1) - i(v.xquad.vic2))/(i(v.xquad.vic1) + i(v.xquad.vic2))
+let cm_error = vecmax(abs((v(outp) + v(outn))/2 - 2.0))
+if cm_error gt 0.02
+  echo "Error: output common mode lies $&cm_error V from 2.0 V between 27 and 85 C"
 end
+wrdata weight_hot.dat weight
+
+dc temp 27 -40 -1
+let weight = (i(v.xquad.vic1) - i(v.xquad.vic2))/(i(v.xquad.vic1) + i(v.xquad.vic2))
+let cm_error = vecmax(abs((v(outp) + v(outn))/2 - 2.0))
+if cm_error gt 0.02
+  echo "Error: output common mode lies $&cm_error V from 2.0 V between -40 and 27 C"
+end
+wrdata weight_cold.dat weight
 .endc

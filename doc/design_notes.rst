@@ -8,3 +8,89 @@ and the fix. Figures name the run that showed them.
 1 Schematic entry
 =================
 
+1.1 Schematic text
+------------------
+
+The first drafts of every leaf schematic were laid out as xschem text by
+scratch scripts, with each device pin tied to a net label. Since then the .sch
+files are the sources and are edited directly.
+
+1.2 DAC steering switches
+-------------------------
+
+Small uniform steering switches (2u/0.45u) sat near threshold in mute at 3.0 V
+with a 1.96 V source, so the mute current split followed their threshold
+mismatch: up to 1.5 LSB of differential current at slow_hot, and only 0.5 kohm
+between ioutp and ioutn at tt. Long switches scaled by bit weight (bit 5 at
+1.4u/5.6u) stay saturated: 0.33 LSB or less and 28 kohm or more (scratch
+mismatch runs, 10 seeds a corner). The cost is up to 100 fF on ioutp at
+fast_hot and bit nodes at 1.07 to 1.71 V, which limits vcasn to 1.3 to 1.6 V.
+
+1.3 Level-shifter output edges
+------------------------------
+
+With a single output inverter, falling edges came through the weak PMOS of the
+latch, so d and db were both high for about 1 ns and a code change turned both
+switches of a bit off. Two buffer inverters a side make the falling edge fast
+and the rising edge slow, so the outputs are never both high.
+
+1.4 Power-down current of the DAC
+---------------------------------
+
+After pd the DAC draws about 150 nA from vdd while its bit nodes discharge
+through the switches; this decays below 1 nA within 0.5 us. The pd bench
+averages from 600 to 900 ns.
+
+1.5 Sequencer timing and power-down current
+-------------------------------------------
+
+- With pd released on the first edge after the synchronised en, an en edge just
+  missing a clock edge gave 30.17 ns from en to pd release. pd now comes from
+  the second synchroniser flop: 10.6 to 15.6 ns in the co-simulation.
+- With sg13g2_lgcp_1 alone, the gated clock's internal inverters kept toggling
+  and the sequencer drew 1.90 uA at ff, 85 C and 1.32 V with the clock running.
+  An sg13g2_and2_1 stops the clock ahead of the gate: 0.483 uA.
+- d_cosim starts its outputs at 0, so at the operating point pd and mute are
+  low whatever rst_n is; every bench holds rst_n low from 0 to 20 ns.
+- A second analysis in one ngspice run reloads Icarus and hangs, so every deck
+  with d_cosim runs exactly one transient.
+- Yosys's write_spice orders cell pins alphabetically and drops the supplies,
+  so scripts/gates_to_spice.tcl takes each cell's port order from the kit's
+  SPICE netlist.
+
+2 Channel simulation
+====================
+
+2.1 No operating point with the bench quad
+------------------------------------------
+
+The first channel .op, with the quad load, failed in gmin stepping, in source
+stepping and in the transient fallback, and every node ended as NaN (noise
+bench at tt). Two causes were found by removing parts one at a time:
+
+- The PTAT reference's behavioural source is not an independent source, so
+  source stepping ramped every supply but left Iptat at full value. The source
+  is now scaled by a 1 V independent source (Vunit), which does ramp.
+- The npn13G2 model's self-heating node returns NaN while ngspice searches at
+  zero current. The bench quad runs with selft=0.
+
+With both, and with the global reltol left at its default of 1e-3 (1e-4 made
+source stepping fail), the operating point converges through source stepping
+in 16 to 30 s. Plain Newton and gmin stepping still fail on this circuit.
+
+2.2 Transfer bench
+------------------
+
+A DC sweep over the code needs a full operating-point search at every code,
+because each code step flips at least one level-shifter latch and the sweep's
+continuation cannot follow the jump: 15 to 30 s a code, about 30 minutes a
+corner and far more with ten mismatch samples a corner. The transfer bench
+therefore steps the code every 60 ns in a transient and samples each code 56 ns
+into its step, about eight closed-loop time constants. The specification asks
+for a DC sweep, so this stands as an open item in signoff/pending.
+
+2.3 Measures in control blocks
+------------------------------
+
+ngspice's meas inside .control does not accept par() expressions; the decks
+compute a vector with let and measure that.

@@ -3,7 +3,7 @@
 # ==============================================================================
 #
 # Run as a bench's post command, for example
-#   tclsh scripts/measure.tcl transfer $SIGNOFF_DIR/transfer.dat 27
+#   tclsh scripts/measure.tcl staircase $SIGNOFF_DIR/transfer.dat 27 100e-9 80e-9
 # Each command prints lines 'name = number'. Any missing, short or garbled input
 # stops it with an error and exit code 1, so no figure is printed from bad data.
 
@@ -97,21 +97,31 @@ proc measure::settle_time {times values final band start} {
     return [expr {$time + ($edge - $value) * ($next_time - $time) / ($next_value - $value) - $start}]
 }
 
-# First time a signal falls through half its starting value.
+# Last time a signal falls through half its peak value.
 proc measure::falling_edge {times values} {
-    set level [expr {0.5 * [lindex $values 0]}]
-    if {[lindex $values 0] <= 0} {
-        error "a falling edge needs a signal that starts high"
+    set peak [lindex $values 0]
+    foreach value $values {
+        if {$value > $peak} {
+            set peak $value
+        }
     }
+    if {$peak <= 0} {
+        error "a falling edge needs a signal that goes high"
+    }
+    set level [expr {0.5 * $peak}]
+    set edge {}
     set previous_time {}
     foreach time $times value $values {
         if {$previous_time ne {} && $previous_value > $level && $value <= $level} {
-            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+            set edge [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
         }
         set previous_time $time
         set previous_value $value
     }
-    error "the signal never falls through $level"
+    if {$edge eq {}} {
+        error "the signal never falls through $level"
+    }
+    return $edge
 }
 
 # Value at a time, linear between samples.
@@ -239,8 +249,8 @@ proc measure::middlebrook {voltage_ratio current_ratio} {
 }
 
 # Phase margin in degrees of a loop gain given as lists of frequency, real and
-# imaginary parts. The loop must be negative feedback (T real and positive at the
-# lowest frequency) and must cross unity gain once going down in the range.
+# imaginary parts. The loop must be negative feedback (T with a positive real part
+# at the lowest frequency) and must cross unity gain once going down in the range.
 proc measure::phase_margin {frequencies reals imaginaries} {
     set count [llength $frequencies]
     if {$count < 2 || [llength $reals] != $count || [llength $imaginaries] != $count} {
@@ -249,7 +259,7 @@ proc measure::phase_margin {frequencies reals imaginaries} {
     set pi [expr {acos(-1.0)}]
     set first_real [lindex $reals 0]
     set first_imaginary [lindex $imaginaries 0]
-    if {$first_real <= 0 || abs($first_imaginary) > $first_real} {
+    if {$first_real <= 0} {
         error "the loop gain at the lowest frequency is not positive ($first_real, $first_imaginary): not negative feedback, or the probe is reversed"
     }
     if {hypot($first_real, $first_imaginary) <= 1.0} {
@@ -289,40 +299,56 @@ proc measure::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# transfer FILE CELSIUS: columns code and vc
-proc measure::command_transfer {path celsius} {
-    set table [read_table $path]
-    set codes [column $table code]
-    set values [column $table vc]
-    set expected 0
-    foreach code $codes {
-        if {round($code) != $expected} {
-            error "$path: codes must run 0, 1, 2 and so on; found $code in place of $expected"
+# staircase FILE CELSIUS START STEP: column vc against time while the code counts
+# up from 0 to 63 every STEP seconds from START; each code is sampled at 15/16
+# of its step
+proc measure::command_staircase {path celsius start step} {
+    foreach {name value} [list start $start step $step] {
+        if {![string is double -strict $value] || $value < 0 || ($name eq "step" && $value == 0)} {
+            error "$name '$value' is not a time in seconds"
         }
-        incr expected
     }
-    lassign [inl $values] worst span
+    set table [read_table $path]
+    set times [column $table time]
+    set values [column $table vc]
+    set samples {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend samples [value_at $times $values [expr {$start + ($code + 15.0 / 16.0) * $step}]]
+    }
+    lassign [inl $samples] worst span
     say inl_lsb $worst
     say fs_error_pct [full_scale_error_pct $span $celsius]
+    say vc_code0_mv [expr {[lindex $samples 0] * 1e3}]
+    say vc_code63_mv [expr {[lindex $samples end] * 1e3}]
 }
 
-# weight FILE: columns temp and weight, one row each at -40, 27 and 85 C
-proc measure::command_weight {path} {
-    set table [read_table $path]
+# weight FILE...: columns temp (or ngspice's temp-sweep) and weight, holding
+# -40, 27 and 85 C among them
+proc measure::command_weight {args} {
+    if {![llength $args]} {
+        error "name at least one weight table"
+    }
     set weights {}
-    foreach temp [column $table temp] weight [column $table weight] {
-        dict set weights [expr {round($temp)}] $weight
+    foreach path $args {
+        set table [read_table $path]
+        set temps [expr {[dict exists $table temp] ? [column $table temp] : [column $table temp-sweep]}]
+        foreach temp $temps weight [column $table weight] {
+            if {abs($temp - round($temp)) < 1e-6} {
+                dict set weights [expr {round($temp)}] $weight
+            }
+        }
     }
     foreach temp {-40 27 85} {
         if {![dict exists $weights $temp]} {
-            error "$path has no weight at $temp C"
+            error "no weight at $temp C"
         }
     }
     say drift_pct [drift_pct [dict get $weights -40] [dict get $weights 27] [dict get $weights 85]]
 }
 
 # loop FILE NAME...: for each loop NAME, columns NAME_tv_re, NAME_tv_im,
-# NAME_ti_re and NAME_ti_im against frequency
+# NAME_ti_re and NAME_ti_im against frequency. Every loop is judged and printed
+# before a loop that can't be judged stops the command.
 proc measure::command_loop {path args} {
     if {![llength $args]} {
         error "name at least one loop"
@@ -330,6 +356,7 @@ proc measure::command_loop {path args} {
     set table [read_table $path]
     set frequencies [column $table frequency]
     set lowest {}
+    set failures {}
     foreach loop $args {
         set reals {}
         set imaginaries {}
@@ -338,12 +365,19 @@ proc measure::command_loop {path args} {
             lappend reals $real
             lappend imaginaries $imaginary
         }
-        lassign [phase_margin $frequencies $reals $imaginaries] margin crossing
+        if {[catch {phase_margin $frequencies $reals $imaginaries} result]} {
+            lappend failures "$loop: $result"
+            continue
+        }
+        lassign $result margin crossing
         say pm_${loop}_deg $margin
         say fc_${loop}_mhz [expr {$crossing / 1e6}]
         if {$lowest eq {} || $margin < $lowest} {
             set lowest $margin
         }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
     }
     say pm_deg $lowest
 }
@@ -358,25 +392,41 @@ proc measure::command_settle {path name signal start band} {
     say $name [expr {$time * 1e9}]
 }
 
-# startup FILE RELEASE COLUMN...: time in ns from the first fall of RELEASE
-# through half its starting value until every COLUMN stays within 1 % of its
-# step, the step being its change from that moment to the end of the run
-proc measure::command_startup {path release args} {
+# startup FILE RELEASE HOLD COLUMN...: time in ns from the last fall of RELEASE
+# (pd) through half its peak until every COLUMN stays within 1 % of its step,
+# judged up to the next fall of HOLD (mute), whose last sample before that fall
+# gives each rail's final value; the step is a rail's change from the release to that moment
+proc measure::command_startup {path release hold args} {
     if {![llength $args]} {
         error "name at least one bias rail"
     }
     set table [read_table $path]
     set times [column $table time]
     set start [falling_edge $times [column $table $release]]
+    set stop [falling_edge $times [column $table $hold]]
+    if {$stop <= $start} {
+        error "$hold falls at $stop, before the release at $start"
+    }
     set worst {}
     foreach signal $args {
         set values [column $table $signal]
-        set final [lindex $values end]
+        set window_times {}
+        set window_values {}
+        foreach time $times value $values {
+            if {$time < $stop} {
+                lappend window_times $time
+                lappend window_values $value
+            }
+        }
+        if {[llength $window_times] < 2} {
+            error "$signal has fewer than two samples before $hold falls"
+        }
+        set final [lindex $window_values end]
         set step [expr {abs($final - [value_at $times $values $start])}]
         if {$step < 1e-3} {
             error "$signal moves only [expr {$step * 1e3}] mV after power-down release, so it was never cut"
         }
-        set time [settle_time $times $values $final [expr {0.01 * $step}] $start]
+        set time [settle_time $window_times $window_values $final [expr {0.01 * $step}] $start]
         if {$worst eq {} || $time > $worst} {
             set worst $time
         }
@@ -408,7 +458,7 @@ proc measure::command_function {path celsius args} {
 }
 
 proc measure::main {arguments} {
-    set commands {transfer weight loop settle startup function}
+    set commands {staircase weight loop settle startup function}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

@@ -125,37 +125,55 @@ test command-settle {the settle command prints ns from a file} -body {
 # ------------------------------------------------------------------------------
 
 proc rails_file {} {
-    set text "time pd fast slow\n"
+    set text "time pd mute fast slow\n"
     for {set step 0} {$step <= 2000} {incr step} {
         set time [expr {$step * 0.5e-9}]
         set pd [expr {$time < 100e-9 ? 1.2 : 0.0}]
+        set mute [expr {$time < 600e-9 ? 1.2 : 0.0}]
         set age [expr {max(0.0, $time - 100e-9)}]
-        append text "$time $pd [expr {1.0 - exp(-$age / 5e-9)}] [expr {2.0 + exp(-$age / 20e-9)}]\n"
+        # The slow rail is kicked again at unmute, which must not count.
+        set kick [expr {$time > 600e-9 ? 0.5 : 0.0}]
+        append text "$time $pd $mute [expr {1.0 - exp(-$age / 5e-9)}] [expr {2.0 + exp(-$age / 20e-9) + $kick}]\n"
     }
     return [write_file rails.dat $text]
 }
 
 test startup-1 {the slowest rail sets the figure, in either column order} -body {
     set path [rails_file]
-    lassign [run_command startup $path pd fast slow] status first
-    lassign [run_command startup $path pd slow fast] status second
+    lassign [run_command startup $path pd mute fast slow] status first
+    lassign [run_command startup $path pd mute slow fast] status second
     regexp {t_bias_ns = (\S+)} $first -> one
     regexp {t_bias_ns = (\S+)} $second -> two
     list [near $one 92.10 0.3] [near $two 92.10 0.3]
 } -result {ok ok}
 
 test startup-2 {a rail that never moves fails} -body {
-    set path [write_file flat.dat "time pd flat\n0 1.2 1.0\n1e-7 0 1.0\n2e-7 0 1.0\n"]
-    lindex [run_command startup $path pd flat] 0
+    set path [write_file flat.dat "time pd mute flat\n0 1.2 1.2 1.0\n1e-7 0 1.2 1.0\n2e-7 0 1.2 1.0\n3e-7 0 0 1.0\n"]
+    lindex [run_command startup $path pd mute flat] 0
 } -result 1
 
 test startup-3 {a release that never falls fails} -body {
-    set path [write_file stuck.dat "time pd rail\n0 1.2 0.0\n1e-7 1.2 0.5\n2e-7 1.2 1.0\n"]
-    lindex [run_command startup $path pd rail] 0
+    set path [write_file stuck.dat "time pd mute rail\n0 1.2 1.2 0.0\n1e-7 1.2 1.2 0.5\n2e-7 1.2 0 1.0\n"]
+    lindex [run_command startup $path pd mute rail] 0
 } -result 1
 
-test edge-1 {the release edge is interpolated at half the start level} -body {
+test startup-4 {a rail still moving at unmute takes the whole hold} -body {
+    set text "time pd mute rail\n"
+    for {set step 0} {$step <= 400} {incr step} {
+        set time [expr {$step * 1e-9}]
+        append text "$time [expr {$time < 50e-9 ? 1.2 : 0}] [expr {$time < 350e-9 ? 1.2 : 0}] [expr {$time < 50e-9 ? 0 : ($time - 50e-9) * 1e6}]\n"
+    }
+    lassign [run_command startup [write_file ramp_rail.dat $text] pd mute rail] status output
+    regexp {t_bias_ns = (\S+)} $output -> value
+    list $status [expr {$value > 295 && $value < 300.5}]
+} -result {0 1}
+
+test edge-1 {the release edge is interpolated at half the peak} -body {
     near [measure::falling_edge {0 1e-9 2e-9 3e-9} {1.2 1.2 0.0 0.0}] 1.5e-9 1e-15
+} -result ok
+
+test edge-2 {a signal that rises first is timed at its last fall} -body {
+    near [measure::falling_edge {0 1e-9 2e-9 3e-9 4e-9 5e-9} {0.0 1.2 1.2 1.2 0.0 0.0}] 3.5e-9 1e-15
 } -result ok
 
 # ------------------------------------------------------------------------------
@@ -201,27 +219,33 @@ test fullscale-2 {the ideal full scale follows VT} -body {
     near [expr {[measure::ideal_vc 63 27] * 1e3}] 76.15 0.05
 } -result ok
 
-test command-transfer {the transfer command checks the code column} -body {
-    set text "code vc\n"
-    foreach value [ramp {}] code [list 0 1 2 3 5] {
-        if {$code eq {}} break
-        append text "$code $value\n"
+proc staircase_file {bumps} {
+    set text "time vc\n"
+    set values [ramp $bumps]
+    append text "0 [lindex $values 0]\n"
+    for {set code 0} {$code < 64} {incr code} {
+        set begin [expr {100e-9 + $code * 80e-9}]
+        append text "[expr {$begin + 1e-9}] [lindex $values $code]\n"
+        append text "[expr {$begin + 79e-9}] [lindex $values $code]\n"
     }
-    lindex [run_command transfer [write_file gap.dat $text] 27] 0
-} -result 1
+    return [write_file staircase.dat $text]
+}
 
-test command-transfer-2 {the transfer command prints both figures} -body {
-    set text "code vc\n"
-    set code 0
-    foreach value [ramp {20 0.25}] {
-        append text "$code $value\n"
-        incr code
-    }
-    lassign [run_command transfer [write_file ramp.dat $text] 27] status output
+test command-staircase {the staircase command samples every code} -body {
+    lassign [run_command staircase [staircase_file {20 0.25}] 27 100e-9 80e-9] status output
     regexp {inl_lsb = (\S+)} $output -> inl
     regexp {fs_error_pct = (\S+)} $output -> error
-    list $status [near $inl 0.25 1e-4] [expr {$error < 0.2}]
-} -result {0 ok 1}
+    regexp {vc_code63_mv = (\S+)} $output -> top
+    list $status [near $inl 0.25 1e-4] [expr {$error < 0.2}] [near $top 76.26 0.01]
+} -result {0 ok 1 ok}
+
+test command-staircase-2 {a run shorter than 64 steps fails} -body {
+    lindex [run_command staircase [staircase_file {}] 27 100e-9 90e-9] 0
+} -result 1
+
+test command-staircase-3 {a garbled step fails} -body {
+    lindex [run_command staircase [staircase_file {}] 27 100e-9 80ns] 0
+} -result 1
 
 # ------------------------------------------------------------------------------
 # Weight drift
@@ -235,6 +259,14 @@ test drift-1 {the worse end sets the drift, in either order} -body {
 test command-weight {a missing temperature fails} -body {
     lindex [run_command weight [write_file twotemps.dat "temp weight\n-40 0.9\n27 0.9\n"]] 0
 } -result 1
+
+test command-weight-2 {two sweep tables are read together} -body {
+    set hot [write_file hot.dat "v-sweep temp weight\n27 27 0.90\n56 56 0.895\n85 85 0.88\n"]
+    set cold [write_file cold.dat "temp-sweep weight\n27 0.90\n-6.5 0.905\n-40 0.91\n"]
+    lassign [run_command weight $cold $hot] status output
+    regexp {drift_pct = (\S+)} $output -> drift
+    list $status [near $drift 2.2222 1e-3]
+} -result {0 ok}
 
 # ------------------------------------------------------------------------------
 # Loop gain
@@ -294,6 +326,18 @@ test margin-4 {a reversed probe fails} -body {
 test margin-5 {a loop that never falls through unity fails} -body {
     measure::phase_margin {*}[sweep 1e9 1e3 1e12]
 } -returnCodes error -match glob -result {*does not fall through unity*}
+
+test command-loop {a loop that can't be judged fails after the others print} -body {
+    lassign [sweep 1000.0 1e3 1e6] frequencies reals imaginaries
+    set text "frequency good_tv_re good_tv_im good_ti_re good_ti_im bad_tv_re bad_tv_im bad_ti_re bad_ti_im\n"
+    foreach frequency $frequencies real $reals imaginary $imaginaries {
+        # Ti far above Tv makes the combination equal to Tv.
+        append text "$frequency $real $imaginary 1e12 0 [expr {-$real}] [expr {-$imaginary}] 1e12 0\n"
+    }
+    set path [write_file loops.dat $text]
+    lassign [run_command loop $path good bad] status output
+    list $status [regexp {pm_good_deg = 5[12]\.} $output] [regexp {bad: .*not negative feedback} $output] [regexp {pm_deg} $output]
+} -result {1 1 1 0}
 
 test middlebrook-1 {the double injection combines back to the loop gain} -body {
     set loop {3.0 -4.0}
