@@ -8,11 +8,7 @@
 * loop: Vinj in series from the driving side to the loaded side, then Iinj into
 * the driving side. The voltage ratio is -v(drive)/v(load) and the current ratio
 * -(1 + i(Vinj))/i(Vinj); measure.tcl loop combines them.
-*
-* The output CMFB loop also sets the first-stage common mode, so with it closed
-* the return ratio at the cm1 break is dominated by the CMFB path and is negative
-* at low frequency. The first-stage loop is therefore measured with the CMFB
-* loop held open for AC by Lhold and Chold, which keep its DC operating point.
+
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
@@ -29,14 +25,16 @@ Vinjp  fbp    outp   dc 0  ac 0
 Vinjn  fbn    outn   dc 0  ac 0
 Iinjp  0      outp   dc 0  ac 0
 Iinjn  0      outn   dc 0  ac 0
-Vinjc  cmfbp  cmfbo  dc 0  ac 0
+Vinjc  cmfbi  cmfbo  dc 0  ac 0
 Iinjc  0      cmfbo  dc 0  ac 0
-Lhold  cmfbp  cmfbi  1p
-Chold  cmfbi  0      1e-18
 Vinj1  cm1i   cm1o   dc 0  ac 0
 Iinj1  0      cm1o   dc 0  ac 0
 
 .control
+* Source stepping first, then a transient from 0 V with 1 ns steps: the
+* default transient fallback (100 ns steps) fails on this circuit at the
+* slow and fast corners.
+optran 1 0 1 1n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02
@@ -65,7 +63,7 @@ else
   * Output common-mode loop through the CMFB
   alter @vinjc[acmag] = 1
   ac dec 20 1 1g
-  let ratio = -v(cmfbo)/v(cmfbp)
+  let ratio = -v(cmfbo)/v(cmfbi)
   let cm_tv_re = real(ratio)
   let cm_tv_im = imag(ratio)
   alter @vinjc[acmag] = 0
@@ -76,9 +74,7 @@ else
   let cm_ti_im = imag(ratio)
   alter @iinjc[acmag] = 0
 
-  * First-stage common-mode loop, CMFB held
-  alter @lhold[inductance] = 1e9
-  alter @chold[capacitance] = 1e9
+  * First-stage common-mode loop
   alter @vinj1[acmag] = 1
   ac dec 20 1 1g
   let ratio = -v(cm1o)/v(cm1i)
