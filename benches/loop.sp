@@ -31,10 +31,10 @@ Vinj1  cm1i   cm1o   dc 0  ac 0
 Iinj1  0      cm1o   dc 0  ac 0
 
 .control
-* Source stepping first, then a transient from 0 V with 1 ns steps: the
-* default transient fallback (100 ns steps) fails on this circuit at the
-* slow and fast corners.
-optran 1 0 1 1n 2u 0
+* The operating point comes from a 2 us transient from 0 V with 1 ns steps:
+* source stepping and ngspice's default transient fallback (100 ns steps) both
+* fail on this circuit at the slow and fast corners.
+optran 0 0 0 1n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02

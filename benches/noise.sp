@@ -15,10 +15,10 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
-* Source stepping first, then a transient from 0 V with 1 ns steps: the
-* default transient fallback (100 ns steps) fails on this circuit at the
-* slow and fast corners.
-optran 1 0 1 1n 2u 0
+* The operating point comes from a 2 us transient from 0 V with 1 ns steps:
+* source stepping and ngspice's default transient fallback (100 ns steps) both
+* fail on this circuit at the slow and fast corners.
+optran 0 0 0 1n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02

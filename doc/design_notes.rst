@@ -76,7 +76,17 @@ bench at tt). Two causes were found by removing parts one at a time:
 
 With both, and with the global reltol left at its default of 1e-3 (1e-4 made
 source stepping fail), the operating point converges through source stepping
-in 16 to 30 s. Plain Newton and gmin stepping still fail on this circuit.
+in 16 to 30 s at tt. Plain Newton and gmin stepping still fail on this circuit,
+and at slow_cold, slow_hot and fast_hot source stepping fails too, followed by
+ngspice's default transient fallback (100 ns steps). With source stepping
+first and then a 1 ns transient, the noise bench still found no operating
+point at slow_cold and fast_hot, and the loop bench ran out of its 30 minutes at
+slow_cold (CI run of commit 5d5ccbe). The noise, loop and offset benches now take
+the operating point from a 2 us transient from 0 V with 1 ns steps alone, which
+converged at slow_cold in the noise bench; the weight bench keeps source
+stepping, which converged at every corner there. The transient
+benches start from 0 V on every node (uic) and settle powered down for 500 ns
+before en rises.
 
 2.2 Transfer bench
 ------------------
@@ -94,3 +104,21 @@ for a DC sweep, so this stands as an open item in signoff/pending.
 
 ngspice's meas inside .control does not accept par() expressions; the decks
 compute a vector with let and measure that.
+
+2.4 First-stage common-mode loop
+--------------------------------
+
+The double-injection probe at the cm1o/cm1i break gives a negative return
+ratio at low frequency (-1.6e4 at 1 Hz at tt with the other loops closed, and
+-13.5 with the CMFB loop held open for AC), although the loop's own devices
+form negative feedback. The phase margin of that loop is therefore not judged
+yet, and the loop bench stops after printing the other two (85.6 degrees
+differential, 80.6 degrees CMFB at tt). The cause is open.
+
+2.5 Quad Vce at restart
+-----------------------
+
+When the op-amp restarts at the second wake-up of the function bench, the
+outputs dip before the drivers take over and the quad reaches 1.571 V
+collector-emitter (tt), above the 1.5 V limit of the project's quad_vce row.
+The maximum of the run lies at that restart. Open.
