@@ -111,14 +111,21 @@ compute a vector with let and measure that.
 The double-injection probe at the cm1o/cm1i break gives a negative return
 ratio at low frequency (-1.6e4 at 1 Hz at tt with the other loops closed, and
 -13.5 with the CMFB loop held open for AC), although the loop's own devices
-form negative feedback. The phase margin of that loop is therefore not judged
-yet, and the loop bench stops after printing the other two (85.6 degrees
-differential, 80.6 degrees CMFB at tt). The cause is open.
+form negative feedback. It was negative at tt, slow_cold and slow_hot and
+positive at fast_hot (106.2 degrees of phase margin there) in the CI run of
+commit 1894aaf. The phase margin of that loop is therefore not judged yet, and
+the loop bench stops after printing the other two. The cause is open.
+
+The differential and CMFB margins at tt were 85.6 and 80.6 degrees from the
+source-stepping operating point (commit 5d5ccbe) and 93.0 and 88.7 degrees from
+the 1 ns transient operating point (commit 1894aaf), so the operating point
+that the transient leaves is not exactly the DC one. This is open too.
 
 2.5 Quad Vce at restart
 -----------------------
 
 When the op-amp restarts at the second wake-up of the function bench, the
 outputs dip before the drivers take over and the quad reaches 1.571 V
-collector-emitter (tt), above the 1.5 V limit of the project's quad_vce row.
-The maximum of the run lies at that restart. Open.
+collector-emitter at tt and 1.657 V at fast_hot, above the 1.5 V limit of the
+project's quad_vce row; the maximum of every corner's run lies at that restart
+(3.49 to 3.51 us, CI run of commit 1894aaf). Open.

@@ -73,27 +73,29 @@ every configuration in `signoff/`, and prints the open items:
 ## 4 Results
 
 The figures below come from one run of `signoff run signoff/vicdac.toml` on
-commit 5d5ccbe, in a fresh clone through `.ci/run`, with every cell simulated
-from its xschem netlist (no layout yet). Each figure is the worst over the
-corners listed; the limits are the specification's. Rows not met stand in
-`signoff/pending` with their reasons.
+commit 1894aaf, in a fresh clone through `.ci/run` (760 s on 8 cores), with
+every cell simulated from its xschem netlist (no layout yet). Each figure is
+the worst over the corners listed; the limits are the specification's. Rows
+not met stand in `signoff/pending` with their reasons.
 
-| Row | Limit | Figure | Corners | Status |
+| Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.2 nV/rtHz | tt, slow_hot; no operating point at slow_cold and fast_hot | open |
-| Wake-up, enable to 0.8 mV of final | 1000 ns | 391 ns | all four | met |
-| Phase margin, worse loop | 50 deg | differential 85.6, CMFB 80.6 at tt; 94.3 and 85.6 at slow_hot | first-stage loop not judged | open |
-| Bias start-up, within 1 % | 300 ns | 156 ns | all four | met |
-| Weight drift, -40 and 85 C against 27 C | 5 % | 1.76 % | all four | met |
-| INL, 10 mismatch samples a corner | 0.5 LSB | 0.221 LSB | all four | met |
+| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.2 nV/rtHz | slow_hot, of all four | met |
+| Wake-up, enable to 0.8 mV of final | 1000 ns | 391 ns | slow_hot, of all four | met |
+| Phase margin, worse loop | 50 deg | differential 85.1, CMFB 81.5 deg | fast_hot, of all four | open: first-stage loop judged only at fast_hot (106.2 deg) |
+| Bias start-up, within 1 % | 300 ns | 156 ns | tt, of all four | met |
+| Weight drift, -40 and 85 C against 27 C | 5 % | 1.76 % | slow_cold, of all four | met |
+| INL, 10 mismatch samples a corner | 0.5 LSB | 0.221 LSB | slow_cold, of all four | met |
 | Supply power, 3.3 V, 27 C | 3.2 mW | 1.21 mW | tt | met |
 | Power-down current, vdd and vddd | 1 uA | 0.498 uA | fast_hot | met |
 | Full-scale error against 2 x 2.944 VT | 2 % | 0.70 % | tt | met |
-| Function, worst checkpoint | 5 % of full scale | 1.29 % | all four | met |
-| Quad Vce over the function run (project row) | 1.5 V | 1.657 V | all four | open |
-| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 68.3 uV | tt, slow_hot | stretch |
-| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.53 mV | tt | stretch |
+| Function, worst checkpoint | 5 % of full scale | 1.29 % | slow_cold, of all four | met |
+| Quad Vce over the function run (project row) | 1.5 V | 1.657 V | fast_hot, of all four | open |
+| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 64.8 uV | slow_hot, of all four | met |
+| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 1.17 mV | tt | missed |
 
 The power-down current counts the synthesised sequencer as sg13g2 cells at
 transistor level on vddd, with the 100 MHz clock running; the sequencer alone
-draws about 0.48 uA of it.
+draws about 0.48 uA of it (scratch run at ff, 85 C, 1.32 V). The INL comes from
+a code staircase in a transient, not from a DC sweep (see
+`doc/design_notes.rst`, 2.2).
