@@ -58,6 +58,37 @@ averages from 600 to 900 ns.
   so scripts/gates_to_spice.tcl takes each cell's port order from the kit's
   SPICE netlist.
 
+1.6 Op-amp, CMFB and bias
+-------------------------
+
+These were found in scratch runs of the three cells with an ideal DAC stand-in
+and an RC or quad load, before the channel was assembled.
+
+- Slow wake-up: driver gates clamped to vdd in power-down left 1 V too much on
+  the 2.4 pF Miller capacitors, with only the 10 uA sinks to remove it; the
+  output fell to 1.63 V and the rails took 290 ns. Series PMOS switches now cut
+  the drivers, each driver gate is parked on its own output in power-down, and
+  the release waits for vbn through an internal node (enb): 112 to 151 ns.
+- Slow CMFB start: vcmfb took about 90 ns to reach 1 V. The sinks were halved
+  and the CMFB diode and tail currents raised.
+- Output common mode spread of -15 to +28 mV over corners, from channel-length
+  modulation in L = 1 um sinks at 2 V against their diode at 0.9 V. L = 2 um for
+  both: within +8 mV.
+- vcasn at 2.08 V from one unit diode at 25 times unit density. Four units in
+  parallel: 1.30 to 1.49 V.
+- Folding cascode margin of 7 mV at fast_hot. Wider vcp diode and folding
+  cascodes: 0.08 V or more at every corner.
+- First-stage common mode 53 mV off once the sinks were cut, because the folding
+  mirror ratio no longer matched. The mirror diode was widened from 3.5 to
+  4.45 um.
+- Output common-mode sigma of 8.8 mV in mismatch, from the replica, the
+  first-stage detector and the CMFB pair. Larger devices there: 3.7 to 4.2 mV.
+- Differential phase margin of 46.5 degrees at fast_hot with the quad after the
+  drivers went to L = 2 um. Drivers back to 1 um, Rz from 5.2 to 6.3 kohm and Cc
+  from 2.4 to 2.9 pF: 79 degrees or more.
+- CMFB phase margin of 36 to 41 degrees, because mirroring the second half of
+  the CMFB pair tripled the gain. That mirror was dropped.
+
 2 Channel simulation
 ====================
 
