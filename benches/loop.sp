@@ -9,7 +9,6 @@
 * the driving side. The voltage ratio is -v(drive)/v(load) and the current ratio
 * -(1 + i(Vinj))/i(Vinj); measure.tcl loop combines them.
 
-
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
 .include include/static_inputs.spice

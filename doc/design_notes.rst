@@ -130,11 +130,22 @@ therefore steps the code every 60 ns in a transient and samples each code 56 ns
 into its step, about eight closed-loop time constants. The specification asks
 for a DC sweep, so this stands as an open item in signoff/pending.
 
-2.3 Measures in control blocks
-------------------------------
+2.3 Control blocks and bench measures
+-------------------------------------
 
-ngspice's meas inside .control does not accept par() expressions; the decks
-compute a vector with let and measure that.
+- ngspice's meas inside .control does not accept par() expressions; the decks
+  compute a vector with let and measure that.
+- In .control, < and > are read as redirection, so a comparison such as
+  (vcm_low < 1.98) gave no vector. The decks use lt and gt.
+- The first noise deck named the supply as the noise input; with no AC value
+  ngspice aborted the noise analysis. A separate source with ac 1 now serves.
+- The start-up measure first took each rail's value at the end of the run as
+  final, so the CMFB and first-stage rails moved again at unmute and gave
+  311 ns at tt. It now judges each rail only up to the fall of mute, from the
+  last sample before it: 156 ns at tt.
+- The loop sweep started at 1 kHz, where the loops' dominant poles had already
+  turned the phase past -45 degrees and the sign check refused them; it now
+  starts at 1 Hz.
 
 2.4 First-stage common-mode loop
 --------------------------------
