@@ -42,18 +42,18 @@ C {devices/lab_pin.sym} 40 90 0 0 {name=l6 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 80 120 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 90 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {144 um2 for 0.6 mV offset sigma and low 1/f noise} 190 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 200 0 0 {name=MTC l=0.5u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 200 0 0 {name=MTC l=2u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 170 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l10 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 80 230 0 1 {name=l11 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 80 200 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {tail cascode} 190 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 310 0 0 {name=MT l=1u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {L=2u tail cascode keeps input CM off o1} 190 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 310 0 0 {name=MT l=4u w=92u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 280 0 1 {name=l13 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 40 310 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 80 340 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 310 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {28 uA tail} 190 300 0 0 0.25 0.25 {}
+T {60 uA tail, L=4u for high output resistance} 190 300 0 0 0.25 0.25 {}
 T {Folded cascode, side a} 1100 -130 0 0 0.4 0.4 {}
 L 4 1100 -100 1560 -100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -20 0 0 {name=MFA l=1u w=19u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
