@@ -3,10 +3,13 @@
 * function.sp  Channel transient with the sequencer in the loop
 * ==============================================================================
 
-* Sequence: en rises at 0.5 us with code 63, the code steps to 10 at 1.95 us,
-* en falls at 2.95 us and rises again at 3.45 us. measure.tcl function compares Vc
-* with its ideal value at the checkpoints of the bench's post command, where
-* mute and power-down count as 0 V.
+* Sequence: en rises at 0.5 us with code 63 and the code steps to 10 at 1.6 us.
+* en falls at 2.3 us and rises again 150 ns later, shorter than the mute hold,
+* then falls in the middle of that hold at 2.6 us. After 1.5 us of power-down,
+* long enough for the bias rails and the parked outputs to discharge, en rises
+* again at 4.1 us. measure.tcl function compares Vc with its ideal value at the
+* checkpoints of the bench's post command, where mute and power-down count as
+* 0 V.
 * The run starts from 0 V on every node (uic) and settles powered down before
 * en rises, because no operating-point search converges on the whole channel
 * with the quad load at every corner.
@@ -21,13 +24,14 @@
 * Stimulus
 * ------------------------------------------------------------------------------
 
-Ven     en_drive     0  PWL(0 0 500n 0 500.1n {vddd} 2.95u {vddd} 2.9501u 0 3.45u 0 3.4501u {vddd})
-Vcode5  code5_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
-Vcode4  code4_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
+Ven     en_drive     0  PWL(0 0 500n 0 500.1n {vddd} 2.3u {vddd} 2.3001u 0 2.45u 0 2.4501u {vddd}
++                          2.6u {vddd} 2.6001u 0 4.1u 0 4.1001u {vddd})
+Vcode5  code5_drive  0  PWL(0 {vddd} 1.6u {vddd} 1.6001u 0)
+Vcode4  code4_drive  0  PWL(0 {vddd} 1.6u {vddd} 1.6001u 0)
 Vcode3  code3_drive  0  {vddd}
-Vcode2  code2_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
+Vcode2  code2_drive  0  PWL(0 {vddd} 1.6u {vddd} 1.6001u 0)
 Vcode1  code1_drive  0  {vddd}
-Vcode0  code0_drive  0  PWL(0 {vddd} 1.95u {vddd} 1.9501u 0)
+Vcode0  code0_drive  0  PWL(0 {vddd} 1.6u {vddd} 1.6001u 0)
 
 Ren     en_drive     en     2k
 Rcode5  code5_drive  code5  2k
@@ -43,16 +47,18 @@ Xdut    vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn vcemax
-tran 0.2n 4.45u 0 1n uic
+tran 0.2n 5u 0 1n uic
 let vc = v(outp) - v(outn)
-let vc_mv = vc*1e3
-meas tran vc_held_mv   find vc_mv at=0.75u
-meas tran vc_code63_mv find vc_mv at=1.85u
-meas tran vc_code10_mv find vc_mv at=2.85u
-meas tran vc_off_mv    find vc_mv at=3.35u
-meas tran vc_again_mv  find vc_mv at=4.4u
-meas tran vce_max_v max v(vcemax) from=400n to=4.45u
+let vcm_mv = ((v(outp) + v(outn))/2 - 2.0)*1e3
+meas tran vcm_high_mv max vcm_mv from=500n to=5u
+meas tran vcm_low_mv  min vcm_mv from=500n to=5u
+let above = abs(vcm_high_mv)
+let below = abs(vcm_low_mv)
+let vcm_excursion_mv = (above gt below)*above + (above le below)*below
+print vcm_excursion_mv
+meas tran vce_max_v max v(vcemax) from=400n to=5u
 set wr_singlescale
 set wr_vecnames
-wrdata function.dat vc
+let vcm = (v(outp) + v(outn))/2
+wrdata function.dat vc vcm
 .endc

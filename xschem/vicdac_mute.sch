@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {========================================================
-vicdac_mute.sch  Output mute and power-down parking switches
+vicdac_mute.sch  Output mute and parking switches
 ========================================================} -400 -560 0 0 0.4 0.4 {}
 T {Ports} -400 -420 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -380 0 0 {name=p1 lab=vdd}
@@ -99,3 +99,58 @@ C {lab_pin.sym} 1140 -120 0 0 {name=l31 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1180 -90 2 0 {name=l32 sig_type=std_logic lab=vcm_ref}
 C {lab_pin.sym} 1180 -120 2 0 {name=l33 sig_type=std_logic lab=vss}
 T {same as MPN} 1280 -130 0 0 0.2 0.2 {layer=8}
+T {Parking switches, mute} 1700 -420 0 0 0.3 0.3 {}
+T {Hold the outputs on vcm_ref through the mute hold,
+while the op-amp and the CMFB start.} 1700 -390 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1760 -260 0 0 {name=MPPM
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -230 2 0 {name=l34 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1740 -260 0 0 {name=l35 sig_type=std_logic lab=muteb}
+C {lab_pin.sym} 1780 -290 2 0 {name=l36 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 1780 -260 2 0 {name=l37 sig_type=std_logic lab=vdd}
+T {as MPP, halves the park resistance} 1880 -270 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1760 -120 0 0 {name=MPNM
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1780 -150 2 0 {name=l38 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1740 -120 0 0 {name=l39 sig_type=std_logic lab=mute}
+C {lab_pin.sym} 1780 -90 2 0 {name=l40 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 1780 -120 2 0 {name=l41 sig_type=std_logic lab=vss}
+T {as MPN} 1880 -130 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -260 0 0 {name=MNPM
+l=0.45u
+w=10u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 -230 2 0 {name=l42 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2240 -260 0 0 {name=l43 sig_type=std_logic lab=muteb}
+C {lab_pin.sym} 2280 -290 2 0 {name=l44 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 2280 -260 2 0 {name=l45 sig_type=std_logic lab=vdd}
+T {same as MPPM} 2380 -270 0 0 0.2 0.2 {layer=8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 -120 0 0 {name=MNNM
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2280 -150 2 0 {name=l46 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2240 -120 0 0 {name=l47 sig_type=std_logic lab=mute}
+C {lab_pin.sym} 2280 -90 2 0 {name=l48 sig_type=std_logic lab=vcm_ref}
+C {lab_pin.sym} 2280 -120 2 0 {name=l49 sig_type=std_logic lab=vss}
+T {same as MPNM} 2380 -130 0 0 0.2 0.2 {layer=8}
