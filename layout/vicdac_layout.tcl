@@ -1,0 +1,516 @@
+# ==============================================================================
+# vicdac_layout.tcl  Op-amp and CMFB layouts from kit devices
+# ==============================================================================
+
+# Every coordinate is in Magic's internal unit of 5 nm; the tables are in um.
+snap internal
+units internal
+drc off
+
+proc um {value} { return [expr {int(round($value * 200))}] }
+
+# ------------------------------------------------------------------------------
+# Devices of vicdac_tia
+# ------------------------------------------------------------------------------
+
+# MOS rows give total width, length, fingers and the nets {d g s}; resistors and
+# MIM capacitors give w, l and the nets {top bottom}. A MIM's top plate is its
+# first net. Each half of the input pair is drawn as two quadrants.
+set tia_devices {
+    M1A_1  nmos  48     1.5   6  {fa     sump   tail}
+    M1A_2  nmos  48     1.5   6  {fa     sump   tail}
+    M1B_1  nmos  48     1.5   6  {fb     sumn   tail}
+    M1B_2  nmos  48     1.5   6  {fb     sumn   tail}
+    DQ1    nmos  8      1.5   1  {vss    vss    vss}
+    DQ2    nmos  8      1.5   1  {vss    vss    vss}
+    DQ3    nmos  8      1.5   1  {vss    vss    vss}
+    DQ4    nmos  8      1.5   1  {vss    vss    vss}
+    MTC    nmos  30     0.5   3  {tail   vcn    t1}
+    MT     nmos  30     1     3  {t1     vbn    vss}
+    MNCA   nmos  6.25   0.5   1  {o1a    vcn    na}
+    MNA    nmos  12.5   2     2  {na     vbn    vss}
+    MNCB   nmos  6.25   0.5   1  {o1b    vcn    nb}
+    MNB    nmos  12.5   2     2  {nb     vbn    vss}
+    MDXA   nmos  10     4     1  {vdd    o1a    da}
+    MDRA   nmos  10     4     1  {cm1o   vref1  da}
+    MDTA   nmos  10     2     1  {da     vbn    vss}
+    MDXB   nmos  10     4     1  {vdd    o1b    db}
+    MDRB   nmos  10     4     1  {cm1o   vref1  db}
+    MDTB   nmos  10     2     1  {db     vbn    vss}
+    MRC    nmos  10     1     1  {vref1  vcn    r1}
+    MRN    nmos  10     2     1  {r1     vbn    vss}
+    MSA    nmos  15.5   2     2  {outn   vcmfb  vss}
+    MSB    nmos  15.5   2     2  {outp   vcmfb  vss}
+    MEN    nmos  0.5    1     1  {enb    vbn    vss}
+    MXNA   nmos  4      0.5   1  {o1a    enb    outn}
+    MXNB   nmos  4      0.5   1  {o1b    enb    outp}
+    MFA    pmos  19     1     2  {fa     cm1i   vdd}
+    MFCA   pmos  20     0.5   2  {o1a    vcp    fa}
+    MFB    pmos  19     1     2  {fb     cm1i   vdd}
+    MFCB   pmos  20     0.5   2  {o1b    vcp    fb}
+    MDIO   pmos  4.45   1     1  {cm1o   cm1o   vdd}
+    MREP   pmos  5      1     1  {vref1  vref1  vdd}
+    MXSA   pmos  20     0.45  2  {sa     enb    vdd}
+    MOA    pmos  38     1     4  {outn   o1a    sa}
+    MXSB   pmos  20     0.45  2  {sb     enb    vdd}
+    MOB    pmos  38     1     4  {outp   o1b    sb}
+    MXE    pmos  2      0.5   1  {enb    pdb    vdd}
+    MXC    pmos  2      0.5   1  {cm1o   pdb    vdd}
+    CCA    cmim  44     44    1  {o1a    za}
+    CCB    cmim  44     44    1  {o1b    zb}
+    CFP    cmim  20     20    1  {fbp    sump}
+    CFN    cmim  20     20    1  {fbn    sumn}
+    RZA    rppd  1      24    1  {za     outn}
+    RZB    rppd  1      24    1  {zb     outp}
+    DR1    rppd  1      2.35  1  {vss    vss}
+    DR2    rppd  1      2.35  1  {vss    vss}
+    RFP1   rppd  1      2.35  1  {sump   rfp1}
+    RFP2   rppd  1      2.35  1  {rfp2   rfp1}
+    RFP3   rppd  1      2.35  1  {rfp2   rfp3}
+    RFP4   rppd  1      2.35  1  {rfp4   rfp3}
+    RFP5   rppd  1      2.35  1  {rfp4   rfp5}
+    RFP6   rppd  1      2.35  1  {rfp6   rfp5}
+    RFP7   rppd  1      2.35  1  {rfp6   rfp7}
+    RFP8   rppd  1      2.35  1  {rfp8   rfp7}
+    RFP9   rppd  1      2.35  1  {rfp8   fbp}
+    RFN1   rppd  1      2.35  1  {sumn   rfn1}
+    RFN2   rppd  1      2.35  1  {rfn2   rfn1}
+    RFN3   rppd  1      2.35  1  {rfn2   rfn3}
+    RFN4   rppd  1      2.35  1  {rfn4   rfn3}
+    RFN5   rppd  1      2.35  1  {rfn4   rfn5}
+    RFN6   rppd  1      2.35  1  {rfn6   rfn5}
+    RFN7   rppd  1      2.35  1  {rfn6   rfn7}
+    RFN8   rppd  1      2.35  1  {rfn8   rfn7}
+    RFN9   rppd  1      2.35  1  {rfn8   fbn}
+}
+
+# Rows from bottom to top, each with its tie: ptap and nwell rings for thick
+# oxide devices, sub for resistors, none for capacitors alone.
+set tia_rows {
+    {none   CFP CFN}
+    {sub    DR1 RFP1 RFN1 RFP2 RFN2 RFP3 RFN3 RFP4 RFN4 RFP5 RFN5 RFP6 RFN6
+            RFP7 RFN7 RFP8 RFN8 RFP9 RFN9 DR2}
+    {ptap   DQ3 M1B_2 M1A_2 DQ4}
+    {ptap   DQ1 M1A_1 M1B_1 DQ2}
+    {ptap   MTC MT}
+    {ptap   MRC MDXA MDRA MDTA MDTB MDRB MDXB MRN}
+    {ptap   MEN MXNA MSA MSB MXNB}
+    {ptap   MNCA MNA MNB MNCB}
+    {nwell  MDIO MXE MFCA MFA MFB MFCB MXC MREP}
+    {nwell  MOA MXSA MXSB MOB}
+    {sub    RZA CCA CCB RZB}
+}
+
+set tia_ports {vdd vss sump sumn fbp fbn outp outn vcmfb cm1o cm1i pd pdb vbn vcn vcp}
+
+# ------------------------------------------------------------------------------
+# Devices of vicdac_cmfb
+# ------------------------------------------------------------------------------
+
+# Each sense resistor is four segments of 15 um in series.
+set cmfb_devices {
+    M1_1   nmos  40     2     4  {c1     sense    ct}
+    M1_2   nmos  40     2     4  {c1     sense    ct}
+    M2_1   nmos  40     2     4  {c2     vcm_ref  ct}
+    M2_2   nmos  40     2     4  {c2     vcm_ref  ct}
+    DP1    nmos  10     2     1  {vss    vss      vss}
+    DP2    nmos  10     2     1  {vss    vss      vss}
+    DP3    nmos  10     2     1  {vss    vss      vss}
+    DP4    nmos  10     2     1  {vss    vss      vss}
+    MTC    nmos  14     0.5   2  {ct     vcn      ct1}
+    MT     nmos  14     1     2  {ct1    vbn      vss}
+    MN     nmos  2      2     1  {vcmfb  vcmfb    vss}
+    MX1    nmos  2      0.5   1  {vcmfb  pd       vss}
+    MP1    pmos  6      4     1  {c1     c1       vdd}
+    MP2    pmos  6      4     1  {c2     c2       vdd}
+    MP3    pmos  3      4     1  {vcmfb  c1       vdd}
+    MX2    pmos  2      0.5   1  {c1     pdb      vdd}
+    CSP    cmim  20     20    1  {outp   sense}
+    CSN    cmim  20     20    1  {outn   sense}
+    DS1    rppd  0.5    15    1  {vss    vss}
+    DS2    rppd  0.5    15    1  {vss    vss}
+    RSP1   rppd  0.5    15    1  {outp   rsp1}
+    RSP2   rppd  0.5    15    1  {rsp2   rsp1}
+    RSP3   rppd  0.5    15    1  {rsp2   rsp3}
+    RSP4   rppd  0.5    15    1  {sense  rsp3}
+    RSN1   rppd  0.5    15    1  {outn   rsn1}
+    RSN2   rppd  0.5    15    1  {rsn2   rsn1}
+    RSN3   rppd  0.5    15    1  {rsn2   rsn3}
+    RSN4   rppd  0.5    15    1  {sense  rsn3}
+}
+
+set cmfb_rows {
+    {none   CSP CSN}
+    {sub    DS1 RSP1 RSN1 RSP2 RSN2 RSP3 RSN3 RSP4 RSN4 DS2}
+    {ptap   DP3 M2_2 M1_2 DP4}
+    {ptap   DP1 M1_1 M2_1 DP2}
+    {ptap   MX1 MTC MT MN}
+    {nwell  MP3 MP1 MP2 MX2}
+}
+
+set cmfb_ports {vdd vss outp outn vcm_ref vcmfb pd pdb vbn vcn}
+
+# ------------------------------------------------------------------------------
+# Drawing rules
+# ------------------------------------------------------------------------------
+
+set rule(gap)        [um 0.8]   ;# between device cells in a row
+set rule(margin)     [um 0.8]   ;# devices to the inner edge of their ring
+set rule(ring)       [um 0.4]
+set rule(well)       [um 0.7]   ;# nwell beyond its ring
+set rule(pitch)      [um 0.7]   ;# channel tracks
+set rule(track)      [um 0.3]
+set rule(drop)       [um 0.2]
+set rule(via)        [um 0.3]
+set rule(clear)      [um 0.6]   ;# free space between channels and rings
+set rule(trunk)      [um 0.3]
+set rule(supply)     [um 1.0]   ;# vdd and vss trunks
+set rule(trunkspace) [um 0.6]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x - $half + $size}] [expr {$y - $half + $size}]
+}
+
+# The box must be set in a freshly loaded cell before findlabel can move it.
+proc label_at {cellname name} {
+    load $cellname
+    box values 0 0 0 0
+    findlabel $name
+    lassign [box values] x y
+    return [list $x $y]
+}
+
+# ------------------------------------------------------------------------------
+# Device cells and their terminals
+# ------------------------------------------------------------------------------
+
+# The generators are asked once for each set of parameters.
+proc generate {device args} {
+    global generated
+    if {![info exists generated([list $device {*}$args])]} {
+        set generated([list $device {*}$args]) \
+            [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    return $generated([list $device {*}$args])
+}
+
+# Each terminal is {net side x y layer}: side is up or down, the channel that
+# the terminal is wired to, and layer is the metal of its vertical drop. The
+# gates of a MOS are joined in the channel above it, because the generator's
+# gate strap sits 0.15 um from the source and drain Metal2 (M2.b).
+proc make_device {kind w l nf nets} {
+    switch $kind {
+        nmos - pmos {
+            set finger [expr {double($w) / $nf}]
+            set cellname [generate sg13_hv_$kind \
+                w $finger l $l nf $nf guard 0 topc 1 botc 0 conn_gates 0]
+            lassign $nets drain gate source
+            set pitch [um [expr {$l + 0.38}]]
+            set terminals {}
+            set y [lindex [label_at $cellname [expr {$nf == 1 ? "D" : "D0"}]] 1]
+            for {set i 0} {$i <= $nf} {incr i} {
+                set x [expr {round(($i - $nf / 2.0) * $pitch)}]
+                set net [expr {$i % 2 ? $source : $drain}]
+                lappend terminals [list $net down $x $y m2]
+            }
+            set y [lindex [label_at $cellname [expr {$nf == 1 ? "G" : "G0"}]] 1]
+            for {set i 0} {$i < $nf} {incr i} {
+                set x [expr {round(($i + 0.5 - $nf / 2.0) * $pitch)}]
+                lappend terminals [list $gate up $x $y m2]
+            }
+        }
+        rppd {
+            set cellname [generate rppd \
+                w $w l $l guard 0 bar 0]
+            lassign [label_at $cellname R1] x y
+            set terminals [list [list [lindex $nets 0] up $x $y m2]]
+            lassign [label_at $cellname R2] x y
+            lappend terminals [list [lindex $nets 1] down $x $y m2]
+        }
+        cmim {
+            set cellname [generate cap_cmim w $w l $l]
+            load $cellname
+            select top cell
+            lassign [box values] x1 y1 x2 y2
+            set top [expr {$y2 + [um 1.2]}]
+            set bottom [expr {$y1 - [um 0.8]}]
+            set terminals [list [list [lindex $nets 0] up 0 $top m4] \
+                [list [lindex $nets 1] down 0 $bottom m4]]
+        }
+    }
+    load $cellname
+    select top cell
+    return [list $cellname [box values] $terminals]
+}
+
+# The MIM plates are brought out beside the capacitor: the bottom plate on a
+# Metal5 tab below it, the top plate on a TopMetal1 tab above it, each down to
+# Metal4.
+proc cap_tabs {x y bbox} {
+    lassign $bbox x1 y1 x2 y2
+    set bottom [expr {$y + $y1 - [um 0.8]}]
+    rect m5 [expr {$x - [um 0.5]}] [expr {$bottom - [um 0.5]}] \
+        [expr {$x + [um 0.5]}] [expr {$y + $y1 + 10}]
+    square via4 $x $bottom [um 0.4]
+    set top [expr {$y + $y2 + [um 1.2]}]
+    rect m6 [expr {$x - [um 1.0]}] $y [expr {$x + [um 1.0]}] [expr {$top + [um 0.9]}]
+    square via5 $x $top [um 0.9]
+    square via4 $x $top [um 0.4]
+}
+
+# ------------------------------------------------------------------------------
+# Channels
+# ------------------------------------------------------------------------------
+
+# Left-edge packing of the nets of one channel onto tracks. A net that has a
+# trunk runs to the right edge of the cell.
+proc pack {terminals trunks} {
+    global rule
+    set spans {}
+    foreach net [lsort -unique [lmap t $terminals {lindex $t 0}]] {
+        set xs [lmap t $terminals {
+            if {[lindex $t 0] ne $net} continue
+            lindex $t 2
+        }]
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [expr {$net in $trunks ? 1e12 : [tcl::mathfunc::max {*}$xs]}]
+        lappend spans [list $net $low $high]
+    }
+    set ends {}
+    set tracks {}
+    foreach span [lsort -integer -index 1 $spans] {
+        lassign $span net low high
+        set index 0
+        while {$index < [llength $ends] &&
+               [lindex $ends $index] + [um 0.9] > $low} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $index $high
+        }
+        dict set tracks $net $index
+    }
+    return [list $tracks [llength $ends]]
+}
+
+# Draws the drops of one channel and records its tracks for the trunks.
+proc wire_channel {terminals tracks side edge} {
+    global rule wires
+    set sign [expr {$side eq "down" ? -1 : 1}]
+    foreach terminal $terminals {
+        lassign $terminal net - x y layer
+        set track [expr {$edge + $sign * ([um 0.8] + [dict get $tracks $net] * $rule(pitch))}]
+        set width [expr {$layer eq "m2" ? $rule(drop) : $rule(track)}]
+        set half [expr {$width / 2}]
+        rect $layer [expr {$x - $half}] [expr {min($y, $track)}] \
+            [expr {$x - $half + $width}] [expr {max($y, $track)}]
+        square [expr {$layer eq "m2" ? "via2" : "via3"}] $x $track $rule(via)
+        dict lappend wires $net [list $track $x]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+proc ring {tie x1 y1 x2 y2} {
+    global rule
+    set contact [dict get {ptap hvpsc nwell hvnsc sub psc} $tie]
+    set w $rule(ring)
+    if {$tie eq "nwell"} {
+        rect nwell [expr {$x1 - $rule(well)}] [expr {$y1 - $rule(well)}] \
+            [expr {$x2 + $rule(well)}] [expr {$y2 + $rule(well)}]
+    }
+    rect $contact $x1 $y1 $x2 [expr {$y1 + $w}]
+    rect $contact $x1 [expr {$y2 - $w}] $x2 $y2
+    rect $contact $x1 $y1 [expr {$x1 + $w}] $y2
+    rect $contact [expr {$x2 - $w}] $y1 $x2 $y2
+    square via1 [expr {$x1 + $w / 2}] [expr {$y1 + $w / 2}] $w
+}
+
+# Lays out one row and its two channels above the height y; returns the height
+# reached.
+proc draw_row {row y} {
+    global rule cells trunks wires
+    set tie [lindex $row 0]
+    set names [lrange $row 1 end]
+
+    # Row extent
+    set width 0
+    set height 0
+    foreach name $names {
+        lassign [lindex [dict get $cells $name] 1] x1 y1 x2 y2
+        incr width [expr {$x2 - $x1 + $rule(gap)}]
+        set height [expr {max($height, $y2 - $y1)}]
+    }
+    set inset [expr {$tie eq "none" ? 0 : $rule(margin) + $rule(ring)}]
+    set width [expr {$width - $rule(gap) + 2 * $inset}]
+    set height [expr {$height + 2 * $inset}]
+    set left [expr {-$width / 2}]
+
+    # Terminals at their places, with the centre line at height 0
+    set x [expr {$left + $inset}]
+    set places {}
+    set terminals {up {} down {}}
+    foreach name $names {
+        lassign [dict get $cells $name] cellname bbox pins
+        lassign $bbox x1 y1 x2 y2
+        set origin [expr {$x - $x1}]
+        set lift [expr {-($y1 + $y2) / 2}]
+        lappend places $name $cellname $origin $lift $bbox
+        foreach pin $pins {
+            lassign $pin net side px py layer
+            dict lappend terminals $side \
+                [list $net $side [expr {$origin + $px}] [expr {$lift + $py}] $layer]
+        }
+        incr x [expr {$x2 - $x1 + $rule(gap)}]
+    }
+    set half [expr {$height / 2}]
+    if {$tie ne "none"} {
+        set supply [expr {$tie eq "nwell" ? "vdd" : "vss"}]
+        dict lappend terminals down [list $supply down \
+            [expr {$left + $rule(ring) / 2}] [expr {-$half + $rule(ring) / 2}] m2]
+    }
+
+    # Channel below, then the row, then the channel above
+    lassign [pack [dict get $terminals down] $trunks] below count
+    set bottom [expr {$y + $rule(clear) + $count * $rule(pitch) + [um 0.5]}]
+    set centre [expr {$bottom + $half}]
+    foreach {name cellname origin lift bbox} $places {
+        box values $origin [expr {$centre + $lift}] $origin [expr {$centre + $lift}]
+        getcell $cellname child 0 0
+        identify $name
+        if {[string match cap_cmim* $cellname]} {
+            cap_tabs $origin [expr {$centre + $lift}] $bbox
+        }
+    }
+    if {$tie ne "none"} {
+        ring $tie $left $bottom [expr {$left + $width}] [expr {$bottom + $height}]
+    }
+    set shifted [lmap t [dict get $terminals down] {
+        lset t 3 [expr {[lindex $t 3] + $centre}]
+    }]
+    wire_channel $shifted $below down $bottom
+
+    lassign [pack [dict get $terminals up] $trunks] above count
+    set top [expr {$bottom + $height}]
+    set shifted [lmap t [dict get $terminals up] {
+        lset t 3 [expr {[lindex $t 3] + $centre}]
+    }]
+    wire_channel $shifted $above up $top
+    return [expr {$top + [um 0.5] + $count * $rule(pitch) + $rule(clear)}]
+}
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+proc draw_cell {name devices rows ports} {
+    global rule cells trunks wires
+
+    # Device cells
+    set cells {}
+    set sides {}
+    foreach {device kind w l nf nets} $devices {
+        dict set cells $device [make_device $kind $w $l $nf $nets]
+    }
+
+    # Nets that leave their channel, or are ports, get a vertical trunk
+    set index 0
+    foreach row $rows {
+        set tie [lindex $row 0]
+        foreach device [lrange $row 1 end] {
+            foreach pin [lindex [dict get $cells $device] 2] {
+                dict lappend sides [lindex $pin 0] "$index [lindex $pin 1]"
+            }
+        }
+        if {$tie ne "none"} {
+            dict lappend sides [expr {$tie eq "nwell" ? "vdd" : "vss"}] "$index down"
+        }
+        incr index
+    }
+    set trunks $ports
+    dict for {net channels} $sides {
+        if {[llength [lsort -unique $channels]] > 1 && $net ni $trunks} {
+            lappend trunks $net
+        }
+    }
+
+    # Rows
+    cellname create $name
+    load $name
+    set wires {}
+    set y 0
+    set right 0
+    foreach row $rows {
+        set y [draw_row $row $y]
+    }
+    select top cell
+    set right [lindex [box values] 2]
+
+    # Tracks out to the trunks, and the trunks with their port labels
+    set x [expr {$right + [um 2.0]}]
+    foreach net $trunks {
+        set width [expr {$net in {vdd vss} ? $rule(supply) : $rule(trunk)}]
+        set centre [expr {$x + $width / 2}]
+        set ys {}
+        foreach wire [expr {[dict exists $wires $net] ? [dict get $wires $net] : {}}] {
+            lappend ys [lindex $wire 0]
+        }
+        foreach track [lsort -unique -integer $ys] {
+            set xs [lmap wire [dict get $wires $net] {
+                if {[lindex $wire 0] != $track} continue
+                lindex $wire 1
+            }]
+            set low [expr {[tcl::mathfunc::min {*}$xs] - $rule(via) / 2}]
+            rect m3 $low [expr {$track - $rule(track) / 2}] \
+                [expr {$x + $width}] [expr {$track + $rule(track) / 2}]
+            rect via3 $x [expr {$track - $rule(via) / 2}] \
+                [expr {$x + $width}] [expr {$track + $rule(via) / 2}]
+        }
+        set low [expr {[llength $ys] ? [tcl::mathfunc::min {*}$ys] : 0}]
+        set high [expr {[llength $ys] ? [tcl::mathfunc::max {*}$ys] : 0}]
+        set high [expr {max($high, $low + [um 2.0])}]
+        rect m4 $x [expr {$low - $rule(via) / 2}] [expr {$x + $width}] \
+            [expr {$high + $rule(via) / 2}]
+        if {$net in $ports} {
+            box values $x $high [expr {$x + $width}] [expr {$high + $rule(via) / 2}]
+            label $net c m4
+            port make [expr {[lsearch $ports $net] + 1}]
+        }
+        incr x [expr {$width + $rule(trunkspace)}]
+    }
+
+    # Tracks of nets without a trunk
+    dict for {net list} $wires {
+        if {$net in $trunks} continue
+        foreach track [lsort -unique -integer [lmap wire $list {lindex $wire 0}]] {
+            set xs [lmap wire $list {
+                if {[lindex $wire 0] != $track} continue
+                lindex $wire 1
+            }]
+            rect m3 [expr {[tcl::mathfunc::min {*}$xs] - $rule(via) / 2}] \
+                [expr {$track - $rule(track) / 2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + $rule(via) / 2}] \
+                [expr {$track + $rule(track) / 2}]
+        }
+    }
+
+    select top cell
+    property FIXED_BBOX [box values]
+    gds write build/layout/$name.gds
+}
+
+file mkdir build/layout
+draw_cell vicdac_tia  $tia_devices  $tia_rows  $tia_ports
+draw_cell vicdac_cmfb $cmfb_devices $cmfb_rows $cmfb_ports
+quit -noprompt
