@@ -32,10 +32,15 @@ Xbias  vdd vss iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
 Xdac   vdd vss iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 +      mute_h muteb_h sump sumn vicdac_dac
 
-Xtia   vdd vss sump sumn fbp fbn outp outn cmfbi cm1o cm1i pd_h pdb_h
+Xtia   vdd_tia vss sump sumn fbp fbn outp outn cmfbi cm1o cm1i pd_h pdb_h
 +      vbn vcn vcp vicdac_tia
 
-Xcmfb  vdd vss outp outn vcm_ref cmfbo pd_h pdb_h vbn vcn vicdac_cmfb
+Xcmfb  vdd_cmfb vss outp outn vcm_ref cmfbo pd_h pdb_h vbn vcn vicdac_cmfb
+
+* The op-amp and the CMFB draw their supply through 0 V sources, so a bench
+* can read each block's current as i(v.xdut.vtia) and i(v.xdut.vcmfb).
+Vtia   vdd  vdd_tia   0
+Vcmfb  vdd  vdd_cmfb  0
 
 Xmute  vdd vss outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
 
