@@ -85,19 +85,15 @@ set tia_devices {
 }
 
 # Rows from bottom to top, each with its tie: ptap and nwell rings for thick
-# oxide devices, sub for resistors, none for capacitors alone.
+# oxide devices, sub for resistors, none for capacitors alone. Rows are centred,
+# so the input-pair quadrants line up when the devices beside them mirror.
 set tia_rows {
-    {none   CFP CFN}
-    {sub    DR1 RFP1 RFN1 RFP2 RFN2 RFP3 RFN3 RFP4 RFN4 RFP5 RFN5 RFP6 RFN6
-            RFP7 RFN7 RFP8 RFN8 RFP9 RFN9 DR2}
-    {ptap   DQ3 M1B_2 M1A_2 DQ4}
-    {ptap   DQ1 M1A_1 M1B_1 DQ2}
-    {ptap   MTC MT}
-    {ptap   MRC MDXA MDRA MDTA MDTB MDRB MDXB MRN}
-    {ptap   MEN MXNA MSA MSB MXNB}
-    {ptap   MNCA MNA MNB MNCB}
-    {nwell  MDIO MXE MFCA MFA MFB MFCB MXC MREP}
-    {nwell  MOA MXSA MXSB MOB}
+    {sub    CFP DR1 RFP1 RFN1 RFP2 RFN2 RFP3 RFN3 RFP4 RFN4 RFP5 RFN5 RFP6 RFN6
+            RFP7 RFN7 RFP8 RFN8 RFP9 RFN9 DR2 CFN}
+    {ptap   MDXA MDRA DQ3 M1B_2 M1A_2 DQ4 MDRB MDXB}
+    {ptap   MDTA DQ1 M1A_1 M1B_1 DQ2 MDTB}
+    {ptap   MTC MNCA MNA MNB MNCB MXNA MSA MSB MXNB MRC MRN MEN MT}
+    {nwell  MOA MXSA MDIO MXE MFCA MFA MFB MFCB MXC MREP MXSB MOB}
     {sub    RZA CCA CCB RZB}
 }
 
@@ -158,7 +154,9 @@ set rule(gap)        [um 0.8]   ;# between device cells in a row
 set rule(margin)     [um 0.8]   ;# devices to the inner edge of their ring
 set rule(ring)       [um 0.4]
 set rule(well)       [um 0.7]   ;# nwell beyond its ring
+set rule(offset)     [um 0.8]   ;# first track from the row
 set rule(pitch)      [um 0.7]   ;# channel tracks
+set rule(span)       [um 0.9]   ;# end to start of two nets on one track
 set rule(track)      [um 0.3]
 set rule(drop)       [um 0.2]
 set rule(via)        [um 0.3]
@@ -257,7 +255,7 @@ proc cap_tabs {x y bbox} {
     lassign $bbox x1 y1 x2 y2
     set bottom [expr {$y + $y1 - [um 0.8]}]
     rect m5 [expr {$x - [um 0.5]}] [expr {$bottom - [um 0.5]}] \
-        [expr {$x + [um 0.5]}] [expr {$y + $y1 + 10}]
+        [expr {$x + [um 0.5]}] [expr {$y + $y1 + [um 0.5]}]
     square via4 $x $bottom [um 0.4]
     set top [expr {$y + $y2 + [um 1.2]}]
     rect m6 [expr {$x - [um 1.0]}] $y [expr {$x + [um 1.0]}] [expr {$top + [um 0.9]}]
@@ -289,7 +287,7 @@ proc pack {terminals trunks} {
         lassign $span net low high
         set index 0
         while {$index < [llength $ends] &&
-               [lindex $ends $index] + [um 0.9] > $low} {
+               [lindex $ends $index] + $rule(span) > $low} {
             incr index
         }
         if {$index == [llength $ends]} {
@@ -308,7 +306,7 @@ proc wire_channel {terminals tracks side edge} {
     set sign [expr {$side eq "down" ? -1 : 1}]
     foreach terminal $terminals {
         lassign $terminal net - x y layer
-        set track [expr {$edge + $sign * ([um 0.8] + [dict get $tracks $net] * $rule(pitch))}]
+        set track [expr {$edge + $sign * ($rule(offset) + [dict get $tracks $net] * $rule(pitch))}]
         set width [expr {$layer eq "m2" ? $rule(drop) : $rule(track)}]
         set half [expr {$width / 2}]
         rect $layer [expr {$x - $half}] [expr {min($y, $track)}] \
@@ -450,36 +448,28 @@ proc draw_cell {name devices rows ports} {
     load $name
     set wires {}
     set y 0
-    set right 0
     foreach row $rows {
         set y [draw_row $row $y]
     }
     select top cell
     set right [lindex [box values] 2]
 
-    # Tracks out to the trunks, and the trunks with their port labels
+    # Trunks with their port labels
     set x [expr {$right + [um 2.0]}]
+    set reach {}
     foreach net $trunks {
         set width [expr {$net in {vdd vss} ? $rule(supply) : $rule(trunk)}]
-        set centre [expr {$x + $width / 2}]
+        dict set reach $net [expr {$x + $width}]
         set ys {}
-        foreach wire [expr {[dict exists $wires $net] ? [dict get $wires $net] : {}}] {
-            lappend ys [lindex $wire 0]
+        if {[dict exists $wires $net]} {
+            set ys [lsort -unique -integer [lmap wire [dict get $wires $net] {lindex $wire 0}]]
         }
-        foreach track [lsort -unique -integer $ys] {
-            set xs [lmap wire [dict get $wires $net] {
-                if {[lindex $wire 0] != $track} continue
-                lindex $wire 1
-            }]
-            set low [expr {[tcl::mathfunc::min {*}$xs] - $rule(via) / 2}]
-            rect m3 $low [expr {$track - $rule(track) / 2}] \
-                [expr {$x + $width}] [expr {$track + $rule(track) / 2}]
+        foreach track $ys {
             rect via3 $x [expr {$track - $rule(via) / 2}] \
                 [expr {$x + $width}] [expr {$track + $rule(via) / 2}]
         }
-        set low [expr {[llength $ys] ? [tcl::mathfunc::min {*}$ys] : 0}]
-        set high [expr {[llength $ys] ? [tcl::mathfunc::max {*}$ys] : 0}]
-        set high [expr {max($high, $low + [um 2.0])}]
+        set low [expr {[llength $ys] ? [lindex $ys 0] : 0}]
+        set high [expr {max([llength $ys] ? [lindex $ys end] : 0, $low + [um 2.0])}]
         rect m4 $x [expr {$low - $rule(via) / 2}] [expr {$x + $width}] \
             [expr {$high + $rule(via) / 2}]
         if {$net in $ports} {
@@ -490,18 +480,17 @@ proc draw_cell {name devices rows ports} {
         incr x [expr {$width + $rule(trunkspace)}]
     }
 
-    # Tracks of nets without a trunk
+    # Tracks, out to the trunk where a net has one
     dict for {net list} $wires {
-        if {$net in $trunks} continue
         foreach track [lsort -unique -integer [lmap wire $list {lindex $wire 0}]] {
             set xs [lmap wire $list {
                 if {[lindex $wire 0] != $track} continue
                 lindex $wire 1
             }]
+            set high [expr {[dict exists $reach $net] ? [dict get $reach $net] :
+                [tcl::mathfunc::max {*}$xs] + $rule(via) / 2}]
             rect m3 [expr {[tcl::mathfunc::min {*}$xs] - $rule(via) / 2}] \
-                [expr {$track - $rule(track) / 2}] \
-                [expr {[tcl::mathfunc::max {*}$xs] + $rule(via) / 2}] \
-                [expr {$track + $rule(track) / 2}]
+                [expr {$track - $rule(track) / 2}] $high [expr {$track + $rule(track) / 2}]
         }
     }
 
