@@ -10,14 +10,20 @@ export PDK := ihp-sg13g2
 CELLS      := vicdac_bias vicdac_dac vicdac_tia vicdac_cmfb vicdac_mute vicdac_ls
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
+DRAWN      := vicdac_tia vicdac_cmfb
+LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
+PICTURES   := $(DRAWN:%=doc/%_layout.png)
+MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
 # ------------------------------------------------------------------------------
 # Netlists from xschem
 # ------------------------------------------------------------------------------
 
-.PHONY: all build netlists test demo
+.PHONY: all build netlists layout pictures test demo
 all: build
 
-build: netlists seq
+build: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -31,6 +37,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -n 'IS MISSING' build/xschem/$*.xschem.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    build/xschem/$*.xschem.spice > $@
+
+# ------------------------------------------------------------------------------
+# Layouts from Magic
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# One Magic run draws both cells. Magic exits 0 even when the script fails, so
+# the old GDS files are removed first and the new ones must exist afterwards.
+$(LAYOUTS) &: layout/vicdac_layout.tcl scripts/gds_extblock.py
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vicdac_layout.tcl \
+	    < /dev/null > build/layout/magic.log 2>&1
+	@for gds in $(LAYOUTS); do \
+	    test -s $$gds || { echo "error: $$gds not written, see build/layout/magic.log"; exit 1; }; \
+	done
+	for gds in $(LAYOUTS); do $(PYTHON_EXE) scripts/gds_extblock.py $$gds || exit 1; done
+
+# Pictures for the documents, committed with them.
+pictures: $(PICTURES)
+
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 include seq.mk
 
