@@ -171,3 +171,23 @@ outputs dip before the drivers take over and the quad reaches 1.571 V
 collector-emitter at tt and 1.657 V at fast_hot, above the 1.5 V limit of the
 project's quad_vce row; the maximum of every corner's run lies at that restart
 (3.49 to 3.51 us, CI run of commit 1894aaf). Open.
+
+3 Layout
+========
+
+3.1 Magic device generators
+---------------------------
+
+- With conn_gates set, the MOS generator joins the gates by a Metal2 strap
+  0.15 um from the source and drain Metal2, which KLayout refuses (M2.b, 133
+  markers in the first op-amp run). The gates are left apart in each device
+  and joined on a channel track above the row.
+- Tcl divides integers as integers, so 19/2 drew MFA and MFB with 9 um fingers
+  and LVS found W = 18 against 19. The finger width is now computed in floating
+  point.
+- In a cell that is loaded again, findlabel leaves the box where it was unless
+  the box is first set in that cell, so the terminals of every repeated device
+  took another device's place. The box is set before each search.
+- Magic writes rppd without EXTBlock (111/0), so neither KLayout nor LVS sees
+  the resistor. scripts/gds_extblock.py adds it over each resistor's pSD and
+  poly with 0.2 um to spare.

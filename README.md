@@ -53,7 +53,7 @@ The pins of `vicdac` are listed in the following table.
 ## 3 Use
 
 The project needs the tools of the `chip` machine: ngspice, xschem, Icarus
-Verilog, Yosys, Tcl, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default
+Verilog, Yosys, Tcl, GNU make, Magic, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`), and `signoff`, the sign-off command that judges every figure
 against the locked limits in `signoff/vicdac.limits.toml`. Only a run whose last
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
@@ -99,3 +99,50 @@ transistor level on vddd, with the 100 MHz clock running; the sequencer alone
 draws about 0.48 uA of it (scratch run at ff, 85 C, 1.32 V). The INL comes from
 a code staircase in a transient, not from a DC sweep (see
 `doc/design_notes.rst`, 2.2).
+
+## 5 Layout
+
+The op-amp and the CMFB are drawn by one Magic script, `layout/vicdac_layout.tcl`,
+from the kit's device generators. Each cell is a stack of device rows, every
+row inside its own ptap or nwell ring, with a channel of Metal3 tracks below
+and above it. Sources and drains drop to the channel below on Metal2, gates
+and resistor tops rise to the channel above, and nets that leave a channel run
+on Metal4 trunks at the right edge, where the ports are labelled. The device
+list and the rows are tables at the top of the script.
+
+The matched devices are placed as follows.
+
+| Cell | Devices | Placement |
+|---|---|---|
+| vicdac_tia | M1A, M1B | common-centroid quad, A B over B A, each quadrant 48u/1.5u in 6 fingers, one dummy at each end of both rows |
+| vicdac_tia | MDXA, MDRA and MDXB, MDRB; MDTA and MDTB | mirrored about the quad |
+| vicdac_tia | MNA, MNB | side by side between MNCA and MNCB |
+| vicdac_tia | MSA, MSB | side by side between MXNA and MXNB |
+| vicdac_tia | MFA, MFB | side by side between MFCA and MFCB, in the nwell row that ends with MXSA, MOA and MXSB, MOB |
+| vicdac_tia | RFP1..9, RFN1..9 | interleaved segment by segment, one dummy Ru at each end, between CFP and CFN |
+| vicdac_tia | CCA, CCB | side by side between RZA and RZB |
+| vicdac_cmfb | M1, M2 | common-centroid quad with dummies, each quadrant 40u/2u in 4 fingers |
+| vicdac_cmfb | RSP, RSN | four 15 um segments each, interleaved, one dummy at each end |
+| vicdac_cmfb | CSP, CSN | side by side |
+
+The following commands build the GDS files in `build/layout/` (Magic leaves
+EXTBlock out of rppd, so `scripts/gds_extblock.py` adds it), redraw the
+pictures in `doc/` and sign off each cell alone:
+
+    make layout
+    make pictures
+    signoff run signoff/tia.toml
+    signoff run signoff/cmfb.toml
+
+Each configuration runs the kit's KLayout DRC, LVS against the xschem netlist,
+capacitance extraction, and one row from `benches/supply.sp`, which runs the
+whole channel with the extracted cell and reads the cell's supply current at
+code 63. The row holds the cell to its current budget at the typical corner.
+The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
+puts the gates of one input-pair quadrant on the other summing node, and LVS
+must refuse it. The results are listed in the following table.
+
+| Cell | Size | DRC | LVS | Supply current at tt | Budget |
+|---|---|---|---|---|---|
+| vicdac_tia | 122.5 x 188.8 um | clean | match | 261.5 uA | 330 uA |
+| vicdac_cmfb | 58.6 x 126.8 um | clean | match | 36.2 uA | 20 uA, open |
