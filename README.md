@@ -103,9 +103,9 @@ a code staircase in a transient, not from a DC sweep (see
 ## 5 Layout
 
 The op-amp and the CMFB are drawn by one Magic script, `layout/vicdac_layout.tcl`,
-from the kit's device generators. Each cell is a stack of device rows, every
-row inside its own ptap or nwell ring, with a channel of Metal3 tracks below
-and above it. Sources and drains drop to the channel below on Metal2, gates
+from the kit's device generators. Each cell is a stack of device rows, each
+inside its own substrate or nwell ring (the CMFB's capacitor row needs none),
+with a channel of Metal3 tracks below and above it. Sources and drains drop to the channel below on Metal2, gates
 and resistor tops rise to the channel above, and nets that leave a channel run
 on Metal4 trunks at the right edge, where the ports are labelled. The device
 list and the rows are tables at the top of the script.
