@@ -105,10 +105,11 @@ a code staircase in a transient, not from a DC sweep (see
 The op-amp and the CMFB are drawn by one Magic script, `layout/vicdac_layout.tcl`,
 from the kit's device generators. Each cell is a stack of device rows, each
 inside its own substrate or nwell ring (the CMFB's capacitor row needs none),
-with a channel of Metal3 tracks below and above it. Sources and drains drop to the channel below on Metal2, gates
-and resistor tops rise to the channel above, and nets that leave a channel run
-on Metal4 trunks at the right edge, where the ports are labelled. The device
-list and the rows are tables at the top of the script.
+with a channel of Metal3 tracks below and above it. Sources and drains drop to
+the channel below on Metal2, gates and resistor tops rise to the channel above,
+and nets that leave a channel run on Metal4 trunks at the right edge, where the
+ports are labelled. The device list and the rows are tables at the top of the
+script.
 
 The matched devices are placed as follows.
 
@@ -144,5 +145,5 @@ must refuse it. The results are listed in the following table.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Budget |
 |---|---|---|---|---|---|
-| vicdac_tia | 122.5 x 188.8 um | clean | match | 261.5 uA | 330 uA |
+| vicdac_tia | 124.3 x 189.4 um | clean | match | 261.5 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 126.8 um | clean | match | 36.2 uA | 20 uA, open |
