@@ -457,56 +457,8 @@ proc measure::command_function {path celsius args} {
     say error_pct $worst
 }
 
-# Crossings of a returned loop output with its forced input, in forced order.
-# A difference within TOLERANCE (V) is taken as touching the identity, so a
-# crossing counts once however many samples lie on it.
-proc measure::crossings {forced returned tolerance} {
-    if {[llength $forced] != [llength $returned] || [llength $forced] < 3} {
-        error "a sweep needs three or more pairs of forced and returned values"
-    }
-    set pairs {}
-    foreach x $forced y $returned {
-        lappend pairs [list $x [expr {$y - $x}]]
-    }
-    set count 0
-    set last 0
-    foreach pair [lsort -real -index 0 $pairs] {
-        set difference [lindex $pair 1]
-        if {abs($difference) <= $tolerance} {
-            continue
-        }
-        set sign [expr {$difference > 0 ? 1 : -1}]
-        if {$last != 0 && $sign != $last} {
-            incr count
-        }
-        set last $sign
-    }
-    if {$last == 0} {
-        error "the returned output lies on the forced input over the whole sweep"
-    }
-    return $count
-}
-
-# crossings NAME FILE[,FILE...] ...: operating points of each broken loop, from
-# the columns forced and returned of its sweeps
-proc measure::command_crossings {args} {
-    if {![llength $args] || [llength $args] % 2} {
-        error "name each loop and its comma-separated sweep files"
-    }
-    foreach {name paths} $args {
-        set forced {}
-        set returned {}
-        foreach path [split $paths ,] {
-            set table [read_table $path]
-            lappend forced {*}[column $table forced]
-            lappend returned {*}[column $table returned]
-        }
-        say ${name}_crossings [crossings $forced $returned 1e-4]
-    }
-}
-
 proc measure::main {arguments} {
-    set commands {staircase weight loop settle startup function crossings}
+    set commands {staircase weight loop settle startup function}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

@@ -400,61 +400,5 @@ test function-4 {a code out of range fails} -body {
 foreach leftover [glob -nocomplain -directory $scratch *] {
     file delete $leftover
 }
-# ------------------------------------------------------------------------------
-# Crossings of a broken loop
-# ------------------------------------------------------------------------------
-
-# Sweeps from 2.2 V up to 3.3 V and down to 0 V, as cmsweep.sp writes them.
-proc sweep_files {prefix expression} {
-    foreach {name start stop step} {up 2.2 3.3 0.01 down 2.2 0.0 -0.01} {
-        set text "v-sweep forced returned\n"
-        set count [expr {int(round(($stop - $start) / $step))}]
-        for {set i 0} {$i <= $count} {incr i} {
-            set x [expr {$start + $i * $step}]
-            append text "$x $x [expr $expression]\n"
-        }
-        lappend paths [write_file ${prefix}_$name.dat $text]
-    }
-    return $paths
-}
-
-test crossings-1 {a loop with negative feedback crosses the identity once} -body {
-    set paths [sweep_files single {2.2 - 3.0 * ($x - 2.2)}]
-    lassign [run_command crossings cm [join $paths ,]] status output
-    list $status $output
-} -result {0 {cm_crossings = 1}}
-
-test crossings-2 {three operating points are counted, whichever file comes first} -body {
-    set paths [sweep_files triple {$x + ($x - 1.0) * ($x - 2.2) * ($x - 2.9)}]
-    lassign [run_command crossings cm1 [join $paths ,]] status first
-    lassign [run_command crossings cm1 [join [lreverse $paths] ,]] status second
-    list $first $second
-} -result {{cm1_crossings = 3} {cm1_crossings = 3}}
-
-test crossings-3 {a curve that never reaches the identity has no operating point} -body {
-    set paths [sweep_files none {$x + 0.5}]
-    lassign [run_command crossings cm [join $paths ,]] status output
-    list $status $output
-} -result {0 {cm_crossings = 0}}
-
-test crossings-4 {two loops are counted apart} -body {
-    set single [sweep_files one {2.2 - 3.0 * ($x - 2.2)}]
-    set triple [sweep_files three {$x + ($x - 1.0) * ($x - 2.2) * ($x - 2.9)}]
-    lassign [run_command crossings cm [join $single ,] cm1 [join $triple ,]] status output
-    list $status $output
-} -result {0 {cm_crossings = 1
-cm1_crossings = 3}}
-
-test crossings-5 {a missing column, a garbled value or a missing file fails} -body {
-    set nocolumn [write_file nocolumn.dat "v-sweep forced\n0 0\n1 1\n2 2\n"]
-    set garbled [write_file garbled.dat "v-sweep forced returned\n0 0 1\n1 1 x\n2 2 0\n"]
-    set results {}
-    foreach path [list $nocolumn $garbled [file join [temporaryDirectory] absent.dat]] {
-        lappend results [lindex [run_command crossings cm $path] 0]
-    }
-    lappend results [lindex [run_command crossings cm] 0]
-    set results
-} -result {1 1 1 1}
-
 cleanupTests
 file delete -force $scratch
