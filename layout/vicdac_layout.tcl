@@ -25,8 +25,8 @@ set tia_devices {
     DQ2    nmos  8      1.5   1  {vss    vss    vss}
     DQ3    nmos  8      1.5   1  {vss    vss    vss}
     DQ4    nmos  8      1.5   1  {vss    vss    vss}
-    MTC    nmos  30     0.5   3  {tail   vcn    t1}
-    MT     nmos  30     1     3  {t1     vbn    vss}
+    MTC    nmos  120    2     6  {tail   vcn    t1}
+    MT     nmos  92     4     4  {t1     vbn    vss}
     MNCA   nmos  6.25   0.5   1  {o1a    vcn    na}
     MNA    nmos  12.5   2     2  {na     vbn    vss}
     MNCB   nmos  6.25   0.5   1  {o1b    vcn    nb}
@@ -44,11 +44,11 @@ set tia_devices {
     MEN    nmos  0.5    1     1  {enb    vbn    vss}
     MXNA   nmos  4      0.5   1  {o1a    enb    outn}
     MXNB   nmos  4      0.5   1  {o1b    enb    outp}
-    MFA    pmos  19     1     2  {fa     cm1i   vdd}
+    MFA    pmos  38     2     4  {fa     cm1i   vdd}
     MFCA   pmos  20     0.5   2  {o1a    vcp    fa}
-    MFB    pmos  19     1     2  {fb     cm1i   vdd}
+    MFB    pmos  38     2     4  {fb     cm1i   vdd}
     MFCB   pmos  20     0.5   2  {o1b    vcp    fb}
-    MDIO   pmos  4.45   1     1  {cm1o   cm1o   vdd}
+    MDIO   pmos  8.9    2     1  {cm1o   cm1o   vdd}
     MREP   pmos  5      1     1  {vref1  vref1  vdd}
     MXSA   pmos  20     0.45  2  {sa     enb    vdd}
     MOA    pmos  38     1     4  {outn   o1a    sa}
@@ -113,13 +113,13 @@ set cmfb_devices {
     DP2    nmos  10     2     1  {vss    vss      vss}
     DP3    nmos  10     2     1  {vss    vss      vss}
     DP4    nmos  10     2     1  {vss    vss      vss}
-    MTC    nmos  14     0.5   2  {ct     vcn      ct1}
-    MT     nmos  14     1     2  {ct1    vbn      vss}
-    MN     nmos  2      2     1  {vcmfb  vcmfb    vss}
+    MTC    nmos  6      0.5   1  {ct     vcn      ct1}
+    MT     nmos  6      1     1  {ct1    vbn      vss}
+    MN     nmos  1.6    2     1  {vcmfb  vcmfb    vss}
     MX1    nmos  2      0.5   1  {vcmfb  pd       vss}
     MP1    pmos  6      4     1  {c1     c1       vdd}
     MP2    pmos  6      4     1  {c2     c2       vdd}
-    MP3    pmos  3      4     1  {vcmfb  c1       vdd}
+    MP3    pmos  6      4     1  {vcmfb  c1       vdd}
     MX2    pmos  2      0.5   1  {c1     pdb      vdd}
     CSP    cmim  20     20    1  {outp   sense}
     CSN    cmim  20     20    1  {outn   sense}

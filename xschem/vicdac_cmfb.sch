@@ -52,18 +52,18 @@ C {devices/lab_pin.sym} 1140 90 0 0 {name=l14 sig_type=std_logic lab=vcm_ref}
 C {devices/lab_pin.sym} 1180 120 0 1 {name=l15 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 1180 90 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {160 um2 in weak inversion for gm/Id and offset} 1290 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 200 0 0 {name=MTC l=0.5u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 200 0 0 {name=MTC l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 170 0 1 {name=l17 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 1140 200 0 0 {name=l18 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 1180 230 0 1 {name=l19 sig_type=std_logic lab=ct1}
 C {devices/lab_pin.sym} 1180 200 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {tail cascode} 1290 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 310 0 0 {name=MT l=1u w=14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1160 310 0 0 {name=MT l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 280 0 1 {name=l21 sig_type=std_logic lab=ct1}
 C {devices/lab_pin.sym} 1140 310 0 0 {name=l22 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 1180 340 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 310 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {28 uA tail} 1290 300 0 0 0.25 0.25 {}
+T {13 uA tail keeps the CMFB in its 20 uA budget} 1290 300 0 0 0.25 0.25 {}
 T {Loads and sink reference} 2200 -130 0 0 0.4 0.4 {}
 L 4 2200 -100 2660 -100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -20 0 0 {name=MP1 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -78,18 +78,18 @@ C {devices/lab_pin.sym} 2240 90 0 0 {name=l30 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2280 120 0 1 {name=l31 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2280 90 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {diode load balancing the pair} 2390 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MP3 l=4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MP3 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2240 200 0 0 {name=l34 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2280 230 0 1 {name=l35 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 2280 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {half of MP1, 7 uA into MN} 2390 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2260 310 0 0 {name=MN l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as MP1, 6.4 uA into MN} 2390 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2260 310 0 0 {name=MN l=2u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 280 0 1 {name=l37 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 2240 310 0 0 {name=l38 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 2280 340 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 310 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {the sinks run at 7.8 times its current} 2390 300 0 0 0.25 0.25 {}
+T {the sinks run at 9.7 times its current} 2390 300 0 0 0.25 0.25 {}
 T {Power-down clamps} 3300 -130 0 0 0.4 0.4 {}
 L 4 3300 -100 3760 -100 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3360 -20 0 0 {name=MX1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 80 310 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {60 uA tail, L=4u for high output resistance} 190 300 0 0 0.25 0.25 {}
 T {Folded cascode, side a} 1100 -130 0 0 0.4 0.4 {}
 L 4 1100 -100 1560 -100 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -20 0 0 {name=MFA l=1u w=19u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -20 0 0 {name=MFA l=2u w=38u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -50 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1140 -20 0 0 {name=l18 sig_type=std_logic lab=cm1i}
 C {devices/lab_pin.sym} 1180 10 0 1 {name=l19 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1180 -20 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {Vov 0.37 V keeps gm low against the pair} 1290 -30 0 0 0.25 0.25 {}
+T {76 um2 for offset, Vov 0.37 V keeps gm low} 1290 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 90 0 0 {name=MFCA l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1180 60 0 1 {name=l21 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 1140 90 0 0 {name=l22 sig_type=std_logic lab=vcp}
@@ -82,12 +82,12 @@ C {devices/lab_pin.sym} 1180 310 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {15 uA, L=2u for offset} 1290 300 0 0 0.25 0.25 {}
 T {Folded cascode, side b} 2200 -130 0 0 0.4 0.4 {}
 L 4 2200 -100 2660 -100 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -20 0 0 {name=MFB l=1u w=19u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -20 0 0 {name=MFB l=2u w=38u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -50 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2240 -20 0 0 {name=l34 sig_type=std_logic lab=cm1i}
 C {devices/lab_pin.sym} 2280 10 0 1 {name=l35 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2280 -20 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {Vov 0.37 V keeps gm low against the pair} 2390 -30 0 0 0.25 0.25 {}
+T {76 um2 for offset, Vov 0.37 V keeps gm low} 2390 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2260 90 0 0 {name=MFCB l=0.5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 60 0 1 {name=l37 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 2240 90 0 0 {name=l38 sig_type=std_logic lab=vcp}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 3340 530 0 0 {name=l70 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 3380 560 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 530 0 1 {name=l72 sig_type=std_logic lab=vss}
 T {detector tail, 12 uA} 3490 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 640 0 0 {name=MDIO l=1u w=4.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 640 0 0 {name=MDIO l=2u w=8.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 610 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3340 640 0 0 {name=l74 sig_type=std_logic lab=cm1o}
 C {devices/lab_pin.sym} 3380 670 0 1 {name=l75 sig_type=std_logic lab=cm1o}
