@@ -3,19 +3,42 @@
 * supply.sp  Supply current of the op-amp and of the CMFB, awake at code 63
 * ==============================================================================
 
+* The channel is wired here as in vicdac_core, with the op-amp and the CMFB fed
+* through the bench's own 0 V sources, so each block's current can be read.
 * The cells that a configuration does not list come from their schematics.
-.include ../spice/vicdac_core.spice
+
+.include ../build/xschem/vicdac_ls.spice
 .include ../build/xschem/vicdac_bias.spice
 .include ../build/xschem/vicdac_dac.spice
 .include ../build/xschem/vicdac_tia.spice
 .include ../build/xschem/vicdac_cmfb.spice
 .include ../build/xschem/vicdac_mute.spice
-.include ../build/xschem/vicdac_ls.spice
 .include include/channel.spice
 .include include/static_inputs.spice
 
-Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
-+     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
+* ------------------------------------------------------------------------------
+* Channel
+* ------------------------------------------------------------------------------
+
+Xls_code5  vdd vddd 0 code5 d5     db5     vicdac_ls
+Xls_code4  vdd vddd 0 code4 d4     db4     vicdac_ls
+Xls_code3  vdd vddd 0 code3 d3     db3     vicdac_ls
+Xls_code2  vdd vddd 0 code2 d2     db2     vicdac_ls
+Xls_code1  vdd vddd 0 code1 d1     db1     vicdac_ls
+Xls_code0  vdd vddd 0 code0 d0     db0     vicdac_ls
+Xls_pd     vdd vddd 0 pd    pd_h   pdb_h   vicdac_ls
+Xls_mute   vdd vddd 0 mute  mute_h muteb_h vicdac_ls
+
+Xbias  vdd 0 iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
+Xdac   vdd 0 iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
++      mute_h muteb_h sump sumn vicdac_dac
+Xtia   vdd_tia 0 sump sumn outp outn outp outn cmfb cm1 cm1 pd_h pdb_h
++      vbn vcn vcp vicdac_tia
+Xcmfb  vdd_cmfb 0 outp outn vcm_ref cmfb pd_h pdb_h vbn vcn vicdac_cmfb
+Xmute  vdd 0 outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
+
+Vtia   vdd  vdd_tia   0
+Vcmfb  vdd  vdd_cmfb  0
 
 .control
 * Operating point from a fine transient, as in noise.sp.
@@ -25,8 +48,8 @@ let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02
   echo "Error: output common mode $&vcm V lies more than 20 mV from 2.0 V"
 else
-  let i_tia_ua = abs(i(v.xdut.vtia))*1e6
-  let i_cmfb_ua = abs(i(v.xdut.vcmfb))*1e6
+  let i_tia_ua = abs(i(vtia))*1e6
+  let i_cmfb_ua = abs(i(vcmfb))*1e6
   print i_tia_ua i_cmfb_ua
 end
 .endc

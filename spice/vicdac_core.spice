@@ -5,7 +5,7 @@
 * code5..code0, pd and mute are vddd-level inputs. The loop-break pin pairs
 * (outp/fbp, outn/fbn, cm1o/cm1i, cmfbo/cmfbi) are joined by the level above,
 * or opened by the loop bench. Each block's estimated wire loads sit in its own
-* include, so a drawn block can drop them.
+* include; the drawn op-amp and CMFB carry their extracted wiring instead.
 
 .subckt vicdac_core vdd vss vddd iptat vcm_ref code5 code4 code3 code2 code1
 + code0 pd mute outp outn fbp fbn cm1o cm1i cmfbo cmfbi
@@ -32,15 +32,10 @@ Xbias  vdd vss iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
 Xdac   vdd vss iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 +      mute_h muteb_h sump sumn vicdac_dac
 
-Xtia   vdd_tia vss sump sumn fbp fbn outp outn cmfbi cm1o cm1i pd_h pdb_h
+Xtia   vdd vss sump sumn fbp fbn outp outn cmfbi cm1o cm1i pd_h pdb_h
 +      vbn vcn vcp vicdac_tia
 
-Xcmfb  vdd_cmfb vss outp outn vcm_ref cmfbo pd_h pdb_h vbn vcn vicdac_cmfb
-
-* The op-amp and the CMFB draw their supply through 0 V sources, so a bench
-* can read each block's current as i(v.xdut.vtia) and i(v.xdut.vcmfb).
-Vtia   vdd  vdd_tia   0
-Vcmfb  vdd  vdd_cmfb  0
+Xcmfb  vdd vss outp outn vcm_ref cmfbo pd_h pdb_h vbn vcn vicdac_cmfb
 
 Xmute  vdd vss outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
 
@@ -51,8 +46,6 @@ Xmute  vdd vss outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
 .include wires/vicdac_ls.spice
 .include wires/vicdac_bias.spice
 .include wires/vicdac_dac.spice
-.include wires/vicdac_tia.spice
-.include wires/vicdac_cmfb.spice
 .include wires/vicdac_mute.spice
 
 .ends vicdac_core
