@@ -17,14 +17,14 @@ proc um {value} { return [expr {int(round($value * 200))}] }
 # MIM capacitors give w, l and the nets {top bottom}. A MIM's top plate is its
 # first net. Each half of the input pair is drawn as two quadrants.
 set tia_devices {
-    M1A_1  nmos  48     1.5   6  {fa     sump   tail}
-    M1A_2  nmos  48     1.5   6  {fa     sump   tail}
-    M1B_1  nmos  48     1.5   6  {fb     sumn   tail}
-    M1B_2  nmos  48     1.5   6  {fb     sumn   tail}
-    DQ1    nmos  8      1.5   1  {vss    vss    vss}
-    DQ2    nmos  8      1.5   1  {vss    vss    vss}
-    DQ3    nmos  8      1.5   1  {vss    vss    vss}
-    DQ4    nmos  8      1.5   1  {vss    vss    vss}
+    M1A_1  nmos  96     3     12 {fa     sump   tail}
+    M1A_2  nmos  96     3     12 {fa     sump   tail}
+    M1B_1  nmos  96     3     12 {fb     sumn   tail}
+    M1B_2  nmos  96     3     12 {fb     sumn   tail}
+    DQ1    nmos  8      3     1  {vss    vss    vss}
+    DQ2    nmos  8      3     1  {vss    vss    vss}
+    DQ3    nmos  8      3     1  {vss    vss    vss}
+    DQ4    nmos  8      3     1  {vss    vss    vss}
     MTC    nmos  120    2     6  {tail   vcn    t1}
     MT     nmos  92     4     4  {t1     vbn    vss}
     MNCA   nmos  6.25   0.5   1  {o1a    vcn    na}

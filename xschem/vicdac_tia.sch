@@ -30,18 +30,18 @@ C {devices/ipin.sym} -660 500 0 0 {name=p15 lab=vcn}
 C {devices/ipin.sym} -660 540 0 0 {name=p16 lab=vcp}
 T {Input pair and tail} 0 -130 0 0 0.4 0.4 {}
 L 4 0 -100 460 -100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 -20 0 0 {name=M1A l=1.5u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 -20 0 0 {name=M1A l=3u w=192u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -50 0 1 {name=l1 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 40 -20 0 0 {name=l2 sig_type=std_logic lab=sump}
 C {devices/lab_pin.sym} 80 10 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 -20 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {144 um2 for 0.6 mV offset sigma and low 1/f noise} 190 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 90 0 0 {name=M1B l=1.5u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {576 um2 for 0.3 mV offset sigma and low 1/f noise} 190 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 90 0 0 {name=M1B l=3u w=192u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l5 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 40 90 0 0 {name=l6 sig_type=std_logic lab=sumn}
 C {devices/lab_pin.sym} 80 120 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 90 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {144 um2 for 0.6 mV offset sigma and low 1/f noise} 190 80 0 0 0.25 0.25 {}
+T {576 um2 for 0.3 mV offset sigma and low 1/f noise} 190 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 200 0 0 {name=MTC l=2u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 170 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l10 sig_type=std_logic lab=vcn}
