@@ -46,7 +46,7 @@ Xdut    vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 +       outp outn ready vicdac
 
 .control
-save outp outn vcemax
+save outp outn vcemax vcm_ref
 tran 0.2n 5u 0 1n uic
 let vc = v(outp) - v(outn)
 let vcm_mv = ((v(outp) + v(outn))/2 - 2.0)*1e3
@@ -56,6 +56,13 @@ let above = abs(vcm_high_mv)
 let below = abs(vcm_low_mv)
 let vcm_excursion_mv = (above gt below)*above + (above le below)*below
 print vcm_excursion_mv
+let vref_mv = (v(vcm_ref) - 2.0)*1e3
+meas tran vref_high_mv max vref_mv from=500n to=5u
+meas tran vref_low_mv  min vref_mv from=500n to=5u
+let above = abs(vref_high_mv)
+let below = abs(vref_low_mv)
+let vref_shift_mv = (above gt below)*above + (above le below)*below
+print vref_shift_mv
 meas tran vce_max_v max v(vcemax) from=400n to=5u
 set wr_singlescale
 set wr_vecnames
