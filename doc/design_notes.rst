@@ -150,27 +150,101 @@ for a DC sweep, so this stands as an open item in signoff/pending.
 2.4 First-stage common-mode loop
 --------------------------------
 
-The double-injection probe at the cm1o/cm1i break gives a negative return
-ratio at low frequency (-1.6e4 at 1 Hz at tt with the other loops closed, and
--13.5 with the CMFB loop held open for AC), although the loop's own devices
-form negative feedback. It was negative at tt, slow_cold and slow_hot and
-positive at fast_hot (106.2 degrees of phase margin there) in the CI run of
-commit 1894aaf. The phase margin of that loop is therefore not judged yet, and
-the loop bench stops after printing the other two. The cause is open.
+The double-injection probe at the cm1o/cm1i break gave a negative return
+ratio at low frequency (-1.6e4 at 1 Hz at tt) at tt, slow_cold and slow_hot in
+the CI run of commit 1894aaf. The cause was a positive loop around the output
+common mode: the summing nodes follow it through Rf, the input pair's tail node
+follows them, the tail current rises through the tail source's output
+resistance, the first-stage outputs fall and the drivers push the output
+common mode up. With the first-stage loop broken its DC gain was 1.29 at tt,
+taken as 1 - T0/T from that loop's return ratio T and the same ratio T0 with
+the input common mode held from the bench (+4.7e3), in scratch runs of the
+channel. A tail of L = 1 um and a cascode of 0.5 um gave too little output
+resistance. L = 2 um and 1 um cut the gain to 0.34, and L = 4 um and 2 um to
+0.08 at tt, 0.11 at slow_cold, 0.10 at slow_hot and 0.02 at fast_hot, all at
+the same 60 uA; the last is built. The loop bench then judged all three loops
+at tt (differential 96.9, CMFB 98.6, first stage 112.8 degrees on the
+schematic).
 
-The differential and CMFB margins at tt were 85.6 and 80.6 degrees from the
-source-stepping operating point (commit 5d5ccbe) and 93.0 and 88.7 degrees from
-the 1 ns transient operating point (commit 1894aaf), so the operating point
-that the transient leaves is not exactly the DC one. This is open too.
+The margins that differed by 7 to 8 degrees between the source-stepping and
+the transient operating points (commits 5d5ccbe and 1894aaf) came from the two
+operating points of this positive loop.
 
 2.5 Quad Vce at restart
 -----------------------
 
-When the op-amp restarts at the second wake-up of the function bench, the
-outputs dip before the drivers take over and the quad reaches 1.571 V
-collector-emitter at tt and 1.657 V at fast_hot, above the 1.5 V limit of the
-project's quad_vce row; the maximum of every corner's run lies at that restart
-(3.49 to 3.51 us, CI run of commit 1894aaf). Open.
+When the op-amp restarted at the second wake-up of the function bench, the
+outputs left vcm_ref as soon as pd released the parking switches, and the quad
+reached 1.571 V collector-emitter at tt and 1.657 V at fast_hot (CI run of
+commit 1894aaf). With the function bench's new sequence (two more enables and a
+disable in the hold) the output common mode moved by 554 mV at tt. The outputs
+now stay parked while mute is asserted too, so the loops start against parked
+outputs: 90 mV and 1.15 V at tt, and 85 to 99 mV and 1.04 to 1.19 V over the
+four corners on the schematic.
+
+2.6 DC sweep of the broken common-mode loops
+--------------------------------------------
+
+A deck that breaks the CMFB loop or the first-stage loop with a behavioural
+source, forces the loop's input from the operating point up to vdd and down to
+0 V, and counts the crossings of the returned output with the forced input, was
+tried at tt in scratch runs. No form of it ran through:
+
+- ngspice's transient operating point of the first sweep point, with the
+  forced input at the closed loop's own value, stopped with "timestep too
+  small" at the quad's npn13G2.
+- With a supply ramp (optran's supramp) the first point converged, but every
+  later point of the sweep returned 0 V on every node.
+- Source stepping failed, and fell back to the transient that fails.
+- A nested sweep that starts from the closed loop (the select source as the
+  outer sweep) stopped at its first point, the closed loop itself, with the
+  same quad fault, although a plain operating point of the same circuit
+  converges.
+
+The forced input sets a loop whose DC gain is several hundred, so a few
+millivolts move the outputs to a rail, where the quad load leaves its working
+range. The check stands open in signoff/pending; the loop bench's positive
+return ratios at DC are what covers the fault today.
+
+2.7 CMFB current
+----------------
+
+The CMFB drew 36.2 uA against the plan's 20 uA: a 28 uA tail and a 7 uA
+mirror branch. The tail is now 13 uA and the mirror device MP3 equals MP1, so
+the branch carries the full 6.4 uA of one side and the loop gain stays the
+same. 18.3 uA at tt, extracted.
+
+2.8 Mid-code offset
+-------------------
+
+The offset stretch row read 1.17 mV (CI run of commit 1894aaf). From the
+kit's mismatch model (7 mV um for the hv NMOS threshold, 4.5 mV um for the
+PMOS) the input pair of 144 um2 each gave about 0.82 mV of the total. Folding
+sources of 76 um2 in place of 19 um2 gave 1.11 mV (30 samples at tt,
+extracted). An input pair of 576 um2 each (192 um / 3 um at the same 30 uA a
+side, still in weak inversion) gave 0.66 mV (30 samples at tt, schematic).
+
+2.9 Floating nets in the extracted op-amp and CMFB
+--------------------------------------------------
+
+The extracted netlists of vicdac_tia and vicdac_cmfb hold one floating net for
+every rppd (22 and 10), which sign-off ties to ground through 1e15 ohm. Each
+is the body of its resistor. Magic 8.3.629 extracts the salicide-blocked poly
+between the two heads as the device's own body node and writes its
+capacitance to the substrate, to both heads and to the neighbouring bodies
+(3 aF to 4.6 fF), while the rppd instance names only the heads and the
+substrate. The kit's own rppd cell in sg13g2_pr.gds gives the same node when
+Magic extracts it alone, and neither the generator nor the EXTBlock step adds
+a shape. Joining the body to a head would short the resistor, so the layout is
+unchanged. With these nets the channel's .ac gives small-signal gains that
+disagree with its DC sensitivity: the CMFB loop's gain read 0.88 at 1 Hz and
+down to 1 uHz, against about 25 on the schematic, and the differential
+crossover 2.9 MHz against 21.5 MHz (scratch runs at tt), while a 1 mV DC step
+moved the output common mode equally in both. Taking the floating nets out of
+the netlist by hand restored the figures, and so did a shunt of 10 Gohm from
+every node to ground (ngspice's rshunt), while 1 Tohm did not. Every bench now
+runs with rshunt = 1e10 in the [spice] options of signoff/vicdac.toml, which
+loads no node of the channel by more than 0.1 %.
 
 3 Layout
 ========

@@ -85,3 +85,117 @@ signoff/pending.
        synthesised netlist of sg13g2 cells at transistor level on vddd, held in
        power-down with the 100 MHz clock running, so i_pd_ua holds both.
      - pd (pd_current at fast_hot: ff, 3.6 V, vddd 1.32 V, 85 C), power (power)
+
+2 Review of the built channel
+=============================
+
+The channel as first built was reviewed from its netlists, decks and a clean
+CI run, with further cases run on it. The rows below give each finding and the
+run that covers its fix. The changes of the plan that two of the fixes needed
+are written down in doc/plan_changes.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - After a power-down of any length the parking switches opened at pd
+       release, before the op-amp and the CMFB had settled, and the output
+       common mode ran from 1.52 to 2.38 V at tt (1.47 to 2.59 V at fast_hot)
+       within 80 ns; the quad reached 1.57 and 1.66 V collector-emitter.
+     - High
+     - outp and outn stay parked on vcm_ref while pd or mute is asserted: a
+       second pair of parking switches in vicdac_mute is driven by mute, so the
+       loops start against parked outputs and the park opens at unmute
+       (plan change 1).
+     - function bench, re-enabled after 150 ns and after 1.5 us of power-down
+       and disabled in the middle of the hold: project rows vcm_excursion
+       (at most 150 mV) and quad_vce (at most 1.5 V) at every corner
+   * - V2
+     - The output common mode reached the input pair through Rf, moved the
+       tail current and with it the first-stage outputs, and the drivers
+       closed a positive loop of DC gain 1.29 at tt. The first-stage loop's
+       return ratio was -1.6e4 at 1 Hz, and the circuit had two operating
+       points.
+     - High
+     - The tail source is lengthened to L = 4 um and its cascode to 2 um at
+       the same 60 uA, which cuts the positive path's gain to 0.02 to 0.11
+       over the corners (plan change 2).
+     - loop bench: phase_margin with all three loops judged, each with a
+       positive return ratio at DC, at every corner. The DC sweep of each
+       broken loop is not built (signoff/pending, cm_operating_points).
+   * - V3
+     - The specification asks for INL from a DC sweep; the transfer bench
+       steps the code in a transient.
+     - Medium
+     - The staircase stays in CI; `make transfer-dc` runs a DC operating
+       point at all 64 codes at tt, recorded beside the staircase's figure.
+     - doc/design_notes.rst, the DC transfer record
+   * - V4
+     - The Iptat diode (m = 200) and the bias mirrors (m = 50) were copies
+       made with m, which share one mismatch draw.
+     - Low
+     - Each unit is drawn as its own instance.
+     - offset and transfer mismatch runs (offset_sigma, inl)
+
+3 Review of the plan changes
+============================
+
+The two changes of doc/plan_changes.rst were reviewed against the
+specification by a reviewer who had no part in them, by reading and hand
+calculation only. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The outputs stay parked only for the hold set on the count pins. A
+       count below about 25 releases the park while the loops are still
+       starting, and count = 0 gives no hold at all.
+     - Medium
+     - No change to the sequencer. A count of at least 30 at 100 MHz is an
+       operating condition in the pin table, because the bias start-up row
+       is defined inside the default hold. The sequencer does not enforce it.
+     - bias_startup and wakeup at count 30, every corner
+   * - P2
+     - While parked, the CMFB compares the outputs with the node they are
+       tied to, so the parking switches carry the output stage's start-up
+       imbalance into vcm_ref, whose bench source has 1 kohm.
+     - Medium
+     - Kept. The excursion of the output common mode after every enable is
+       a row of its own, and the function bench prints how far vcm_ref moves.
+     - function bench: vcm_excursion and the printed vcm_ref shift, every
+       corner
+   * - P3
+     - The change gave no width for the longer tail; with the old width the
+       tail would carry a quarter of its current, and a wider tail adds gate
+       capacitance to the vbn and vcn rails.
+     - Medium
+     - The tail is 92 um / 4 um and its cascode 120 um / 2 um, at 60 uA. The
+       rails' start-up stays inside the hold.
+     - bias_startup at every corner (131 ns at slow_cold on the schematic)
+   * - P4
+     - An en low pulse that the synchroniser misses mutes and parks the
+       outputs without a new hold.
+     - Low
+     - No change: ready falls with en, so the host sees the pulse. Vc then
+       settles in about 200 ns with ready high, which the pin table states.
+     - none beyond the pin table
+   * - P5
+     - A 150 mV downward excursion could take the quad above 1.5 V
+       collector-emitter at the cold corner with a high vccq.
+     - Low
+     - No change: quad_vce holds the quad's collector-emitter voltage itself
+       at every corner, with the corner's vccq.
+     - function bench: quad_vce at every corner
