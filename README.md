@@ -30,7 +30,7 @@ The blocks are listed in the following table.
 | vicdac_dac | 63 separate unit sinks of Iu with cascodes, one steering pair a bit, mute drivers that turn both switches on |
 | vicdac_tia | Fully differential folded-cascode op-amp with its own first-stage common-mode loop, Miller-compensated class-A second stage, Rf = 9 Ru and Cf |
 | vicdac_cmfb | rppd sense resistors with cap_cmim bypass and an NMOS pair against vcm_ref, driving the second-stage sinks |
-| vicdac_mute | Switch across outp and outn, and switches that park both outputs on vcm_ref in power-down |
+| vicdac_mute | Switch across outp and outn, and two pairs of switches that park both outputs on vcm_ref, one pair driven by pd and one by mute |
 | vicdac_ls | 1.2 V to 3.3 V level shifter with its input stage on vddd, one a digital input |
 | vicdac_seq | Wake-up sequencer in SystemVerilog (`rtl/`), clock-gated by sg13g2_lgcp_1 |
 
@@ -43,12 +43,20 @@ The pins of `vicdac` are listed in the following table.
 | vdd, vss | supply | 3.3 V, 0 | analog supply |
 | vddd | supply | 1.2 V | level-shifter inputs and sequencer |
 | iptat | in | about 0.9 V | PTAT reference current, 40 uA at 27 C, sunk into a diode |
-| vcm_ref | in | 2.0 V | output common-mode reference, and the parking level in power-down |
+| vcm_ref | in | 2.0 V | output common-mode reference, and the parking level while muted or powered down |
 | code5..code0 | in | 1.2 V CMOS | offset binary, code 63 is +full scale |
 | en, clk, rst_n | in | 1.2 V CMOS | enable, 100 MHz clock, asynchronous reset |
-| count7..count0 | in | 1.2 V CMOS | mute hold in clock cycles, 30 in every bench |
+| count7..count0 | in | 1.2 V CMOS | mute hold in clock cycles, at least 30 (see below), 30 in every bench |
 | outp, outn | out | 2.0 V common mode | Vc to the quad bases |
 | ready | out | 1.2 V CMOS | high once mute is released |
+
+The outputs stay parked on vcm_ref from the enable edge until the end of the
+mute hold, so the op-amp and the CMFB start against parked outputs. The hold
+must therefore cover the bias start-up (300 ns at most), which needs a count of
+at least 30 at 100 MHz; the sequencer does not enforce it. ready falls with en
+at once. An en low pulse shorter than two clock periods may be missed by the
+synchroniser; it mutes and parks the outputs while it lasts, and Vc then
+settles again within about 200 ns without a new hold.
 
 ## 3 Use
 
@@ -115,7 +123,7 @@ The matched devices are placed as follows.
 
 | Cell | Devices | Placement |
 |---|---|---|
-| vicdac_tia | M1A, M1B | common-centroid quad, A B over B A, each quadrant 48u/1.5u in 6 fingers, one dummy at each end of both rows |
+| vicdac_tia | M1A, M1B | common-centroid quad, A B over B A, each quadrant 96u/3u in 12 fingers, one dummy at each end of both rows |
 | vicdac_tia | MDXA, MDRA and MDXB, MDRB; MDTA and MDTB | mirrored about the quad |
 | vicdac_tia | MNA, MNB | side by side between MNCA and MNCB |
 | vicdac_tia | MSA, MSB | side by side between MXNA and MXNB |
