@@ -89,6 +89,38 @@ and an RC or quad load, before the channel was assembled.
 - CMFB phase margin of 36 to 41 degrees, because mirroring the second half of
   the CMFB pair tripled the gain. That mirror was dropped.
 
+1.7 Bias mirror mismatch
+------------------------
+
+The Iptat diode (200 units), the vbp and vcp mirrors (50 units each) and the
+vcasn diode (4 units) were drawn as one device with m. The kit scales the
+threshold and mobility draws of a device with 1/sqrt(m W L), but draws its
+width offset (3 nm sigma) once for all m copies, so every copy kept the 0.6 %
+width error of a single 0.5 um unit. The following table gives the current
+sigma of the 200-unit diode at 0.9 V on gate and drain, tt, over 200 seeds
+(scratch runs).
+
+============================== ===============
+Form                           Current sigma
+============================== ===============
+One unit, 0.5u/10u             1.89 %
+200 units with m=200           0.62 %
+One device, 200 fingers        0.14 %
+200 separate instances         0.14 %
+Ideal, 1.89 % / sqrt(200)      0.134 %
+============================== ===============
+
+Fingers draw the right statistics but are not the same small-signal device,
+because the kit scales rbulko with ng/w and adds rgo once a device. The
+200-finger diode showed 20 % more capacitance at 1 kHz, and in the channel at
+tt the integrated noise fell from 60.2 to 50.9 uV, the differential loop's
+crossover moved from 20 to 7 MHz and the first-stage loop's return ratio at
+1 Hz turned positive, with every node voltage within 10 uV of the m form. The
+four devices are therefore separate instances, like the DAC units. Start-up
+(156.36 ns) and noise (20.237 nV/rtHz, 60.18 uV) at tt are unchanged, and
+the start-up and noise benches take 92 and 107 s at tt in place of 54 and
+72 s.
+
 2 Channel simulation
 ====================
 

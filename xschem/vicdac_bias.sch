@@ -21,30 +21,33 @@ C {devices/opin.sym} -660 220 0 0 {name=p8 lab=vcn}
 C {devices/opin.sym} -660 260 0 0 {name=p9 lab=vcp}
 T {Iptat input} 0 -130 0 0 0.4 0.4 {}
 L 4 0 -100 460 -100 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 -20 0 0 {name=MIN l=10u w=0.5u ng=1 m=200 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 -20 0 0 {name=MIN[199:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 -50 0 1 {name=l1 sig_type=std_logic lab=iptat}
 C {devices/lab_pin.sym} 40 -20 0 0 {name=l2 sig_type=std_logic lab=iptat}
 C {devices/lab_pin.sym} 80 10 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -20 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {200 DAC units, never switched} 190 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 90 0 0 {name=MA l=10u w=0.5u ng=1 m=50 model=sg13_hv_nmos spiceprefix=X}
+T {200 DAC units, never switched.
+Separate instances, because copies made with m share
+one width draw and fingers change the kit's gate and
+bulk resistances.} 190 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 90 0 0 {name=MA[49:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l5 sig_type=std_logic lab=na1}
 C {devices/lab_pin.sym} 40 90 0 0 {name=l6 sig_type=std_logic lab=iptat}
 C {devices/lab_pin.sym} 80 120 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 90 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {50 units give 10 uA to the vbp diode} 190 80 0 0 0.25 0.25 {}
+T {50 separate units give 10 uA to the vbp diode} 190 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 200 0 0 {name=MAS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 170 0 1 {name=l9 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l10 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 80 230 0 1 {name=l11 sig_type=std_logic lab=na1}
 C {devices/lab_pin.sym} 80 200 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {series cut} 190 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 310 0 0 {name=MB l=10u w=0.5u ng=1 m=50 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 310 0 0 {name=MB[49:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 280 0 1 {name=l13 sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 40 310 0 0 {name=l14 sig_type=std_logic lab=iptat}
 C {devices/lab_pin.sym} 80 340 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 310 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {50 units give 10 uA to the vcp diode} 190 300 0 0 0.25 0.25 {}
+T {50 separate units give 10 uA to the vcp diode} 190 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 420 0 0 {name=MBS l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 390 0 1 {name=l17 sig_type=std_logic lab=vcp}
 C {devices/lab_pin.sym} 40 420 0 0 {name=l18 sig_type=std_logic lab=pdb}
@@ -129,12 +132,12 @@ C {devices/lab_pin.sym} 3340 200 0 0 {name=l66 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 3380 230 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 200 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {weak diode puts vcn 0.4 V above vbn} 3490 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3360 310 0 0 {name=MNE l=10u w=0.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3360 310 0 0 {name=MNE[3:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3380 280 0 1 {name=l69 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 3340 310 0 0 {name=l70 sig_type=std_logic lab=vcasn}
 C {devices/lab_pin.sym} 3380 340 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3380 310 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {4 units at 5 uA keep the unit drains over 0.45 V} 3490 300 0 0 0.25 0.25 {}
+T {4 separate units at 5 uA keep the unit drains over 0.45 V} 3490 300 0 0 0.25 0.25 {}
 T {Power-down clamps} 4400 -130 0 0 0.4 0.4 {}
 L 4 4400 -100 4860 -100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4460 -20 0 0 {name=MXP1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
