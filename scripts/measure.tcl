@@ -299,6 +299,14 @@ proc measure::say {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+proc measure::say_transfer {values celsius} {
+    lassign [inl $values] worst span
+    say inl_lsb $worst
+    say fs_error_pct [full_scale_error_pct $span $celsius]
+    say vc_code0_mv [expr {[lindex $values 0] * 1e3}]
+    say vc_code63_mv [expr {[lindex $values end] * 1e3}]
+}
+
 # staircase FILE CELSIUS START STEP: column vc against time while the code counts
 # up from 0 to 63 every STEP seconds from START; each code is sampled at 15/16
 # of its step
@@ -315,11 +323,25 @@ proc measure::command_staircase {path celsius start step} {
     for {set code 0} {$code < 64} {incr code} {
         lappend samples [value_at $times $values [expr {$start + ($code + 15.0 / 16.0) * $step}]]
     }
-    lassign [inl $samples] worst span
-    say inl_lsb $worst
-    say fs_error_pct [full_scale_error_pct $span $celsius]
-    say vc_code0_mv [expr {[lindex $samples 0] * 1e3}]
-    say vc_code63_mv [expr {[lindex $samples end] * 1e3}]
+    say_transfer $samples $celsius
+}
+
+# codes FILE CELSIUS: columns code and vc, one row for each code from 0 to 63 in
+# order, each from its own operating point
+proc measure::command_codes {path celsius} {
+    set table [read_table $path]
+    set codes [column $table code]
+    if {[llength $codes] != 64} {
+        error "$path holds [llength $codes] codes, not 64"
+    }
+    set expected 0
+    foreach code $codes {
+        if {$code != $expected} {
+            error "$path has code [format %g $code] where code $expected belongs"
+        }
+        incr expected
+    }
+    say_transfer [column $table vc] $celsius
 }
 
 # weight FILE...: columns temp (or ngspice's temp-sweep) and weight, holding
@@ -458,7 +480,7 @@ proc measure::command_function {path celsius args} {
 }
 
 proc measure::main {arguments} {
-    set commands {staircase weight loop settle startup function}
+    set commands {staircase codes weight loop settle startup function}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

@@ -247,6 +247,50 @@ test command-staircase-3 {a garbled step fails} -body {
     lindex [run_command staircase [staircase_file {}] 27 100e-9 80ns] 0
 } -result 1
 
+proc codes_file {name bumps {count 64}} {
+    set text "code vc\n"
+    set code 0
+    foreach value [lrange [ramp $bumps] 0 [expr {$count - 1}]] {
+        append text "$code $value\n"
+        incr code
+    }
+    return [write_file $name $text]
+}
+
+test command-codes {the codes command reads one operating point a code} -body {
+    lassign [run_command codes [codes_file codes.dat {20 0.25}] 27] status output
+    regexp {inl_lsb = (\S+)} $output -> inl
+    regexp {fs_error_pct = (\S+)} $output -> error
+    regexp {vc_code63_mv = (\S+)} $output -> top
+    list $status [near $inl 0.25 1e-4] [expr {$error < 0.2}] [near $top 76.26 0.01]
+} -result {0 ok 1 ok}
+
+test command-codes-2 {a table of 63 codes fails} -body {
+    lassign [run_command codes [codes_file short_codes.dat {} 63] 27] status output
+    list $status [string match {*63 codes, not 64*} $output]
+} -result {1 1}
+
+test command-codes-3 {a garbled value fails} -body {
+    set path [codes_file garbled_codes.dat {}]
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    regsub {\n40 \S+\n} $text "\n40 -0.0xyz\n" text
+    lassign [run_command codes [write_file garbled_codes.dat $text] 27] status output
+    list $status [string match {*line 42: '-0.0xyz' is not a finite number*} $output]
+} -result {1 1}
+
+test command-codes-4 {a repeated code fails} -body {
+    set text "code vc\n"
+    set values [ramp {}]
+    for {set row 0} {$row < 64} {incr row} {
+        set code [expr {$row == 33 ? 32 : $row}]
+        append text "$code [lindex $values $row]\n"
+    }
+    lassign [run_command codes [write_file repeated_codes.dat $text] 27] status output
+    list $status [string match {*code 32 where code 33 belongs*} $output]
+} -result {1 1}
+
 # ------------------------------------------------------------------------------
 # Weight drift
 # ------------------------------------------------------------------------------
