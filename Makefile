@@ -55,7 +55,7 @@ KIT_OSDI   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 DC_DIR     := build/transfer_dc
 
 # Vc from its own operating point at each of the 64 codes, typical models with
-# no mismatch, on one thread (about 30 minutes). A transient fallback in the
+# no mismatch, on one thread (about 16 minutes). A transient fallback in the
 # log fails the run, because only source stepping gives a DC answer here.
 .PHONY: transfer-dc
 transfer-dc: netlists

@@ -70,6 +70,12 @@ every configuration in `signoff/`, and prints the open items:
 
     make test
 
+The DC transfer at the typical corner, one operating point at each of the 64
+codes, is not part of the test run because it takes about 16 minutes on one
+thread:
+
+    make transfer-dc
+
 ## 4 Results
 
 The figures below come from one run of `signoff run signoff/vicdac.toml` on
@@ -98,4 +104,6 @@ The power-down current counts the synthesised sequencer as sg13g2 cells at
 transistor level on vddd, with the 100 MHz clock running; the sequencer alone
 draws about 0.48 uA of it (scratch run at ff, 85 C, 1.32 V). The INL comes from
 a code staircase in a transient, not from a DC sweep (see
-`doc/design_notes.rst`, 2.2).
+`doc/design_notes.rst`, 2.2). At tt, DC operating points at all 64 codes give
+an INL of 0.0004 LSB against 0.028 LSB from the staircase, so the staircase is
+within 0.05 LSB of the DC sweep there (2.6).
