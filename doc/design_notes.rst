@@ -111,9 +111,11 @@ Ideal, 1.89 % / sqrt(200)      0.134 %
 ============================== ===============
 
 Fingers draw the right statistics but are not the same small-signal device,
-because the kit scales rbulko with ng/w and adds rgo once a device. The
-200-finger diode showed 20 % more capacitance at 1 kHz, and in the channel at
-tt the integrated noise fell from 60.2 to 50.9 uV, the differential loop's
+because the kit's card sets the bulk resistances from ng (rbulko and rwello are
+0.002 ng/w) and its gate resistance terms (rgo, rshg) per device. The
+200-finger diode showed 20 % more capacitance at 1 kHz and a resistive part
+above 100 MHz that 200 separate units lack, and in the channel at tt the
+integrated noise fell from 60.2 to 50.9 uV, the differential loop's
 crossover moved from 20 to 7 MHz and the first-stage loop's return ratio at
 1 Hz turned positive, with every node voltage within 10 uV of the m form. The
 four devices are therefore separate instances, like the DAC units. Start-up
@@ -188,7 +190,10 @@ ratio at low frequency (-1.6e4 at 1 Hz at tt with the other loops closed, and
 form negative feedback. It was negative at tt, slow_cold and slow_hot and
 positive at fast_hot (106.2 degrees of phase margin there) in the CI run of
 commit 1894aaf. The phase margin of that loop is therefore not judged yet, and
-the loop bench stops after printing the other two. The cause is open.
+the loop bench stops after printing the other two. The cause is open. In a
+scratch run with the bias mirror units drawn as fingers (1.7), the same
+operating point gave a positive return ratio at tt and 113.9 degrees, so the
+impedance of the bias rails takes part in it.
 
 The differential and CMFB margins at tt were 85.6 and 80.6 degrees from the
 source-stepping operating point (commit 5d5ccbe) and 93.0 and 88.7 degrees from

@@ -28,8 +28,8 @@ C {devices/lab_pin.sym} 80 10 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 80 -20 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {200 DAC units, never switched.
 Separate instances, because copies made with m share
-one width draw and fingers change the kit's gate and
-bulk resistances.} 190 -30 0 0 0.25 0.25 {}
+one width draw and fingers change the kit's bulk
+resistances and the diode's impedance.} 190 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 90 0 0 {name=MA[49:0] l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 60 0 1 {name=l5 sig_type=std_logic lab=na1}
 C {devices/lab_pin.sym} 40 90 0 0 {name=l6 sig_type=std_logic lab=iptat}
