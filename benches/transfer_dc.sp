@@ -6,10 +6,10 @@
 * make transfer-dc reads this deck behind a header with the kit's typical
 * models and the cell netlists, and measure.tcl codes turns the table into
 * inl_lsb and fs_error_pct. No sign-off row runs it, because every code needs
-* a full operating-point search (15 to 30 s at tt).
-* Source stepping must find each operating point: the Makefile refuses a log
-* in which ngspice fell back to a transient, since that can leave a level
-* shifter's latch between its states.
+* a full operating-point search (about 15 s at tt).
+* The Makefile refuses a log in which ngspice fell back to a transient for an
+* operating point, since that can leave a level-shifter latch between its
+* states.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
