@@ -89,6 +89,40 @@ and an RC or quad load, before the channel was assembled.
 - CMFB phase margin of 36 to 41 degrees, because mirroring the second half of
   the CMFB pair tripled the gain. That mirror was dropped.
 
+1.7 Bias mirror mismatch
+------------------------
+
+The Iptat diode (200 units), the vbp and vcp mirrors (50 units each) and the
+vcasn diode (4 units) were drawn as one device with m. The kit scales the
+threshold and mobility draws of a device with 1/sqrt(m W L), but draws its
+width offset (3 nm sigma) once for all m copies, so every copy kept the 0.6 %
+width error of a single 0.5 um unit. The following table gives the current
+sigma of the 200-unit diode at 0.9 V on gate and drain, tt, over 200 seeds
+(scratch runs).
+
+============================== ===============
+Form                           Current sigma
+============================== ===============
+One unit, 0.5u/10u             1.89 %
+200 units with m=200           0.62 %
+One device, 200 fingers        0.14 %
+200 separate instances         0.14 %
+Ideal, 1.89 % / sqrt(200)      0.134 %
+============================== ===============
+
+Fingers draw the right statistics but are not the same small-signal device,
+because the kit's card sets the bulk resistances from ng (rbulko and rwello are
+0.002 ng/w) and its gate resistance terms (rgo, rshg) per device. The
+200-finger diode showed 20 % more capacitance at 1 kHz and a resistive part
+above 100 MHz that 200 separate units lack, and in the channel at tt the
+integrated noise fell from 60.2 to 50.9 uV, the differential loop's
+crossover moved from 20 to 7 MHz and the first-stage loop's return ratio at
+1 Hz turned positive, with every node voltage within 10 uV of the m form. The
+four devices are therefore separate instances, like the DAC units. Start-up
+(156.36 ns) and noise (20.237 nV/rtHz, 60.18 uV) at tt are unchanged, and
+the start-up and noise benches take 92 and 107 s at tt in place of 54 and
+72 s.
+
 2 Channel simulation
 ====================
 
@@ -128,7 +162,7 @@ continuation cannot follow the jump: 15 to 30 s a code, about 30 minutes a
 corner and far more with ten mismatch samples a corner. The transfer bench
 therefore steps the code every 60 ns in a transient and samples each code 56 ns
 into its step, about eight closed-loop time constants. The specification asks
-for a DC sweep, so this stands as an open item in signoff/pending.
+for a DC sweep, and 2.10 compares the staircase with DC operating points at tt.
 
 2.3 Control blocks and bench measures
 -------------------------------------
@@ -165,6 +199,9 @@ resistance. L = 2 um and 1 um cut the gain to 0.34, and L = 4 um and 2 um to
 the same 60 uA; the last is built. The loop bench then judged all three loops
 at tt (differential 96.9, CMFB 98.6, first stage 112.8 degrees on the
 schematic).
+In a scratch run of the old tail with the bias mirror units drawn as fingers
+(1.7), the same operating point gave a positive return ratio at tt (113.9
+degrees), so the impedance of the bias rails also took part in the old loop.
 
 The margins that differed by 7 to 8 degrees between the source-stepping and
 the transient operating points (commits 5d5ccbe and 1894aaf) came from the two
@@ -245,6 +282,33 @@ the netlist by hand restored the figures, and so did a shunt of 10 Gohm from
 every node to ground (ngspice's rshunt), while 1 Tohm did not. Every bench now
 runs with rshunt = 1e10 in the [spice] options of signoff/vicdac.toml, which
 loads no node of the channel by more than 0.1 %.
+
+2.10 DC transfer at the typical corner
+--------------------------------------
+
+``make transfer-dc`` finds a separate operating point at each of the 64 codes
+with the kit's typical models and no mismatch, on one ngspice thread
+(benches/transfer_dc.sp), and ``measure.tcl codes`` computes the endpoint INL
+and the full-scale error from the 64 values of Vc. Source stepping converged
+at every code, with no transient fallback. On commit f14c76b the run took
+961 s of wall time, 15 s a code. The staircase was run at tt on the same
+commit with ``signoff sim signoff/vicdac.toml transfer --corner tt``. The
+following table compares the two nominal runs.
+
+==================== ============== ============ ============
+Figure               DC, 64 codes   Staircase    Difference
+==================== ============== ============ ============
+INL                  0.0004 LSB     0.0284 LSB   0.028 LSB
+Full-scale error     0.674 %        0.700 %      0.026 %
+Vc at code 0         -75.645 mV     -75.642 mV   0.001 LSB
+Vc at code 63        75.644 mV      75.606 mV    0.016 LSB
+==================== ============== ============ ============
+
+Code by code, the staircase lies within 0.020 LSB of the DC values (largest at
+code 31), a residue of settling that makes up its INL. The difference of
+0.028 LSB is below 0.05 LSB, so the staircase is a valid stand-in for the DC
+sweep at tt. The DC run was not repeated at the other corners or with
+mismatch.
 
 3 Layout
 ========
