@@ -20,7 +20,7 @@ PYTHON_EXE ?= python3
 # Netlists from xschem
 # ------------------------------------------------------------------------------
 
-.PHONY: all build netlists layout pictures test demo
+.PHONY: all build netlists layout pictures test demo crossed
 all: build
 
 build: netlists seq layout
@@ -75,6 +75,11 @@ demo: build
 # Project tests, then sign-off of every configuration, then the open items.
 test: build
 	tclsh scripts/check.tcl
+
+# Shortest bench of each block at the crossed corners. The configuration lies
+# outside signoff/, so CI never runs it, and two cores leave room for others.
+crossed: build
+	signoff run corners/crossed.toml -j 2
 
 .PHONY: clean
 clean:
