@@ -246,6 +246,93 @@ every node to ground (ngspice's rshunt), while 1 Tohm did not. Every bench now
 runs with rshunt = 1e10 in the [spice] options of signoff/vicdac.toml, which
 loads no node of the channel by more than 0.1 %.
 
+2.10 Crossed corners
+--------------------
+
+The four locked corners leave out crossings that the specification's ranges
+allow (3.0 to 3.6 V, -40 to 85 C, vddd 1.08 to 1.32 V, vccq 2.4 to 2.6 V, MOS
+tt, ss, ff, sf and fs, passives and HBT typical, bcs or wcs). The shortest
+bench of each block was run once at six such crossings: startup for
+vicdac_bias, loop for vicdac_tia and vicdac_cmfb, transfer for vicdac_dac, and
+wakeup for vicdac_ls, vicdac_mute and the sequencer. The configuration
+corners/crossed.toml holds the same cells, layouts, spice options, decks, post
+commands and limits as signoff/vicdac.toml, with these corners alone and no
+mismatch samples. It lies outside signoff/, so CI does not run it. The op-amp
+and the CMFB are simulated extracted (capacitance only), the other cells from
+their schematics.
+
+The crossed corners are listed in the following table.
+
+===========  ===  ======  ======  =====  =====  ================
+Corner       MOS  vdd     Temp    vddd   vccq   Passives and HBT
+===========  ===  ======  ======  =====  =====  ================
+ss_cold_3v6  ss   3.6 V   -40 C   1.32   2.6    wcs
+ff_hot_3v0   ff   3.0 V   85 C    1.08   2.4    bcs
+ss_bcs_hot   ss   3.0 V   85 C    1.08   2.4    bcs
+ff_wcs_cold  ff   3.6 V   -40 C   1.32   2.6    wcs
+sf_cold      sf   3.0 V   -40 C   1.08   2.4    typical
+fs_cold      fs   3.0 V   -40 C   1.08   2.4    typical
+===========  ===  ======  ======  =====  =====  ================
+
+The run was made on commit b5763ac with the following command, which calls
+signoff run corners/crossed.toml -j 2. It took 1647 s on two cores and ended
+in SIGNOFF FAIL.
+
+::
+
+    make crossed
+
+Its figures are listed in the following table, with the limits of the locked
+rows. None marks a run that gave no figure.
+
+===========  =========  ======  =======  ============  =========
+Corner       t_bias_ns  pm_deg  inl_lsb  fs_error_pct  t_wake_ns
+===========  =========  ======  =======  ============  =========
+Limit        300 max    50 min  0.5 max  2 max         1000 max
+ss_cold_3v6  251.6      70.3    none     none          399.0
+ff_hot_3v0   170.1      52.2    0.237    0.10          406.6
+ss_bcs_hot   178.3      47.9    0.394    0.05          437.6
+ff_wcs_cold  251.8      63.8    none     none          395.6
+sf_cold      218.0      57.7    0.171    1.01          388.8
+fs_cold      216.8      60.8    0.227    0.89          413.8
+===========  =========  ======  =======  ============  =========
+
+Bias start-up and wake-up are met at every crossing. The phase margin is
+missed at one crossing, and INL and full-scale error have no figure at two:
+
+- At ss_bcs_hot the differential loop gives 47.9 degrees at 12.8 MHz (CMFB
+  54.3, first stage 71.8 degrees). The lowest margins come with bcs passives
+  and HBT at 85 C, and ff_hot_3v0 gives 52.2 degrees, also in the differential
+  loop. For comparison, the loop bench alone on the same commit gave 59.0
+  degrees (CMFB) at slow_hot and 51.8 degrees (differential) at fast_hot, both
+  met.
+- The transfer bench gave no figure at ss_cold_3v6 and ff_wcs_cold. Its own
+  common-mode check refused both runs, with the output common mode up to
+  2.081 and 2.139 V at 402 ns against 2.0 +- 0.02 V from 400 ns. A scratch
+  rerun of the same decks showed why. After the power-up from 0 V the output
+  common mode peaks at 2.885 and 2.989 V near 160 ns and comes back within
+  20 mV only at 422 and 438 ns, after the check opens. Code 0, sampled at
+  456 ns, is still 0.5 and 0.9 LSB off, so the staircase of that rerun reads
+  0.62 and 1.00 LSB INL and 2.05 and 2.57 % full-scale error. Over codes 1 to
+  63 alone the INL is 0.20 LSB at both. None of these rerun figures is a
+  sign-off figure.
+
+The loop figures are split by loop in the following table, in degrees.
+
+===========  ============  ====  ===========
+Corner       Differential  CMFB  First stage
+===========  ============  ====  ===========
+ss_cold_3v6  70.3          75.8  85.4
+ff_hot_3v0   52.2          55.2  70.0
+ss_bcs_hot   47.9          54.3  71.8
+ff_wcs_cold  64.5          63.8  82.5
+sf_cold      57.7          63.5  78.8
+fs_cold      60.8          66.9  79.0
+===========  ============  ====  ===========
+
+Every loop run takes its operating point from the 2 us transient described in
+2.1, so sign-off notes that it converged only by ngspice's transient fallback.
+
 3 Layout
 ========
 
