@@ -20,7 +20,7 @@ PYTHON_EXE ?= python3
 # Netlists from xschem
 # ------------------------------------------------------------------------------
 
-.PHONY: all build netlists layout pictures test demo
+.PHONY: all build netlists layout pictures test demo crossed
 all: build
 
 build: netlists seq layout
@@ -109,6 +109,16 @@ transfer-dc: netlists
 	@! grep -n -i -e 'transient op' -e '^error' $(DC_DIR)/run.log
 	@cat $(DC_DIR)/time.log
 	tclsh scripts/measure.tcl codes $(DC_DIR)/transfer_dc.dat 27
+
+# ------------------------------------------------------------------------------
+# Crossed corners
+# ------------------------------------------------------------------------------
+
+.PHONY: crossed
+# Shortest bench of each block at the crossed corners. The configuration lies
+# outside signoff/, so CI never runs it, and two cores leave room for others.
+crossed: build
+	signoff run corners/crossed.toml -j 2
 
 .PHONY: clean
 clean:
