@@ -41,8 +41,8 @@ Vtia   vdd  vdd_tia   0
 Vcmfb  vdd  vdd_cmfb  0
 
 .control
-* Operating point from a fine transient, as in noise.sp.
-optran 0 0 0 1n 2u 0
+* Operating point from a 0.5 ns transient, as in noise.sp.
+optran 0 0 0 0.5n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02

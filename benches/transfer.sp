@@ -3,7 +3,7 @@
 * transfer.sp  Vc at every code from a slow code staircase
 * ==============================================================================
 
-* The code counts up from 0 to 63, one step every 60 ns from 400 ns, with
+* The code counts up from 0 to 63, one step every 60 ns from 600 ns, with
 * 100 ps edges through 2 kohm. The closed-loop time constant is under 10 ns, so
 * each code has settled below 0.01 LSB when it is sampled 56 ns into its
 * step. A DC sweep would have to find a new operating point across every
@@ -11,13 +11,14 @@
 * measure.tcl staircase turns the waveform into inl_lsb and fs_error_pct.
 * The run starts from 0 V on every node (uic) and settles at code 0 first,
 * because no operating-point search converges on the whole channel with the
-* quad load at every corner.
+* quad load at every corner. At 3.6 V and -40 C the output common mode takes
+* up to 440 ns to return from that power-up, so the staircase starts at 600 ns.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
 
 .param step = 60n
-.param start = 400n
+.param start = 600n
 
 Vcode5  code5_drive  0  PULSE(0 {vddd} {start + 32*step} 100p 100p {32*step - 100p} {64*step})
 Vcode4  code4_drive  0  PULSE(0 {vddd} {start + 16*step} 100p 100p {16*step - 100p} {32*step})
@@ -42,11 +43,11 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 
 .control
 save outp outn
-tran 0.5n 4.26u 0 2n uic
+tran 0.5n 4.46u 0 2n uic
 let vc = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
-meas tran vcm_low min vcm from=400n to=4.24u
-meas tran vcm_high max vcm from=400n to=4.24u
+meas tran vcm_low min vcm from=600n to=4.44u
+meas tran vcm_high max vcm from=600n to=4.44u
 let cm_outside = (vcm_low lt 1.98) + (vcm_high gt 2.02)
 if cm_outside gt 0
   echo "Error: output common mode runs from $&vcm_low to $&vcm_high V, more than 20 mV from 2.0 V"
