@@ -397,6 +397,28 @@ fs_cold      60.8          66.9  79.0
 Every loop run takes its operating point from the 2 us transient described in
 2.1, so sign-off notes that it converged only by ngspice's transient fallback.
 
+2.12 Small-signal results of the extracted channel
+--------------------------------------------------
+
+In the first full run with the drawn cells extracted (signoff run on commit
+3d326ec, all four corners), the loop bench at slow_cold gave a CMFB loop
+gain of 0.38 from 1 Hz to 1 MHz and a differential crossover of 1.1 MHz,
+against about 10 and 9 MHz on the schematic. A 1 mV DC step in the CMFB loop
+moved the output common mode by 0.48 mV on both netlists, as a loop gain of
+about 10 demands, so the .ac result disagreed with the DC sensitivity of the
+same circuit. KLU gave the same numbers as SPARSE, and ngspice's pivot options
+changed nothing. The operating points of the failing and a passing run
+differed only in the floating rppd bodies of 2.9, which no device touches, yet
+the .ac result changed with the time step of the transient that finds the
+operating point: with 0.5 ns steps slow_cold gave 71.1, 69.4 and 85.1 degrees
+(differential, CMFB, first stage) and with 1 ns the CMFB loop could not be
+read. Taking every parasitic capacitor out of the extracted cells, or only
+those on any one group of nets, also restored the schematic's figures. The
+cause is not found. The DC benches now take their operating point from
+0.5 ns steps, with which every corner gives all three loops. The extracted
+loop and noise figures are checked against the schematic's in the README, and
+the question stays open in signoff/pending (extracted_ac).
+
 3 Layout
 ========
 

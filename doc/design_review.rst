@@ -135,12 +135,15 @@ are written down in doc/plan_changes.rst.
      - Medium
      - The staircase stays in CI; `make transfer-dc` runs a DC operating
        point at all 64 codes at tt, recorded beside the staircase's figure.
-     - doc/design_notes.rst, the DC transfer record
+     - `make transfer-dc`, recorded in doc/design_notes.rst 2.10: 0.0004 LSB
+       from DC against 0.028 LSB from the staircase at tt
    * - V4
      - The Iptat diode (m = 200) and the bias mirrors (m = 50) were copies
        made with m, which share one mismatch draw.
      - Low
-     - Each unit is drawn as its own instance.
+     - Each unit is drawn as its own instance, which reproduces the m form's
+       figures exactly and draws 0.14 % current sigma for the 200-unit diode
+       (design notes 1.7).
      - offset and transfer mismatch runs (offset_sigma, inl)
 
 3 Review of the plan changes
