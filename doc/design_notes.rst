@@ -397,6 +397,28 @@ fs_cold      60.8          66.9  79.0
 Every loop run takes its operating point from the 2 us transient described in
 2.1, so sign-off notes that it converged only by ngspice's transient fallback.
 
+Both misses were mended. Cf was doubled to 1.2 pF, so that its zero leads the
+pole of the larger input pair at the summing nodes, and the staircase now
+starts at 600 ns, after the power-up of the cold 3.6 V corners has settled.
+The configuration was run again, whole, on commit e1a1496 with
+signoff run corners/crossed.toml on eight cores (1312 s for the benches). It
+ended in SIGNOFF PASS, with the figures of the following table.
+
+===========  =========  =============  =======  ============  =========
+Corner       t_bias_ns  pm_deg (loop)  inl_lsb  fs_error_pct  t_wake_ns
+===========  =========  =============  =======  ============  =========
+ss_cold_3v6  251.7      68.0 (CMFB)    0.207    1.33          411.3
+ff_hot_3v0   170.1      64.6 (CMFB)    0.167    0.12          411.6
+ss_bcs_hot   178.2      56.0 (diff.)   0.253    0.13          421.0
+ff_wcs_cold  251.8      80.7 (diff.)   0.183    1.22          408.8
+sf_cold      218.0      68.3 (diff.)   0.087    1.13          400.4
+fs_cold      216.8      68.1 (diff.)   0.110    1.03          399.5
+===========  =========  =============  =======  ============  =========
+
+The loop figures rest on the extracted cells' small-signal result, which is
+an open question (2.12): at ff_wcs_cold the CMFB loop read 100.7 degrees at
+5.9 MHz, a pattern that 2.12 found wrong at other corners.
+
 2.12 Small-signal results of the extracted channel
 --------------------------------------------------
 
