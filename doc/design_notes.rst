@@ -259,7 +259,11 @@ kit's mismatch model (7 mV um for the hv NMOS threshold, 4.5 mV um for the
 PMOS) the input pair of 144 um2 each gave about 0.82 mV of the total. Folding
 sources of 76 um2 in place of 19 um2 gave 1.11 mV (30 samples at tt,
 extracted). An input pair of 576 um2 each (192 um / 3 um at the same 30 uA a
-side, still in weak inversion) gave 0.66 mV (30 samples at tt, schematic).
+side, still in weak inversion) gave 0.66 mV (30 samples at tt, schematic) and
+0.93 mV with the cells extracted, whose fingers each draw their own mismatch
+(CI run of commit 33e1832). Its larger gate capacitance put a pole at the
+summing nodes that took the differential margin to 58.9 degrees at tt, so Cf
+was doubled to 1.2 pF to bring the Rf Cf zero ahead of it.
 
 2.9 Floating nets in the extracted op-amp and CMFB
 --------------------------------------------------

@@ -115,7 +115,8 @@ are written down in doc/plan_changes.rst.
        (plan change 1).
      - function bench, re-enabled after 150 ns and after 1.5 us of power-down
        and disabled in the middle of the hold: project rows vcm_excursion
-       (at most 150 mV) and quad_vce (at most 1.5 V) at every corner
+       (at most 150 mV) and quad_vce (at most 1.5 V) at every corner: 138.6 mV
+       and 1.235 V at worst (CI run of commit 33e1832)
    * - V2
      - The output common mode reached the input pair through Rf, moved the
        tail current and with it the first-stage outputs, and the drivers
@@ -127,8 +128,9 @@ are written down in doc/plan_changes.rst.
        the same 60 uA, which cuts the positive path's gain to 0.02 to 0.11
        over the corners (plan change 2).
      - loop bench: phase_margin with all three loops judged, each with a
-       positive return ratio at DC, at every corner. The DC sweep of each
-       broken loop is not built (signoff/pending, cm_operating_points).
+       positive return ratio at DC, at every corner (56.0 degrees at worst,
+       CI run of commit 33e1832). The DC sweep of each broken loop is not
+       built (signoff/pending, cm_operating_points).
    * - V3
      - The specification asks for INL from a DC sweep; the transfer bench
        steps the code in a transient.
@@ -179,7 +181,7 @@ calculation only. The findings and what was done with each are listed below.
      - Kept. The excursion of the output common mode after every enable is
        a row of its own, and the function bench prints how far vcm_ref moves.
      - function bench: vcm_excursion and the printed vcm_ref shift, every
-       corner
+       corner (138.6 mV and 104 mV at fast_hot, CI run of commit 33e1832)
    * - P3
      - The change gave no width for the longer tail; with the old width the
        tail would carry a quarter of its current, and a wider tail adds gate
@@ -187,7 +189,8 @@ calculation only. The findings and what was done with each are listed below.
      - Medium
      - The tail is 92 um / 4 um and its cascode 120 um / 2 um, at 60 uA. The
        rails' start-up stays inside the hold.
-     - bias_startup at every corner (131 ns at slow_cold on the schematic)
+     - bias_startup at every corner (233 ns at slow_cold, extracted, CI run of
+       commit 33e1832)
    * - P4
      - An en low pulse that the synchroniser misses mutes and parks the
        outputs without a new hold.

@@ -68,7 +68,7 @@ line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine. The first builds the
-netlists and the sequencer and runs the whole channel at the typical corner,
+netlists, the layouts and the sequencer and runs the whole channel at the typical corner,
 printing Vc through wake-up, the code step, mute and the second wake-up:
 
     make demo
@@ -84,37 +84,71 @@ thread:
 
     make transfer-dc
 
+The shortest bench of each block at six crossed corners that the
+specification's ranges allow (slow and cold at 3.6 V, fast and hot at 3.0 V,
+passives against transistors, and the skewed MOS corners) is run by the
+following command, outside CI; `doc/design_notes.rst` 2.11 records its result.
+
+    make crossed
+
 ## 4 Results
 
-The figures below come from one run of `signoff run signoff/vicdac.toml` on
-commit 1894aaf, in a fresh clone through `.ci/run` (760 s on 8 cores), with
-every cell simulated from its xschem netlist (no layout yet). Each figure is
-the worst over the corners listed; the limits are the specification's. Rows
-not met stand in `signoff/pending` with their reasons.
+The figures below come from one CI run of commit 33e1832 through `.ci/run` in
+a fresh clone (2912 s on 8 cores, 50 passed, 0 failed), in which
+`signoff run signoff/vicdac.toml` ended SIGNOFF OPEN with only the rows of the
+unbuilt model, sequencer bench and flow open. The op-amp and the CMFB were
+simulated from their extracted layouts (capacitance only) and the other cells
+from their xschem netlists. Each figure is the worst over the corners listed;
+the limits are the specification's.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.2 nV/rtHz | slow_hot, of all four | met |
-| Wake-up, enable to 0.8 mV of final | 1000 ns | 391 ns | slow_hot, of all four | met |
-| Phase margin, worse loop | 50 deg | differential 85.1, CMFB 81.5 deg | fast_hot, of all four | open: first-stage loop judged only at fast_hot (106.2 deg) |
-| Bias start-up, within 1 % | 300 ns | 156 ns | tt, of all four | met |
-| Weight drift, -40 and 85 C against 27 C | 5 % | 1.76 % | slow_cold, of all four | met |
-| INL, 10 mismatch samples a corner | 0.5 LSB | 0.221 LSB | slow_cold, of all four | met |
-| Supply power, 3.3 V, 27 C | 3.2 mW | 1.21 mW | tt | met |
-| Power-down current, vdd and vddd | 1 uA | 0.498 uA | fast_hot | met |
-| Full-scale error against 2 x 2.944 VT | 2 % | 0.70 % | tt | met |
-| Function, worst checkpoint | 5 % of full scale | 1.29 % | slow_cold, of all four | met |
-| Quad Vce over the function run (project row) | 1.5 V | 1.657 V | fast_hot, of all four | open |
-| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 64.8 uV | slow_hot, of all four | met |
-| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 1.17 mV | tt | missed |
+| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 22.9 nV/rtHz | slow_hot, of all four | met |
+| Wake-up, enable to 0.8 mV of final | 1000 ns | 419 ns | slow_hot, of all four | met |
+| Phase margin, worst of the three loops | 50 deg | 56.0 deg (CMFB loop) | fast_hot, of all four | met, see below |
+| Bias start-up, within 1 % | 300 ns | 233 ns | slow_cold, of all four | met |
+| Weight drift, -40 and 85 C against 27 C | 5 % | 1.77 % | slow_cold, of all four | met |
+| INL, 10 mismatch samples a corner | 0.5 LSB | 0.402 LSB | fast_hot, of all four | met |
+| Supply power, 3.3 V, 27 C | 3.2 mW | 1.14 mW | tt | met |
+| Power-down current, vdd and vddd | 1 uA | 0.779 uA | fast_hot | met |
+| Full-scale error against 2 x 2.944 VT | 2 % | 0.57 % | tt | met |
+| Function, worst checkpoint | 5 % of full scale | 1.37 % | slow_cold, of all four | met |
+| Quad Vce over the function run (project row) | 1.5 V | 1.235 V | fast_hot, of all four | met |
+| Output common-mode excursion after enable (project row) | 150 mV | 138.6 mV | fast_hot, of all four | met |
+| INL of the staircase, nominal (project row) | 0.5 LSB | 0.097 LSB | tt | met |
+| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 71.4 uV | fast_hot, of all four | met |
+| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.93 mV | tt | met |
 
-The power-down current counts the synthesised sequencer as sg13g2 cells at
-transistor level on vddd, with the 100 MHz clock running; the sequencer alone
-draws about 0.48 uA of it (scratch run at ff, 85 C, 1.32 V). The INL comes from
-a code staircase in a transient, not from a DC sweep (see
-`doc/design_notes.rst`, 2.2). At tt, DC operating points at all 64 codes give
-an INL of 0.0004 LSB against 0.028 LSB from the staircase, so the staircase is
-within 0.05 LSB of the DC sweep there (2.10).
+The three planted faults were caught in the same run: Rf drawn as 8 Ru moved
+the full-scale error to 11.6 %, bit 4 wired to 15 units moved the nominal INL
+to 0.84 LSB, and the crossed gates of one input-pair quadrant failed LVS. The
+power-down current counts the synthesised sequencer as sg13g2 cells at
+transistor level on vddd, with the 100 MHz clock running. During the function
+run the bench's vcm_ref (2.0 V through 1 kohm) moved by up to 104 mV at
+fast_hot while the parked outputs carried the op-amp's start-up current into
+it, which makes up most of the output common-mode excursion.
+
+The loop and noise figures of the extracted channel are not yet trusted
+(`signoff/pending`, extracted_ac; `doc/design_notes.rst` 2.12), so the
+following table sets them beside the same benches on the schematic (scratch
+runs with `signoff sim --schematic` of the same circuit). The phase margins are
+differential, CMFB and first-stage loop, in degrees. Outside slow_hot the two
+agree within 8 degrees, the extracted lower, and within 0.3 nV/rtHz; at slow_hot the extracted loop
+crossovers are half the schematic's, which is the pattern 2.12 describes.
+
+| Corner | Margins, extracted | Margins, schematic | Noise at 1 MHz, extracted | Noise at 1 MHz, schematic |
+|---|---|---|---|---|
+| tt | 68.5, 65.2, 78.3 | 74.2, 67.7, 84.5 | 20.20 nV/rtHz | 20.24 nV/rtHz |
+| slow_cold | 71.1, 69.4, 85.1 | 78.4, 76.0, 91.5 | 18.61 nV/rtHz | 18.63 nV/rtHz |
+| slow_hot | 79.4, 94.2, 86.1 | 78.8, 70.6, 90.1 | 22.90 nV/rtHz | 23.17 nV/rtHz |
+| fast_hot | 60.3, 56.0, 69.9 | 67.6, 61.8, 76.6 | 21.13 nV/rtHz | 21.18 nV/rtHz |
+
+The INL comes from a code staircase in a transient, not from a DC sweep (see
+`doc/design_notes.rst`, 2.2). On commit f14c76b, before the op-amp's input
+pair, tail and Cf were changed, DC operating points at all 64 codes gave an INL
+of 0.0004 LSB at tt against 0.028 LSB from the staircase, so the staircase was
+within 0.05 LSB of the DC sweep there (2.10). The DC run has not been repeated
+on the present circuit, whose staircase reads 0.097 LSB at tt.
 
 ## 5 Layout
 
@@ -157,9 +191,10 @@ whole channel with the extracted cell and reads the cell's supply current at
 code 63. The row holds the cell to its current budget at the typical corner.
 The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
-must refuse it. The results are listed in the following table.
+must refuse it. The results of the CI run of commit 33e1832 in a fresh clone
+are listed in the following table; the currents are from the extracted cells.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Budget |
 |---|---|---|---|---|---|
-| vicdac_tia | 124.3 x 189.4 um | clean | match | 261.5 uA | 330 uA |
-| vicdac_cmfb | 58.6 x 126.8 um | clean | match | 36.2 uA | 20 uA, open |
+| vicdac_tia | 143.2 x 210.4 um | clean | match | 259.1 uA | 330 uA |
+| vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
