@@ -114,7 +114,6 @@ transfer-dc: netlists
 # Crossed corners
 # ------------------------------------------------------------------------------
 
-.PHONY: crossed
 # Shortest bench of each block at the crossed corners. The configuration lies
 # outside signoff/, so CI never runs it, and two cores leave room for others.
 crossed: build

@@ -217,7 +217,8 @@ commit 1894aaf). With the function bench's new sequence (two more enables and a
 disable in the hold) the output common mode moved by 554 mV at tt. The outputs
 now stay parked while mute is asserted too, so the loops start against parked
 outputs: 90 mV and 1.15 V at tt, and 85 to 99 mV and 1.04 to 1.19 V over the
-four corners on the schematic.
+four corners on the schematic (signoff sim runs of the circuit committed as
+a399dbf).
 
 2.6 DC sweep of the broken common-mode loops
 --------------------------------------------
@@ -249,7 +250,7 @@ return ratios at DC are what covers the fault today.
 The CMFB drew 36.2 uA against the plan's 20 uA: a 28 uA tail and a 7 uA
 mirror branch. The tail is now 13 uA and the mirror device MP3 equals MP1, so
 the branch carries the full 6.4 uA of one side and the loop gain stays the
-same. 18.3 uA at tt, extracted.
+same. 18.3 uA at tt, extracted (CI run of commit 33e1832).
 
 2.8 Mid-code offset
 -------------------
@@ -258,8 +259,9 @@ The offset stretch row read 1.17 mV (CI run of commit 1894aaf). From the
 kit's mismatch model (7 mV um for the hv NMOS threshold, 4.5 mV um for the
 PMOS) the input pair of 144 um2 each gave about 0.82 mV of the total. Folding
 sources of 76 um2 in place of 19 um2 gave 1.11 mV (30 samples at tt,
-extracted). An input pair of 576 um2 each (192 um / 3 um at the same 30 uA a
-side, still in weak inversion) gave 0.66 mV (30 samples at tt, schematic) and
+extracted, signoff sim run of commit 139c1ca). An input pair of 576 um2 each (192 um / 3 um at the same 30 uA a
+side, still in weak inversion) gave 0.66 mV (30 samples at tt, schematic, signoff sim run of commit
+c9f9f3c) and
 0.93 mV with the cells extracted, whose fingers each draw their own mismatch
 (CI run of commit 33e1832). Its larger gate capacitance put a pole at the
 summing nodes that took the differential margin to 58.9 degrees at tt, so Cf

@@ -196,7 +196,8 @@ calculation only. The findings and what was done with each are listed below.
        outputs without a new hold.
      - Low
      - No change: ready falls with en, so the host sees the pulse. Vc then
-       settles in about 200 ns with ready high, which the pin table states.
+       settles as after an unmute (about 105 ns, from the wake-up row of the CI
+       run of commit 33e1832) with ready high, which the pin table states.
      - none beyond the pin table
    * - P5
      - A 150 mV downward excursion could take the quad above 1.5 V
