@@ -29,13 +29,18 @@ else
   let vc_mv = (v(outp) - v(outn))*1e3
   print vc_mv
 
-  * Spot noise first, since the single point run leaves no integrated plot.
-  noise v(outp,outn) Vnoise lin 1 1meg 1meg
-  let vn_1mhz_nv = onoise_spectrum*1e9
-  print vn_1mhz_nv
-
+  * The swept run makes plot noise1 (spectrum) and noise2 (integrated)
   noise v(outp,outn) Vnoise dec 20 10k 10meg
   let vn_int_uv = onoise_total*1e6
   print vn_int_uv
+  setplot noise1
+  let vn_nv = onoise_spectrum*1e9
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise.dat vn_nv
+
+  noise v(outp,outn) Vnoise lin 1 1meg 1meg
+  let vn_1mhz_nv = onoise_spectrum*1e9
+  print vn_1mhz_nv
 end
 .endc

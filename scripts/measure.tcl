@@ -193,6 +193,40 @@ proc measure::inl {values} {
     return [list $worst $span]
 }
 
+# Endpoint INL and DNL in LSB at every code, signed, as two lists. DNL starts at
+# code 1, the step from code 0.
+proc measure::linearity {values} {
+    lassign [inl $values] worst span
+    set lsb [expr {$span / ([llength $values] - 1)}]
+    set first [lindex $values 0]
+    set integral {}
+    set differential {}
+    set code 0
+    foreach value $values {
+        lappend integral [expr {($value - $first) / $lsb - $code}]
+        if {$code > 0} {
+            lappend differential [expr {($value - $previous) / $lsb - 1.0}]
+        }
+        set previous $value
+        incr code
+    }
+    return [list $integral $differential]
+}
+
+# Codes 0 to 63 sampled from a staircase at 15/16 of each step
+proc measure::staircase_codes {times values start step} {
+    foreach {name value} [list start $start step $step] {
+        if {![string is double -strict $value] || $value < 0 || ($name eq "step" && $value == 0)} {
+            error "$name '$value' is not a time in seconds"
+        }
+    }
+    set samples {}
+    for {set code 0} {$code < 64} {incr code} {
+        lappend samples [value_at $times $values [expr {$start + ($code + 15.0 / 16.0) * $step}]]
+    }
+    return $samples
+}
+
 proc measure::full_scale_error_pct {span celsius} {
     variable full_scale_vt
     set ideal [expr {2.0 * $full_scale_vt * [thermal_voltage $celsius]}]
@@ -311,19 +345,8 @@ proc measure::say_transfer {values celsius} {
 # up from 0 to 63 every STEP seconds from START; each code is sampled at 15/16
 # of its step
 proc measure::command_staircase {path celsius start step} {
-    foreach {name value} [list start $start step $step] {
-        if {![string is double -strict $value] || $value < 0 || ($name eq "step" && $value == 0)} {
-            error "$name '$value' is not a time in seconds"
-        }
-    }
     set table [read_table $path]
-    set times [column $table time]
-    set values [column $table vc]
-    set samples {}
-    for {set code 0} {$code < 64} {incr code} {
-        lappend samples [value_at $times $values [expr {$start + ($code + 15.0 / 16.0) * $step}]]
-    }
-    say_transfer $samples $celsius
+    say_transfer [staircase_codes [column $table time] [column $table vc] $start $step] $celsius
 }
 
 # codes FILE CELSIUS: columns code and vc, one row for each code from 0 to 63 in

@@ -209,6 +209,22 @@ test inl-4 {a flat output fails} -body {
     measure::inl {1 1 1 1}
 } -returnCodes error -result {the output does not move with the code}
 
+test linearity-1 {a bump shows in INL at its code and in DNL on both sides} -body {
+    lassign [measure::linearity [ramp {10 0.3}]] integral differential
+    list [llength $integral] [llength $differential] \
+         [near [lindex $integral 10] 0.3 1e-6] [near [lindex $integral 11] 0.0 1e-6] \
+         [near [lindex $differential 9] 0.3 1e-6] [near [lindex $differential 10] -0.3 1e-6]
+} -result {64 63 ok ok ok ok}
+
+test linearity-2 {a low bump is negative} -body {
+    lassign [measure::linearity [ramp {40 -0.4}]] integral differential
+    list [near [lindex $integral 40] -0.4 1e-6] [near [lindex $differential 39] -0.4 1e-6]
+} -result {ok ok}
+
+test linearity-3 {a flat output fails} -body {
+    measure::linearity {2 2 2 2}
+} -returnCodes error -result {the output does not move with the code}
+
 test fullscale-1 {one percent high and two percent low} -body {
     set ideal [expr {2 * 2.944439 * 1.380649e-23 * 300.15 / 1.602176634e-19}]
     list [near [measure::full_scale_error_pct [expr {1.01 * $ideal}] 27] 1.0 1e-6] \
