@@ -123,6 +123,33 @@ four devices are therefore separate instances, like the DAC units. Start-up
 the start-up and noise benches take 92 and 107 s at tt in place of 54 and
 72 s.
 
+1.8 Sequencer around a short en pulse
+-------------------------------------
+
+The sequencer bench around the model (``make sequencer``) failed 13 of 12480
+checks on the sequencer as first written, for two causes.
+
+- An en low pulse that one rising edge takes, but that ends before the next,
+  released mute and raised ready again as soon as en returned, because settled
+  was only cleared one edge after pd had been asserted. For one clock cycle pd
+  was asserted under released mute and high ready, so the bias collapsed with
+  the outputs free.
+- After en fell, the same late clearing of settled needed one more gated edge
+  after the edge that asserted pd, so a flop switched in power-down.
+
+settled is now cleared through en_meta on the edge that asserts pd, and mute
+and ready also take en_meta, so the outputs stay muted from the start of such a
+pulse to the end of the new hold that follows pd's release. The clock stops on
+the edge that asserts pd. The netlist grew from 53 to 54 cells (936 to 945
+um2), and the bench then passed all 12474 checks.
+
+The same bench showed that en rising while the clock is high starts the gated
+clock with a partial high phase, on which en_meta takes en. pd is then
+released on the first full edge instead of the second, and an en pulse that
+lies within one high phase can be taken although no rising edge sees it. The
+bench accepts either edge there. The comment in the RTL, which said that the
+partial pulse was undone by the next full edges, was corrected.
+
 2 Channel simulation
 ====================
 

@@ -33,9 +33,10 @@ module vicdac_seq (
 
     // The clock is also stopped ahead of the gate cell, because the inverters
     // inside sg13g2_lgcp_1 draw about 1.4 uA at 100 MHz (fast corner, 85 C).
-    // en rising in the high phase gives a short pulse, which only en_meta and
-    // hold can act on, and both are rewritten by the next full edges. Closing
-    // cuts the last high phase short, but only after the flops have switched.
+    // en rising in the high phase gives a short pulse. en_meta may take en on
+    // it, so pd can be released on the first full edge instead of the second,
+    // and hold is reloaded by that edge. Closing cuts the last high phase
+    // short, but only after the flops have switched.
     sg13g2_and2_1 clock_stop (
         .X (clk_run),
         .A (gate),
@@ -68,13 +69,14 @@ module vicdac_seq (
 
     // hold is loaded with count while en_sync is low and counts down from the
     // pd release edge. It keeps counting after the release, because settled
-    // holds itself and a stop condition would only add leaking gates.
+    // holds itself and a stop condition would only add leaking gates. settled
+    // clears on the edge that asserts pd, so that no later edge is needed.
     always_ff @(posedge gclk or negedge rst_n) begin
         if (!rst_n) begin
             settled <= 1'b0;
             hold    <= 8'd0;
         end else begin
-            settled <= en_sync & (settled | (hold[7:1] == 7'd0));
+            settled <= en_meta & en_sync & (settled | (hold[7:1] == 7'd0));
             hold    <= en_sync ? hold - 8'd1 : count;
         end
     end
@@ -84,9 +86,11 @@ module vicdac_seq (
     // -------------------------------------------------------------------------
 
     // Mute and ready follow en low at once, ahead of the synchroniser, so the
-    // outputs are shorted before pd collapses the bias.
+    // outputs are shorted before pd collapses the bias. en_meta keeps them
+    // there when en returns from a short low pulse that the synchroniser has
+    // taken, because pd then follows on the next edge.
     assign pd    = ~en_sync;
-    assign mute  = ~settled | ~en;
-    assign ready =  settled &  en;
+    assign mute  = ~settled | ~en_meta | ~en;
+    assign ready =  settled &  en_meta &  en;
 
 endmodule

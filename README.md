@@ -56,9 +56,11 @@ must therefore cover the bias start-up (300 ns at most), which needs a count of
 at least 30 at 100 MHz; the sequencer does not enforce it. ready falls with en
 at once. An en low pulse shorter than two clock periods may be missed by the
 synchroniser; it mutes and parks the outputs while it lasts, and Vc then
-settles again as after an unmute, without a new hold. An unmute settles
-within about 105 ns: the wake-up time of 419 ns at slow_hot less the 315 ns to
-the end of the hold (CI run of commit 33e1832).
+settles again as after an unmute, without a new hold. A pulse that the
+synchroniser takes keeps the outputs muted, asserts pd for one clock cycle and
+starts a new hold. An unmute settles within about 105 ns: the wake-up time of
+419 ns at slow_hot less the 315 ns to the end of the hold (CI run of commit
+33e1832).
 
 ## 3 Use
 
