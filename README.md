@@ -82,6 +82,13 @@ every configuration in `signoff/`, and prints the open items:
 
     make test
 
+The sequencer is checked in Icarus by a self-checking bench around the
+real-number model and by a reset test, on the RTL and on the gate netlist, that
+counts unknown outputs. The sequencer bench of `signoff/vicdac.toml` runs both
+and judges their two figures, and the following command runs them alone:
+
+    make sequencer
+
 The DC transfer at the typical corner, one operating point at each of the 64
 codes, is not part of the test run because it takes about 16 minutes on one
 thread:
