@@ -63,6 +63,7 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 include seq.mk
+include flow.mk
 
 # ------------------------------------------------------------------------------
 # Runs
