@@ -93,6 +93,13 @@ following command, outside CI; `doc/design_notes.rst` 2.11 records its result.
 
     make crossed
 
+The sequencer is taken through the stock OpenROAD flow of ihp-sg13g2 from
+synthesis to a routed and filled layout in `build/flow/` by the following
+command, which prints the figures of section 6. `make pictures` then redraws
+`doc/vicdac_seq_layout.png` from its GDS.
+
+    make flow
+
 ## 4 Results
 
 The figures below come from one CI run of commit 33e1832 through `.ci/run` in
@@ -200,3 +207,33 @@ are listed in the following table; the currents are from the extracted cells.
 |---|---|---|---|---|---|
 | vicdac_tia | 143.2 x 210.4 um | clean | match | 259.1 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
+
+## 6 Sequencer layout
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow at 100 MHz
+with the settings and constraints in `flow/`. The flow repairs timing at the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the sg13g2 cells and
+keeps the and2 clock stop and sg13g2_lgcp_1 as the RTL places them. The `flow`
+bench then times the final database at each corner alone, with only that
+corner's Liberty, the flow's extracted parasitics and a 5 % derate on early
+and late delays. Its figures from one run on commit ed05c25 of
+`signoff sim signoff/vicdac.toml flow` (112 s with NUM_CORES=2) are listed in
+the following table.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Violations after detailed routing | at most 0 | 0 |
+| Worst slack at the slow corner, setup or hold | at least 0 ns | 0.404 ns (hold) |
+| Worst slack at the fast corner, setup or hold | at least 0 ns | 0.140 ns (hold) |
+
+The worst setup slack is 5.50 ns at the slow corner, from en to mute. The
+router's own DRC check of the final database finds no violation either. The
+die is 93.5 um square and holds 79 cells besides fill, among them 11
+flip-flops, 3 clock buffers and 17 port and repair buffers.
+`doc/vicdac_seq_layout.png` shows the routed layout.
+
+The power report of the fast corner gives a leakage of 30.2 nW for the
+sequencer, and that of the slow corner, at 125 C, 63.2 nW. The kit has no fast
+Liberty above -40 C, so neither figure stands for fast_hot, where the
+power-down current of 0.779 uA in section 4 includes the sequencer at
+transistor level.
