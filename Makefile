@@ -64,6 +64,7 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 
 include seq.mk
 include logic.mk
+include flow.mk
 
 # ------------------------------------------------------------------------------
 # Runs
