@@ -7,6 +7,8 @@
 * tail. Two temperature sweeps start from 27 C and walk in 1 C steps, so each
 * point starts from its neighbour's solution. measure.tcl weight gives the worse
 * drift of -40 and 85 C against 27 C.
+* The weight against the quad's tail current (0.5 to 2 mA a pair) at -40, 27
+* and 85 C is written for the datasheet and judged by no row.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
@@ -39,4 +41,17 @@ if cm_error gt 0.02
   echo "Error: output common mode lies $&cm_error V from 2.0 V between -40 and 27 C"
 end
 wrdata weight_cold.dat weight
+
+* Weight against the quad's current, 0.5 to 2 mA a pair. Each tail current
+* walks 27, 56 and 85 C and then 27, -6.5 and -40 C, and the pair's current is
+* read from its collectors.
+dc temp 27 85 29 i.xquad.itail 1m 4m 0.25m
+let weight = (i(v.xquad.vic1) - i(v.xquad.vic2))/(i(v.xquad.vic1) + i(v.xquad.vic2))
+let pair_ma = (i(v.xquad.vic1) + i(v.xquad.vic2))*1e3
+wrdata weight_tail_hot.dat weight pair_ma
+
+dc temp 27 -40 -33.5 i.xquad.itail 1m 4m 0.25m
+let weight = (i(v.xquad.vic1) - i(v.xquad.vic2))/(i(v.xquad.vic1) + i(v.xquad.vic2))
+let pair_ma = (i(v.xquad.vic1) + i(v.xquad.vic2))*1e3
+wrdata weight_tail_cold.dat weight pair_ma
 .endc

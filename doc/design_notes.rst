@@ -474,6 +474,43 @@ cause is not found. The DC benches now take their operating point from
 loop and noise figures are checked against the schematic's in the README, and
 the question stays open in signoff/pending (extracted_ac).
 
+2.13 Operating point of the small-signal benches
+------------------------------------------------
+
+The cause of 2.12 is ngspice's transient operating point, and it holds for
+the schematic too. Scratch runs of the loop bench at slow_hot (the netlists of
+the runs in the README's comparison, by hand on one thread) gave the
+following results. Every node voltage of the extracted channel, device
+internal nodes included, agreed within 1 nV between operating points found
+with 0.5 ns and 1 ns steps, every named node of the op-amp and the CMFB
+agreed within 0.1 mV between the extracted and the schematic netlists, and
+the drain current, gm and gds of seven op-amp devices
+agreed within 0.1 %. Yet the differential loop's voltage ratio at 1 mHz read
+2.9e3, 3.9e3 and 1.6e4 on the extracted channel with 0.25, 0.5 and 1 ns
+steps, and 2.8e3 and 1.1e4 on the schematic with 0.25 and 0.5 ns, and it was
+flat from 1 mHz to 1 kHz. Taking out the extracted capacitors of either cell,
+or those on any one group of the op-amp's nets, moved it anywhere from 4.0e3
+to 1.6e4. A capacitor cannot change a gain at 1 mHz, so the small-signal
+matrix was not the one of the operating point: ngspice's transient operating
+point keeps the matrix of the transient's last step for the analysis that
+follows, without a Newton iteration at DC.
+
+The loop and noise benches are now run by ``scripts/small_signal.tcl`` as
+command benches. A first run takes the transient operating point and writes
+every node voltage (wrnodev), and a second run sets them as nodesets and
+starts with a plain Newton iteration, which converges in a few steps. The
+second run fails if ngspice falls back to a transient. From both step sizes
+the extracted channel then gave 4.99e4 at 1 mHz and 16.5 at 1 MHz, against
+4.96e4 and 16.7 on the schematic. The loop bench by hand on the extracted
+netlists of the same runs gave phase margins (differential, CMFB, first
+stage) of 61.0, 55.6 and 76.9 degrees at tt, 64.4, 60.7 and 84.2 at
+slow_cold, 64.3, 54.2 and 82.4 at slow_hot, and 55.1, 51.0 and 68.7 at
+fast_hot. The CMFB loop at fast_hot is therefore one degree above the
+specification's 50 degrees, where the transient operating point had shown
+56.0. The DC benches (offset, weight, supply) read only operating-point
+voltages and currents, which the transient gives right, and stay single
+runs.
+
 3 Layout
 ========
 

@@ -1,0 +1,263 @@
+=====================================================
+VICDAC 6-bit PTAT weight-control DAC for IHP SG13G2
+=====================================================
+
+1 Description
+=============
+
+VICDAC sets the weight of one axis of a Ka-band vector modulator. It turns a
+6-bit offset-binary code into the differential control voltage Vc = outp - outn
+on the bases of the upper npn13G2 quad of a double Gilbert cell, whose gain is
+tanh(Vc/2VT). Vc is made proportional to VT, so the weight holds over
+temperature:
+
+.. code-block:: text
+
+    Vc(code) = (2 code - 63) Iu Rf = (2 code - 63) (9 ln 8 / 400) VT
+
+A PTAT reference current Iptat = VT ln 8 / R1 is divided by 200 into unit
+currents Iu, which a current-steering DAC of 63 units steers into the summing
+nodes of a fully differential transimpedance stage with Rf = 9 Ru. R1 = 2 Ru
+is of the same rppd unit, so sheet resistance and its temperature coefficient
+cancel, and code 63 gives +2.947 VT (a weight of 0.9, 76.2 mV at 27 C).
+
+The channel contains a bias block, the DAC, a folded-cascode op-amp with a
+Miller-compensated class-A output stage and its own first-stage common-mode
+loop, a resistive-sense CMFB that holds the outputs at vcm_ref (2.0 V), a mute
+switch with parking switches, eight level shifters and a wake-up sequencer in
+1.2 V standard cells. The analog blocks use only sg13_hv MOS, rppd and
+cap_cmim.
+
+.. code-block:: text
+
+    iptat --> vicdac_bias --iptat, vcasn--> vicdac_dac ==sump/sumn==> vicdac_tia (Rf, Cf) ==outp/outn==+==> quad bases
+                  ^ pd           ^ code, mute                          ^ cmfb                        |
+                  |              |                                     +---- vicdac_cmfb <-----------+
+    en, clk, rst_n --> vicdac_seq --> vicdac_ls (x8) --> pd, mute           vicdac_mute (short, park) <-- vcm_ref
+
+2 Pins
+======
+
+The pins of the channel are listed in the following table.
+
+==================== ========= ================= ================================================
+Pin                  Direction Level             Function
+==================== ========= ================= ================================================
+vdd, vss             supply    3.3 V, 0          analog supply
+vddd                 supply    1.2 V             sequencer and level-shifter inputs
+iptat                in        about 0.9 V       PTAT reference current, 40 uA at 27 C, sunk
+vcm_ref              in        2.0 V             output common mode, and the parking level
+code5..code0         in        1.2 V CMOS        offset binary, code 63 is +full scale
+en                   in        1.2 V CMOS        enable, asynchronous
+clk                  in        1.2 V CMOS        100 MHz sequencer clock
+rst_n                in        1.2 V CMOS        asynchronous reset, low active
+count7..count0       in        1.2 V CMOS        mute hold in clock cycles, at least 30
+outp, outn           out       2.0 V CM          Vc to the quad bases
+ready                out       1.2 V CMOS        high once mute is released
+==================== ========= ================= ================================================
+
+3 Operating conditions
+======================
+
+The channel is specified over the conditions in the following table. Every
+figure of this datasheet was simulated at the four corners listed in
+section 4.
+
+=============================== ================ ====================================
+Quantity                        Range            Note
+=============================== ================ ====================================
+vdd                             3.0 to 3.6 V
+vddd                            1.08 to 1.32 V
+Temperature                     -40 to 85 C
+Iptat                           VT ln 8 / 2 Ru   31 uA at -40 C, 40 uA at 27 C, 48 uA at 85 C
+vcm_ref                         2.0 V            1 kohm, 10 pF source in every bench
+clk                             100 MHz
+count                           30 or more       covers the bias start-up
+Load                            npn13G2 quad     Nx = 4, 1 mA a pair, 20 ohm and 100 fF of wiring
+=============================== ================ ====================================
+
+4 Electrical characteristics
+============================
+
+Each row below is judged by ``signoff run signoff/vicdac.toml`` at the corners
+of the following table. The op-amp and the CMFB are simulated from their
+extracted layouts (capacitance only), the other blocks from their schematics
+with estimated junction areas and wire loads.
+
+========== ======= ===== ====== ======================================
+Corner     Process vdd   Temp   Passives and HBT
+========== ======= ===== ====== ======================================
+tt         tt      3.3 V 27 C   typical
+slow_cold  ss      3.0 V -40 C  worst-case speed
+slow_hot   ss      3.0 V 85 C   worst-case speed
+fast_hot   ff      3.6 V 85 C   best-case speed
+========== ======= ===== ====== ======================================
+
+.. table rows begin
+.. table rows end
+
+5 Power-down and wake-up
+========================
+
+The channel is enabled by en and clocked at 100 MHz. The sequencer passes en
+through two flip-flops and releases pd on the first clock edge that sees the
+synchronised en high. The bias and the op-amp then start while mute holds the
+outputs shorted and parked on vcm_ref, for count clock cycles. At the end of
+the hold mute is released and ready is raised on the same edge, and Vc settles
+through the closed loop. When en falls, mute is asserted and ready is dropped
+at once, ahead of the synchroniser, and pd follows on the next clock edges, so
+the outputs are shorted before the bias collapses. In power-down the clock is
+stopped ahead of the gate cell, no branch draws from vdd or vddd, and the
+outputs stay parked on vcm_ref, so the quad keeps its working common mode.
+
+The steps of a wake-up at full-scale code and count = 30 are listed in the
+following table.
+
+=========================================== =================== ==================
+Step                                        Time                Source
+=========================================== =================== ==================
+en to pd released (synchroniser)            10 to 20 ns         sequencer RTL
+pd released to every bias branch within 1 % see section 4       bias_startup row
+mute hold                                   count x 10 ns       sequencer RTL
+unmute to Vc within 0.8 mV of final         see section 7       model bench
+en to Vc within 0.8 mV of final             see section 4       wakeup_time row
+en falling to mute and ready                combinational       sequencer RTL
+en falling to pd                            10 to 20 ns         sequencer RTL
+=========================================== =================== ==================
+
+The hold must cover the bias start-up, which needs a count of 30 or more at
+100 MHz. The sequencer does not enforce it. An en low pulse shorter than two
+clock periods may be missed by the synchroniser. It mutes and parks the outputs
+while it lasts, and Vc then settles again as after an unmute, without a new
+hold. A pulse that the synchroniser takes keeps the outputs muted, asserts pd
+for one clock cycle and starts a new hold. A count of 0 holds mute for one
+cycle, as a count of 1 does.
+
+6 Typical performance curves
+============================
+
+The curves below are drawn by ``scripts/plots.tcl`` from the bench data of
+the sign-off run named in section 4, with the op-amp and the CMFB extracted.
+
+Figure 1 shows Vc against code at three corners. The full scale follows VT,
+so the three lines fan out in proportion to absolute temperature.
+
+.. figure:: vc_code.png
+
+   Vc against code at slow_cold (-40 C), tt (27 C) and slow_hot (85 C),
+   nominal devices, from the transfer bench's code staircase.
+
+Figure 2 shows the endpoint INL and the DNL at the typical corner.
+
+.. figure:: linearity.png
+
+   INL and DNL at tt, nominal devices, from the transfer bench.
+
+Figure 3 shows the differential output noise at code 63.
+
+.. figure:: noise.png
+
+   Differential output noise density at code 63 at the four corners, from
+   .noise.
+
+Figures 4 and 5 show Vc and the output common mode through the function run:
+a wake-up at code 63 (en at 0.5 us), a step to code 10, en low in the middle
+of the hold and again after 1.5 us of power-down, and the wake-ups that
+follow.
+
+.. figure:: function_tt.png
+
+   Function run at tt.
+
+.. figure:: function_slow_hot.png
+
+   Function run at slow_hot.
+
+Figure 6 shows the return ratio of the three loops, each broken at its own
+point with Middlebrook's double injection.
+
+.. figure:: loop.png
+
+   Loop gain and phase of the differential loop, the output common-mode loop
+   (CMFB) and the first-stage common-mode loop at tt, code 63, quad load.
+
+Figure 7 shows the full-scale weight of the quad, its differential collector
+current over its total, against the current of a quad pair.
+
+.. figure:: weight_tail.png
+
+   Full-scale weight at code 63 against the collector current of a quad
+   pair, tail swept from 0.5 to 2 mA a pair, at -40, 27 and 85 C, typical
+   process.
+
+7 Behavioural model
+===================
+
+``model/vicdac_model.sv`` is a real-number SystemVerilog model of the channel
+for system simulation. It contains the sequencer's RTL, so its pd, mute and
+ready follow the same clock edges as the circuit's, and it computes Vc as
+follows:
+
+- Awake and unmuted, Vc follows gain x (2 code - 63) (9 ln 8 / 400) VT +
+  offset at the temperature given, through a second-order closed loop whose
+  natural frequency and damping come from the differential loop's crossover
+  and phase margin.
+- Mute and power-down drive Vc to zero with the mute switch's time constant.
+- After pd is released, the loop starts only once the bias start-up time has
+  passed.
+
+The model's parameters are taken at each corner by the model bench, which
+simulates the blocks at that corner, runs the model in Icarus with them, and
+compares the model's wake-up time with that of the transistors in the same
+run. The following table lists the parameters and the comparison.
+
+.. table model begin
+.. table model end
+
+8 Sequencer
+===========
+
+The sequencer is synthesised to sg13g2 standard cells at 1.2 V. The channel
+benches run its RTL in the transients through d_cosim, and the power-down
+bench runs its gate netlist at transistor level on vddd with the clock running.
+A self-checking testbench around the model and a reset test on the RTL and on
+the gate netlist run in Icarus. The stock OpenROAD flow places and routes it
+with slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate on
+every delay. The flow's figures are listed in the following table.
+
+.. table flow begin
+.. table flow end
+
+The flow's leakage comes from the Liberty tables. The kit's fast Liberty is
+characterised at -40 C only, so the power-down current at fast_hot in
+section 4, which counts the sequencer's cells at transistor level, is the
+figure that covers 85 C.
+
+.. figure:: vicdac_seq_layout.png
+
+   Routed sequencer.
+
+9 Layout
+========
+
+The op-amp and the CMFB are drawn in Magic from the kit's device generators by
+``layout/vicdac_layout.tcl``. The input pair of each is a common-centroid quad
+with dummies, Rf and the CMFB sense resistors are interleaved segment by
+segment with dummy segments at both ends, and the Miller and feedback
+capacitors are placed as symmetric pairs. Both cells are clean in the kit's
+KLayout DRC and match their schematics in LVS.
+
+================= ================ ==========================
+Cell              Size             Supply current at tt
+================= ================ ==========================
+vicdac_tia        143.2 x 210.4 um see the README
+vicdac_cmfb       58.6 x 125.8 um  see the README
+================= ================ ==========================
+
+.. figure:: vicdac_tia_layout.png
+
+   vicdac_tia.
+
+.. figure:: vicdac_cmfb_layout.png
+
+   vicdac_cmfb.
