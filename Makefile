@@ -79,6 +79,19 @@ test: build
 	tclsh scripts/check.tcl
 
 # ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# Curves and result tables of doc/datasheet.rst from the bench data of a
+# finished 'signoff run signoff/vicdac.toml' (RUN), such as CI's.
+RUN ?= build/signoff/vicdac
+
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/plots.tcl $(RUN) doc
+	tclsh scripts/datasheet_tables.tcl $(RUN) doc/datasheet.rst
+
+# ------------------------------------------------------------------------------
 # DC transfer at the typical corner
 # ------------------------------------------------------------------------------
 
@@ -110,7 +123,8 @@ transfer-dc: netlists
 	    || { tail -n 20 run.log; exit 1; }
 	@! grep -n -i -e 'transient op' -e '^error' $(DC_DIR)/run.log
 	@cat $(DC_DIR)/time.log
-	tclsh scripts/measure.tcl codes $(DC_DIR)/transfer_dc.dat 27
+	tclsh scripts/measure.tcl codes $(DC_DIR)/transfer_dc.dat 27 > $(DC_DIR)/codes.log
+	@cat $(DC_DIR)/codes.log
 
 # ------------------------------------------------------------------------------
 # Crossed corners

@@ -261,3 +261,26 @@ vicdac_cmfb       58.6 x 125.8 um  see the README
 .. figure:: vicdac_cmfb_layout.png
 
    vicdac_cmfb.
+
+10 Notes
+========
+
+- The INL rows take Vc from a code staircase in a transient, one code every
+  60 ns, because an operating point at each code takes 15 to 30 s on this
+  circuit. ``make transfer-dc`` finds one DC operating point at each of the 64
+  codes at tt, nominal devices. The results of both are listed in the
+  following table.
+
+.. table transfer begin
+.. table transfer end
+
+- The noise figures are estimates from .noise at the awake operating point.
+  ngspice has no periodic noise analysis, so the feedthrough of the
+  sequencer's 100 MHz clock, which runs while the channel is awake, is not
+  part of them.
+- The loop and noise benches take their operating point from a Newton
+  iteration seeded by a 2 us transient, because ngspice's transient operating
+  point gives small-signal results that depend on the transient's time step.
+- The bench reference vcm_ref (2.0 V through 1 kohm) moves while the parked
+  outputs carry the op-amp's start-up current into it, which makes up most of
+  the output common-mode excursion row.
