@@ -23,7 +23,7 @@ PYTHON_EXE ?= python3
 .PHONY: all build netlists layout pictures test demo crossed
 all: build
 
-build: netlists seq layout
+build: netlists seq model layout
 
 netlists: $(NETLISTS)
 
@@ -63,6 +63,7 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 include seq.mk
+include model.mk
 
 # ------------------------------------------------------------------------------
 # Runs

@@ -124,6 +124,56 @@ proc measure::falling_edge {times values} {
     return $edge
 }
 
+# Samples up to a stop time, ending with the value interpolated there. An empty
+# stop keeps the whole run.
+proc measure::window {times values stop} {
+    if {$stop eq {}} {
+        return [list $times $values]
+    }
+    set end [value_at $times $values $stop]
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time >= $stop} {
+            break
+        }
+        lappend kept_times $time
+        lappend kept_values $value
+    }
+    lappend kept_times $stop
+    lappend kept_values $end
+    return [list $kept_times $kept_values]
+}
+
+# Time from start until the signal first comes within 1/e of its step from its
+# value at start to its value at stop, which is the time constant of a single
+# exponential.
+proc measure::decay_time {times values start stop} {
+    if {$stop <= $start} {
+        error "the stop time $stop does not follow the start time $start"
+    }
+    set first [value_at $times $values $start]
+    set final [value_at $times $values $stop]
+    set step [expr {$first - $final}]
+    if {abs($step) < 1e-9} {
+        error "the signal does not move between $start and $stop"
+    }
+    set level [expr {$final + $step * exp(-1.0)}]
+    set previous_time $start
+    set previous_value $first
+    foreach time $times value $values {
+        if {$time <= $start} {
+            continue
+        }
+        if {($value - $level) * $step <= 0} {
+            return [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value) - $start}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "the signal never reaches 1/e of its step"
+}
+
 # Value at a time, linear between samples.
 proc measure::value_at {times values at} {
     if {$at < [lindex $times 0] || $at > [lindex $times end]} {
@@ -291,6 +341,132 @@ proc measure::phase_margin {frequencies reals imaginaries} {
     error "the loop gain does not fall through unity in the range"
 }
 
+# Loop gain of one loop from a table of double-injection ratios (columns
+# LOOP_tv_re, LOOP_tv_im, LOOP_ti_re and LOOP_ti_im), as lists of real and
+# imaginary parts.
+proc measure::loop_gain {table loop} {
+    set reals {}
+    set imaginaries {}
+    foreach vr [column $table ${loop}_tv_re] vi [column $table ${loop}_tv_im] cr [column $table ${loop}_ti_re] ci [column $table ${loop}_ti_im] {
+        lassign [middlebrook [list $vr $vi] [list $cr $ci]] real imaginary
+        lappend reals $real
+        lappend imaginaries $imaginary
+    }
+    return [list $reals $imaginaries]
+}
+
+# Step response of the closed loop H = T / (1 + T) at the given times, divided
+# by H at the lowest frequency. It is the sine integral of the real part,
+# s(t) = 2/pi * integral of Re(H) sin(w t) / w dw, summed at the midpoints of
+# 4000 equal intervals up to the last frequency. T is interpolated between its
+# points as log magnitude and phase against log frequency, because H peaks
+# between them. The grid repeats the response every 4000 / fmax seconds, and H
+# must have fallen off by fmax.
+proc measure::closed_loop_step {frequencies reals imaginaries times} {
+    set count 4000
+    set pi [expr {acos(-1.0)}]
+    set top [lindex $frequencies end]
+    if {[lindex $times end] > 0.5 * $count / $top} {
+        error "the step is wanted up to [lindex $times end] s, beyond half the grid's period"
+    }
+
+    # Open loop as log magnitude and unwrapped phase
+    set sizes {}
+    set phases {}
+    set previous {}
+    foreach real $reals imaginary $imaginaries {
+        set phase [expr {atan2($imaginary, $real)}]
+        if {$previous ne {}} {
+            while {$phase - $previous > $pi} {set phase [expr {$phase - 2 * $pi}]}
+            while {$phase - $previous < -$pi} {set phase [expr {$phase + 2 * $pi}]}
+        }
+        lappend sizes [expr {log(hypot($real, $imaginary))}]
+        lappend phases $phase
+        set previous $phase
+    }
+
+    set ends {}
+    foreach index {0 end} {
+        set open [expr {exp([lindex $sizes $index])}]
+        set phase [lindex $phases $index]
+        set real [expr {$open * cos($phase)}]
+        set imaginary [expr {$open * sin($phase)}]
+        lappend ends [complex_divide [list $real $imaginary] [list [expr {1.0 + $real}] $imaginary]]
+    }
+    set dc [lindex $ends 0 0]
+    if {hypot([lindex $ends 1 0], [lindex $ends 1 1]) > 0.02} {
+        error "the closed loop is still at [hypot([lindex $ends 1 0], [lindex $ends 1 1])] at the last frequency, so its step can't be formed"
+    }
+
+    # Weights 2/pi Re(H) dw / w at the midpoints
+    set width [expr {$top / $count}]
+    set omegas {}
+    set weights {}
+    set index 0
+    set last [expr {[llength $frequencies] - 1}]
+    for {set point 0} {$point < $count} {incr point} {
+        set frequency [expr {($point + 0.5) * $width}]
+        while {$index < $last - 1 && [lindex $frequencies $index+1] < $frequency} {
+            incr index
+        }
+        set low [lindex $frequencies $index]
+        set high [lindex $frequencies $index+1]
+        set share [expr {max(0.0, log($frequency / $low) / log($high / $low))}]
+        set size [expr {[lindex $sizes $index] + $share * ([lindex $sizes $index+1] - [lindex $sizes $index])}]
+        set phase [expr {[lindex $phases $index] + $share * ([lindex $phases $index+1] - [lindex $phases $index])}]
+        set real [expr {exp($size) * cos($phase)}]
+        set imaginary [expr {exp($size) * sin($phase)}]
+        set part [lindex [complex_divide [list $real $imaginary] [list [expr {1.0 + $real}] $imaginary]] 0]
+        lappend omegas [expr {2.0 * $pi * $frequency}]
+        lappend weights [expr {2.0 / $pi * $part / $dc / ($point + 0.5)}]
+    }
+
+    set values {}
+    foreach time $times {
+        set sum 0.0
+        foreach omega $omegas weight $weights {
+            set sum [expr {$sum + $weight * sin($omega * $time)}]
+        }
+        lappend values $sum
+    }
+    return $values
+}
+
+# Damping and natural frequency (rad/s) of the second-order system with the
+# same overshoot and peak time as a step response that ends near 1. The peak
+# is refined by a parabola through its neighbours.
+proc measure::second_order_fit {times values} {
+    if {abs([lindex $values end] - 1.0) > 0.02} {
+        error "the step ends at [lindex $values end], not settled near 1"
+    }
+    set peak 0
+    set index 0
+    foreach value $values {
+        if {$value > [lindex $values $peak]} {
+            set peak $index
+        }
+        incr index
+    }
+    if {$peak == 0 || $peak == [llength $values] - 1} {
+        error "the step has no peak inside the run"
+    }
+    set before [lindex $values $peak-1]
+    set top [lindex $values $peak]
+    set after [lindex $values $peak+1]
+    set step [expr {[lindex $times $peak+1] - [lindex $times $peak]}]
+    set curve [expr {$before - 2.0 * $top + $after}]
+    set shift [expr {$curve < 0 ? 0.5 * ($before - $after) / $curve : 0.0}]
+    set peak_time [expr {[lindex $times $peak] + $shift * $step}]
+    set overshoot [expr {$top - 0.25 * ($before - $after) * $shift - 1.0}]
+    if {$overshoot < 1e-4} {
+        error "the step does not overshoot, so no damping can be read from it"
+    }
+    set pi [expr {acos(-1.0)}]
+    set damping [expr {-log($overshoot) / sqrt($pi * $pi + log($overshoot) ** 2)}]
+    set natural [expr {$pi / ($peak_time * sqrt(1.0 - $damping * $damping))}]
+    return [list $overshoot $peak_time $damping $natural]
+}
+
 # ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
@@ -380,13 +556,7 @@ proc measure::command_loop {path args} {
     set lowest {}
     set failures {}
     foreach loop $args {
-        set reals {}
-        set imaginaries {}
-        foreach vr [column $table ${loop}_tv_re] vi [column $table ${loop}_tv_im] cr [column $table ${loop}_ti_re] ci [column $table ${loop}_ti_im] {
-            lassign [middlebrook [list $vr $vi] [list $cr $ci]] real imaginary
-            lappend reals $real
-            lappend imaginaries $imaginary
-        }
+        lassign [loop_gain $table $loop] reals imaginaries
         if {[catch {phase_margin $frequencies $reals $imaginaries} result]} {
             lappend failures "$loop: $result"
             continue
@@ -404,14 +574,71 @@ proc measure::command_loop {path args} {
     say pm_deg $lowest
 }
 
-# settle FILE NAME COLUMN START BAND: time in ns from START (s) until COLUMN stays
-# within BAND (V) of its last value
-proc measure::command_settle {path name signal start band} {
+# loopstep FILE LOOP: overshoot and peak time of the step response of the
+# closed loop T / (1 + T) over the first microsecond, with T as in the loop
+# command, and the damping and natural frequency of the second-order system
+# that has the same two
+proc measure::command_loopstep {path loop} {
     set table [read_table $path]
-    set times [column $table time]
-    set values [column $table $signal]
+    set frequencies [column $table frequency]
+    lassign [loop_gain $table $loop] reals imaginaries
+    phase_margin $frequencies $reals $imaginaries
+    set times {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        lappend times [expr {$step * 1e-9}]
+    }
+    set values [closed_loop_step $frequencies $reals $imaginaries $times]
+    lassign [second_order_fit $times $values] overshoot peak_time damping natural
+    say overshoot_pct [expr {$overshoot * 100.0}]
+    say t_peak_ns [expr {$peak_time * 1e9}]
+    say zeta $damping
+    say f_natural_mhz [expr {$natural / (2.0 * acos(-1.0)) / 1e6}]
+}
+
+# settle FILE NAME COLUMN START BAND ?STOP?: time in ns from START (s) until
+# COLUMN stays within BAND (V) of its last value, or of its value at STOP, after
+# which the run is ignored
+proc measure::command_settle {path name signal start band {stop {}}} {
+    foreach {label value} [list start $start stop $stop] {
+        if {$value ne {} && ![string is double -strict $value]} {
+            error "$label '$value' is not a time in seconds"
+        }
+    }
+    set table [read_table $path]
+    lassign [window [column $table time] [column $table $signal] $stop] times values
     set time [settle_time $times $values [lindex $values end] $band $start]
     say $name [expr {$time * 1e9}]
+}
+
+# decay FILE NAME COLUMN START STOP: time constant in ns of COLUMN decaying from
+# its value at START (s) towards its value at STOP
+proc measure::command_decay {path name signal start stop} {
+    foreach {label value} [list start $start stop $stop] {
+        if {![string is double -strict $value]} {
+            error "$label '$value' is not a time in seconds"
+        }
+    }
+    set table [read_table $path]
+    set time [decay_time [column $table time] [column $table $signal] $start $stop]
+    say $name [expr {$time * 1e9}]
+}
+
+# endpoints FILE CELSIUS TOP BOTTOM: column vc at TOP (s) with code 63 and at
+# BOTTOM with code 0, and the full-scale error of the span between them
+proc measure::command_endpoints {path celsius top bottom} {
+    foreach {label value} [list top $top bottom $bottom] {
+        if {![string is double -strict $value]} {
+            error "$label '$value' is not a time in seconds"
+        }
+    }
+    set table [read_table $path]
+    set times [column $table time]
+    set values [column $table vc]
+    set high [value_at $times $values $top]
+    set low [value_at $times $values $bottom]
+    say vc_code63_mv [expr {$high * 1e3}]
+    say vc_code0_mv [expr {$low * 1e3}]
+    say fs_error_pct [full_scale_error_pct [expr {$high - $low}] $celsius]
 }
 
 # startup FILE RELEASE HOLD COLUMN...: time in ns from the last fall of RELEASE
@@ -480,7 +707,7 @@ proc measure::command_function {path celsius args} {
 }
 
 proc measure::main {arguments} {
-    set commands {staircase codes weight loop settle startup function}
+    set commands {staircase codes weight loop loopstep settle decay endpoints startup function}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

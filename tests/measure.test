@@ -120,6 +120,105 @@ test command-settle {the settle command prints ns from a file} -body {
     list $status [near $value 69.08 0.1]
 } -result {0 ok}
 
+proc table_text {times values} {
+    set text "time vc\n"
+    foreach time $times value $values {
+        append text "$time $value\n"
+    }
+    return $text
+}
+
+# The decay of decay 1, followed by a step to 0.5 V at 200 ns.
+proc decay_and_step {} {
+    lassign [decay 1] times values
+    set stepped {}
+    foreach time $times value $values {
+        lappend stepped [expr {$time < 200e-9 ? $value : 0.5}]
+    }
+    return [list $times $stepped]
+}
+
+test window-1 {a window ends with the value at its stop} -body {
+    lassign [measure::window {0 1e-9 2e-9 3e-9} {0.0 1.0 2.0 3.0} 1.5e-9] times values
+    list $times $values
+} -result {{0 1e-9 1.5e-9} {0.0 1.0 1.5}}
+
+test window-2 {an empty stop keeps the whole run} -body {
+    measure::window {0 1e-9} {0.0 1.0} {}
+} -result {{0 1e-9} {0.0 1.0}}
+
+test window-3 {a stop after the run fails} -body {
+    measure::window {0 1e-9} {0.0 1.0} 2e-9
+} -returnCodes error -match glob -result {time 2e-9 lies outside the run*}
+
+test command-settle-2 {a stop leaves out the step after it} -body {
+    set path [write_file stepped.dat [table_text {*}[decay_and_step]]]
+    lassign [run_command settle $path t_wake_ns vc 50e-9 1e-3 190e-9] status windowed
+    lassign [run_command settle $path t_wake_ns vc 50e-9 1e-3] status whole
+    regexp {t_wake_ns = (\S+)} $windowed -> first
+    regexp {t_wake_ns = (\S+)} $whole -> second
+    list [near $first 69.08 0.1] [near $second 150.0 0.2]
+} -result {ok ok}
+
+test command-settle-3 {a garbled stop fails} -body {
+    set path [write_file stepped.dat [table_text {*}[decay_and_step]]]
+    lassign [run_command settle $path t_wake_ns vc 50e-9 1e-3 190ns] status output
+    list $status [string match {*stop '190ns' is not a time*} $output]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Decay
+# ------------------------------------------------------------------------------
+
+# Exponential from first to final with time constant tau, starting at 50 ns
+proc exponential {first final tau} {
+    set times {}
+    set values {}
+    for {set step 0} {$step <= 3000} {incr step} {
+        set time [expr {$step * 0.1e-9}]
+        set age [expr {max(0.0, $time - 50e-9)}]
+        lappend times $time
+        lappend values [expr {$final + ($first - $final) * exp(-$age / $tau)}]
+    }
+    return [list $times $values]
+}
+
+test decay-1 {a falling exponential gives its time constant} -body {
+    lassign [exponential 0.076 0.0 10e-9] times values
+    near [expr {[measure::decay_time $times $values 50e-9 300e-9] * 1e9}] 10.0 0.02
+} -result ok
+
+test decay-2 {a rising exponential towards an offset gives its time constant} -body {
+    lassign [exponential -0.05 0.01 20e-9] times values
+    near [expr {[measure::decay_time $times $values 50e-9 300e-9] * 1e9}] 20.0 0.02
+} -result ok
+
+test decay-3 {a flat signal fails} -body {
+    measure::decay_time {0 1e-9 2e-9} {0.5 0.5 0.5} 0 2e-9
+} -returnCodes error -match glob -result {the signal does not move*}
+
+test decay-4 {a stop before the start fails} -body {
+    lassign [exponential 1.0 0.0 10e-9] times values
+    measure::decay_time $times $values 100e-9 50e-9
+} -returnCodes error -match glob -result {the stop time*}
+
+test command-decay {the decay command prints ns from a file} -body {
+    set path [write_file exponential.dat [table_text {*}[exponential 0.076 0.0 5e-9]]]
+    lassign [run_command decay $path tau_mute_ns vc 50e-9 150e-9] status output
+    regexp {tau_mute_ns = (\S+)} $output -> value
+    list $status [near $value 5.0 0.02]
+} -result {0 ok}
+
+test command-decay-2 {a missing file fails} -body {
+    lindex [run_command decay [file join [temporaryDirectory] absent.dat] tau_mute_ns vc 0 1e-9] 0
+} -result 1
+
+test command-decay-3 {a garbled start fails} -body {
+    set path [write_file exponential.dat [table_text {*}[exponential 0.076 0.0 5e-9]]]
+    lassign [run_command decay $path tau_mute_ns vc 50ns 150e-9] status output
+    list $status [string match {*start '50ns' is not a time*} $output]
+} -result {1 1}
+
 # ------------------------------------------------------------------------------
 # Start-up of several rails
 # ------------------------------------------------------------------------------
@@ -291,6 +390,37 @@ test command-codes-4 {a repeated code fails} -body {
     list $status [string match {*code 32 where code 33 belongs*} $output]
 } -result {1 1}
 
+# Vc of code 63 from 0 to 1 us and of code 0 from 1 to 2 us, each one percent
+# high and lifted by 0.5 mV
+proc endpoints_file {name sign} {
+    set high [expr {$sign * 1.01 * [measure::ideal_vc 63 27] + 0.5e-3}]
+    set low [expr {$sign * 1.01 * [measure::ideal_vc 0 27] + 0.5e-3}]
+    return [write_file $name "time vc\n0 $high\n0.99e-6 $high\n1.01e-6 $low\n2e-6 $low\n"]
+}
+
+test command-endpoints {the endpoints give both codes and the full-scale error} -body {
+    lassign [run_command endpoints [endpoints_file ends.dat 1] 27 0.9e-6 1.9e-6] status output
+    regexp {vc_code63_mv = (\S+)} $output -> top
+    regexp {vc_code0_mv = (\S+)} $output -> bottom
+    regexp {fs_error_pct = (\S+)} $output -> error
+    list $status [near $top 77.41 0.01] [near $bottom -76.41 0.01] [near $error 1.0 1e-3]
+} -result {0 ok ok ok}
+
+test command-endpoints-2 {a swapped sign shows as a full-scale error near 200 %} -body {
+    lassign [run_command endpoints [endpoints_file swapped.dat -1] 27 0.9e-6 1.9e-6] status output
+    regexp {fs_error_pct = (\S+)} $output -> error
+    list $status [near $error 201.0 1e-3]
+} -result {0 ok}
+
+test command-endpoints-3 {a time outside the run fails} -body {
+    lindex [run_command endpoints [endpoints_file ends.dat 1] 27 0.9e-6 2.5e-6] 0
+} -result 1
+
+test command-endpoints-4 {a garbled time fails} -body {
+    lassign [run_command endpoints [endpoints_file ends.dat 1] 27 0.9us 1.9e-6] status output
+    list $status [string match {*top '0.9us' is not a time*} $output]
+} -result {1 1}
+
 # ------------------------------------------------------------------------------
 # Weight drift
 # ------------------------------------------------------------------------------
@@ -382,6 +512,74 @@ test command-loop {a loop that can't be judged fails after the others print} -bo
     lassign [run_command loop $path good bad] status output
     list $status [regexp {pm_good_deg = 5[12]\.} $output] [regexp {bad: .*not negative feedback} $output] [regexp {pm_deg} $output]
 } -result {1 1 1 0}
+
+# Loop file whose combination equals T = a0 / ((1 + s/p1) (1 + s/p2)) with a0
+# = 1e4, for which the closed loop is second order with the given damping and
+# natural frequency: p1 + p2 = 2 zeta wn and p1 p2 = wn^2 / (1 + a0)
+proc second_order_loop_file {name damping natural sign} {
+    set pi [expr {acos(-1.0)}]
+    set gain 1e4
+    set omega [expr {2.0 * $pi * $natural}]
+    set sum [expr {2.0 * $damping * $omega}]
+    set product [expr {$omega * $omega / (1.0 + $gain)}]
+    set first [expr {0.5 * ($sum - sqrt($sum * $sum - 4.0 * $product))}]
+    set second [expr {$sum - $first}]
+    set text "frequency dm_tv_re dm_tv_im dm_ti_re dm_ti_im\n"
+    for {set point 0} {$point <= 180} {incr point} {
+        set frequency [expr {10.0 ** ($point / 20.0)}]
+        set w [expr {2.0 * $pi * $frequency}]
+        set poles [measure::complex_multiply [list 1.0 [expr {$w / $first}]] [list 1.0 [expr {$w / $second}]]]
+        lassign [measure::complex_divide [list [expr {$sign * $gain}] 0.0] $poles] real imaginary
+        append text "$frequency $real $imaginary 1e12 0\n"
+    }
+    return [write_file $name $text]
+}
+
+test closed-step-1 {a known second-order loop gives its overshoot and peak time} -body {
+    set pi [expr {acos(-1.0)}]
+    set table [measure::read_table [second_order_loop_file half.dat 0.5 10e6 1]]
+    lassign [measure::loop_gain $table dm] reals imaginaries
+    set times {}
+    for {set step 0} {$step <= 500} {incr step} {
+        lappend times [expr {$step * 1e-9}]
+    }
+    set values [measure::closed_loop_step [measure::column $table frequency] $reals $imaginaries $times]
+    lassign [measure::second_order_fit $times $values] overshoot peak
+    list [near $overshoot [expr {exp(-$pi * 0.5 / sqrt(0.75))}] 0.001] [near [expr {$peak * 1e9}] [expr {1e9 / (2 * 10e6 * sqrt(0.75))}] 0.3]
+} -result {ok ok}
+
+test closed-step-2 {a step wanted past half the grid's period fails} -body {
+    set table [measure::read_table [second_order_loop_file half.dat 0.5 10e6 1]]
+    lassign [measure::loop_gain $table dm] reals imaginaries
+    measure::closed_loop_step [measure::column $table frequency] $reals $imaginaries {0 1e-6 3e-6}
+} -returnCodes error -match glob -result {*beyond half the grid's period}
+
+test command-loopstep {damping and natural frequency come back from two loops} -body {
+    lassign [run_command loopstep [second_order_loop_file light.dat 0.5 10e6 1] dm] status light
+    lassign [run_command loopstep [second_order_loop_file heavy.dat 0.7 5e6 1] dm] status heavy
+    regexp {zeta = (\S+)} $light -> light_zeta
+    regexp {f_natural_mhz = (\S+)} $light -> light_natural
+    regexp {zeta = (\S+)} $heavy -> heavy_zeta
+    regexp {f_natural_mhz = (\S+)} $heavy -> heavy_natural
+    regexp {overshoot_pct = (\S+)} $heavy -> heavy_overshoot
+    list [near $light_zeta 0.5 0.005] [near $light_natural 10.0 0.1] \
+         [near $heavy_zeta 0.7 0.005] [near $heavy_natural 5.0 0.05] [near $heavy_overshoot 4.60 0.05]
+} -result {ok ok ok ok ok}
+
+test command-loopstep-2 {a reversed probe fails} -body {
+    lassign [run_command loopstep [second_order_loop_file reversed.dat 0.5 10e6 -1] dm] status output
+    list $status [string match {*not negative feedback*} $output]
+} -result {1 1}
+
+test command-loopstep-3 {a loop that does not overshoot fails} -body {
+    lassign [run_command loopstep [second_order_loop_file damped.dat 1.5 10e6 1] dm] status output
+    list $status [string match {*does not overshoot*} $output]
+} -result {1 1}
+
+test command-loopstep-4 {a missing column fails} -body {
+    lassign [run_command loopstep [second_order_loop_file half.dat 0.5 10e6 1] cm] status output
+    list $status [string match {*no column cm_tv_re*} $output]
+} -result {1 1}
 
 test middlebrook-1 {the double injection combines back to the loop gain} -body {
     set loop {3.0 -4.0}
