@@ -447,6 +447,39 @@ cause is not found. The DC benches now take their operating point from
 loop and noise figures are checked against the schematic's in the README, and
 the question stays open in signoff/pending (extracted_ac).
 
+2.13 Settling of the model
+--------------------------
+
+The first model bench gave the model's second-order settling the damping and
+natural frequency of a two-pole loop gain with the measured crossover and phase
+margin of the differential loop (second pole at wc tan PM). Its wake-up came
+out 7.2 % early at tt, 15.2 % early at slow_cold and 11.4 % early at fast_hot,
+against the specification's limit of 10 % (scratch runs of the model bench).
+The measured loop gain is not a two-pole one. It falls as an integrator up to
+about 1 MHz (|T| f = 13.3 MHz at tt), then faster towards the crossover, and
+flatter again above it, where the Rf Cf zero lies. T / (1 + T) therefore peaks
+by 2.5 % near 5 MHz at tt and by 8.7 % near 10 MHz at fast_hot, and its step
+overshoots by 5.9 % and 10.6 % against 2.3 % and 8.5 % for the two-pole fit.
+The slow return from that overshoot is what sets the settling into 0.8 mV.
+
+``measure.tcl loopstep`` now forms the step of T / (1 + T) from the measured
+loop gain, and the model takes the damping and natural frequency of the
+second-order system with the same overshoot and peak time. The crossover and
+the margin are still printed. The wake-up error is then 1.6 to 4.5 % over the
+four corners, with the model early at each (README, section 6). Two effects
+remain outside the model. At unmute and at every code step the DAC's switching
+first kicks Vc the wrong way (-18 mV at unmute and +22 mV at the step from code
+63 to 0, at tt), which delays the transistors by about 10 ns, and in mute Vc
+sits at the op-amp's offset (-4.6 mV at tt) until pd parks the outputs, where
+the model holds 0 V.
+
+A shorter route to the operating point of the loop deck was tried. Writing the
+node voltages after one transient operating point (wrnodev) and reading them
+back as .nodeset lines ran both .ac analyses in 8 s in place of 3 minutes, but
+moved the differential loop at tt from 68.5 degrees at 10.1 MHz to 61.0 degrees
+at 14.0 MHz. This is the dependence on the route that 2.12 describes, so each
+.ac keeps the loop bench's own 2 us transient.
+
 3 Layout
 ========
 

@@ -200,3 +200,78 @@ are listed in the following table; the currents are from the extracted cells.
 |---|---|---|---|---|---|
 | vicdac_tia | 143.2 x 210.4 um | clean | match | 259.1 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
+
+## 6 Model
+
+`model/vicdac_model.sv` is a real-number model of the channel for Icarus
+Verilog. It contains the sequencer RTL with the kit's clock-gate cells and
+updates Vc every 50 ps. Its ports are listed in the following table.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| clk, rst_n, en | in | logic | as the channel's pins |
+| count[7:0] | in | logic | mute hold in clock cycles |
+| code[5:0] | in | logic | offset binary, code 63 is +full scale |
+| vc | out | real | outp - outn in volts |
+| pd, mute, ready | out | logic | the sequencer's outputs |
+
+The static transfer follows the channel's equation,
+
+    Vc = (2 code - 63) Iu Rf + offset,   Iu Rf = gain (9 ln 8 / 400) VT
+
+with VT at the temperature given. While pd or mute is high, and until the bias
+start-up time has passed after pd falls, Vc decays to zero with the mute
+switch's time constant. Otherwise Vc follows this target as a second-order
+system,
+
+    d2Vc/dt2 = wn^2 (target - Vc) - 2 zeta wn dVc/dt
+
+so a wake-up settles as an unmute after the sequencer's hold, and a code step
+settles the same way.
+
+Every parameter comes from the model bench, `scripts/model_bench.tcl` (bench
+`model` in `signoff/vicdac.toml`), which simulates the channel on transistors
+at each corner in two ngspice runs. The first is the differential loop of
+`benches/loop.sp`. The second is the wake-up of `benches/wakeup.sp` (en at
+500 ns, code 63, count 30, sequencer through d_cosim), continued by a code step
+to 0 at 1.2 us and en low at 1.45 us. The parameters are listed in the
+following table.
+
+| Parameter | Figure | Taken from |
+|---|---|---|
+| TEMP_C | | the corner's temperature |
+| FS_GAIN | gain | Vc at codes 63 and 0, span over 126 (9 ln 8 / 400) VT |
+| OFFSET_MV | offset_mv | mean of Vc at codes 63 and 0 (printed as its magnitude) |
+| T_BIAS_NS | t_bias_ns | pd release to every bias rail within 1 %, as the startup bench measures it |
+| ZETA, F_NATURAL_MHZ | zeta, f_natural_mhz | second order with the overshoot and peak time of the step of T / (1 + T), from the differential loop gain T |
+| TAU_MUTE_NS | tau_mute_ns | en fall to Vc at 1/e of its value at code 0 |
+
+The loop's crossover and phase margin are printed too (f_cross_mhz, pm_deg),
+but the two-pole loop that they describe settled too fast
+(`doc/design_notes.rst` 2.13). The bench then runs the model with the same
+sequence and measures both wake-ups as `measure.tcl settle` does, from the
+enable edge to Vc within 0.8 mV of its value at 1.2 us. The locked row
+model_wakeup holds their difference (wakeup_error_pct) to 10 %, and the
+project row model_fs holds the model's Vc(63) - Vc(0) against 2 x 2.944 VT
+(fs_error_pct) to 2 % at tt.
+
+The following table gives the bench's figures at the four corners, from one
+`signoff sim signoff/vicdac.toml model --corner NAME` run a corner on commit
+81009e0, two corners at a time. The op-amp and the CMFB were simulated from
+their extracted layouts and the other cells from their xschem netlists. The
+offset was below 0.001 mV at every corner, and a run took 5.4 to 6.5 minutes.
+
+| Corner | gain | t_bias_ns | f_cross_mhz | pm_deg | zeta | f_natural_mhz | tau_mute_ns | t_wake_ns | t_wake_model_ns | wakeup_error_pct | fs_error_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.9917 | 203.2 | 10.13 | 68.5 | 0.669 | 12.79 | 1.98 | 400.5 | 390.5 | 2.50 | 0.72 |
+| slow_cold | 0.9852 | 232.9 | 8.87 | 71.1 | 0.699 | 11.19 | 2.18 | 415.8 | 400.0 | 3.80 | 1.37 |
+| slow_hot | 0.9941 | 202.1 | 4.76 | 79.4 | 0.847 | 6.94 | 2.56 | 419.4 | 412.7 | 1.60 | 0.49 |
+| fast_hot | 0.9961 | 180.2 | 13.02 | 60.3 | 0.581 | 16.21 | 1.83 | 411.9 | 393.3 | 4.52 | 0.28 |
+
+The model settles earlier than the transistors at every corner, because it
+leaves out the DAC's switching kick, and its loop figures carry the open
+question of the extracted channel's small-signal results (`signoff/pending`,
+extracted_ac).
+
+`make model-run` runs the model alone with its default parameters, the figures
+of tt, and writes `build/model/model.dat`.
