@@ -19,9 +19,10 @@ set temp   $env(SIGNOFF_TEMP)
 # Sequence of the channel run and the model run, in seconds
 # ------------------------------------------------------------------------------
 
-# en rises at 500 ns with code 63 as in benches/wakeup.sp. The code steps to 0
-# once the wake-up has settled, and en falls to mute the channel once code 0
-# has settled.
+# en rises at 500 ns with code 63 and count 30 as in benches/wakeup.sp. The
+# code steps to 0 once the wake-up has settled, so Vc at the step is the
+# wake-up's final value, and en falls to mute the channel once code 0 has
+# settled.
 set en_rise   500e-9
 set code_step 1.2e-6
 set en_fall   1.45e-6
