@@ -23,7 +23,7 @@ PYTHON_EXE ?= python3
 .PHONY: all build netlists layout pictures test demo crossed
 all: build
 
-build: netlists seq logic layout
+build: netlists seq logic model layout
 
 netlists: $(NETLISTS)
 
@@ -65,6 +65,7 @@ doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 include seq.mk
 include logic.mk
 include flow.mk
+include model.mk
 
 # ------------------------------------------------------------------------------
 # Runs
