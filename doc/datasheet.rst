@@ -247,12 +247,12 @@ segment with dummy segments at both ends, and the Miller and feedback
 capacitors are placed as symmetric pairs. Both cells are clean in the kit's
 KLayout DRC and match their schematics in LVS.
 
-================= ================ ==========================
-Cell              Size             Supply current at tt
-================= ================ ==========================
-vicdac_tia        143.2 x 210.4 um see the README
-vicdac_cmfb       58.6 x 125.8 um  see the README
-================= ================ ==========================
+The cells' sizes are 143.2 x 210.4 um (vicdac_tia) and 58.6 x 125.8 um
+(vicdac_cmfb). Their supply currents in the channel, from each cell's own
+sign-off configuration, are listed in the following table.
+
+.. table cells begin
+.. table cells end
 
 .. figure:: vicdac_tia_layout.png
 

@@ -266,6 +266,17 @@ tried at tt in scratch runs. No form of it ran through:
   same quad fault, although a plain operating point of the same circuit
   converges.
 
+- A fifth form started from the Newton operating point of 2.13: the closed
+  loop's node voltages as nodesets, the forced input at the closed loop's
+  value, and sweeps up and down from there in 2 mV steps (scratch run at tt,
+  extracted cells). The first point converged in both loops. In the CMFB
+  loop one step up moved the returned output from 0.988 to 0.472 V and the
+  next to 0.405 V, where it stayed up to a forced 1.010 V. The sweep then
+  stopped at the quad's npn13G2 ("timestep too small"), and the first-stage
+  loop's at its second point in the same way. ngspice ends the control
+  section at the first aborted analysis, so the downward sweeps were not
+  reached.
+
 The forced input sets a loop whose DC gain is several hundred, so a few
 millivolts move the outputs to a rail, where the quad load leaves its working
 range. The check stands open in signoff/pending; the loop bench's positive
@@ -530,7 +541,7 @@ The slow return from that overshoot is what sets the settling into 0.8 mV.
 loop gain, and the model takes the damping and natural frequency of the
 second-order system with the same overshoot and peak time. The crossover and
 the margin are still printed. The wake-up error is then 1.6 to 4.5 % over the
-four corners, with the model early at each (README, section 6). Two effects
+four corners, with the model early at each (scratch runs of the model bench). Two effects
 remain outside the model. At unmute and at every code step the DAC's switching
 first kicks Vc the wrong way (-18 mV at unmute and +22 mV at the step from code
 63 to 0, at tt), which delays the transistors by about 10 ns, and in mute Vc
@@ -543,6 +554,18 @@ back as .nodeset lines ran both .ac analyses in 8 s in place of 3 minutes, and
 moved the differential loop at tt from 68.5 degrees at 10.1 MHz to 61.0 degrees
 at 14.0 MHz. 2.13 shows that the seeded Newton iteration gives the right
 result, so the model bench now takes its loop's operating point that way.
+
+With the right loop gain the closed loop is faster, and the model's wake-up
+came out 8.2 % early at tt, 9.0 % at slow_cold, 9.4 % at slow_hot and 7.3 % at
+fast_hot (scratch runs of the model bench), so close to the limit that the
+fit itself had to be questioned. The DAC's current does not see T / (1 + T)
+alone: it enters at the summing nodes, where Rf and Cf add their own pole to
+the transfer to Vc (about 24 MHz at tt). The loop deck now also drives a
+differential AC current into the summing nodes and records Vc, and
+``measure.tcl signalstep`` forms the step of that transfer, normalised to its
+DC value, and fits the same second order to it. The wake-up error is then
+3.3 % at tt, 3.6 % at slow_cold, 3.6 % at slow_hot and 2.5 % at fast_hot
+(scratch runs, the model still early at each).
 
 3 Layout
 ========

@@ -2,8 +2,8 @@
 # datasheet_tables.tcl  Datasheet result tables from a sign-off run
 # ==============================================================================
 #
-# tclsh scripts/datasheet_tables.tcl RUN DATASHEET: RUN is the out folder of
-# 'signoff run signoff/vicdac.toml'. Each table replaces the text between the
+# tclsh scripts/datasheet_tables.tcl RUN DATASHEET DC: RUN is the out folder
+# of 'signoff run signoff/vicdac.toml', DC that of 'make transfer-dc'. Each table replaces the text between the
 # lines '.. table NAME begin' and '.. table NAME end' of DATASHEET.
 
 package require csv
@@ -11,11 +11,11 @@ package require csv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/datasheet_tables.tcl RUN DATASHEET"
+if {[llength $argv] != 3} {
+    puts stderr "usage: tclsh scripts/datasheet_tables.tcl RUN DATASHEET DC"
     exit 2
 }
-lassign $argv run datasheet
+lassign $argv run datasheet dc_dir
 set corners {tt slow_cold slow_hot fast_hot}
 
 proc fail {message} {
@@ -230,14 +230,17 @@ proc bench_figures {bench folder} {
 }
 
 set model_names {
-    gain            "Full-scale gain against 2.944 VT"
-    offset_mv       "Offset (mV)"
-    t_bias_ns       "Bias start-up (ns)"
-    f_cross_mhz     "Loop crossover (MHz)"
-    pm_deg          "Phase margin (deg)"
-    tau_mute_ns     "Mute time constant (ns)"
-    t_wake_model_ns "Wake-up, model (ns)"
-    t_wake_ns       "Wake-up, transistors (ns)"
+    gain             "Full-scale gain"
+    fs_error_pct     "Full-scale error (%)"
+    offset_mv        "Offset (mV)"
+    t_bias_ns        "Bias start-up (ns)"
+    f_cross_mhz      "Loop crossover (MHz)"
+    pm_deg           "Phase margin (deg)"
+    zeta             "Damping"
+    f_natural_mhz    "Natural frequency (MHz)"
+    tau_mute_ns      "Mute time constant (ns)"
+    t_wake_model_ns  "Wake-up, model (ns)"
+    t_wake_ns        "Wake-up, transistors (ns)"
     wakeup_error_pct "Wake-up error (%)"
 }
 set model {}
@@ -275,6 +278,59 @@ foreach {name label} {
     lappend body [list $label [number [dict get $flow $name]]]
 }
 dict set tables flow [rst_table {Figure Value} $body]
+
+# ------------------------------------------------------------------------------
+# Drawn cells
+# ------------------------------------------------------------------------------
+
+# Each drawn cell's own configuration runs beside vicdac's, in a folder of its
+# name.
+set body {}
+foreach {config row label budget} {
+    tia  tia_current  vicdac_tia  330
+    cmfb cmfb_current vicdac_cmfb 20
+} {
+    set path [file join [file dirname $run] $config spec values.csv]
+    set found {}
+    foreach line [lrange [split [string trim [read_text $path]] "\n"] 1 end] {
+        lassign [csv::split $line] name where value
+        if {$name eq $row && $where eq "tt"} {
+            set found $value
+        }
+    }
+    if {![string is double -strict $found]} {
+        fail "$path holds no $row at tt"
+    }
+    lappend body [list $label "[number $found] uA" "$budget uA"]
+}
+dict set tables cells [rst_table {Cell {Supply current at tt} Budget} $body]
+
+# ------------------------------------------------------------------------------
+# Staircase against DC operating points
+# ------------------------------------------------------------------------------
+
+set dc {}
+foreach line [split [read_text [file join $dc_dir codes.log]] "\n"] {
+    if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
+        dict set dc $name $value
+    }
+}
+if {![regexp {wall time ([0-9.]+) s} [read_text [file join $dc_dir time.log]] -> dc_seconds]} {
+    fail "[file join $dc_dir time.log] holds no wall time"
+}
+foreach name {inl_lsb fs_error_pct} {
+    if {![dict exists $dc $name]} {
+        fail "[file join $dc_dir codes.log] holds no $name"
+    }
+}
+foreach name {inl_tt transfer_tt} {
+    if {![dict exists $values [list $name tt]]} {
+        fail "values.csv holds no $name at tt"
+    }
+}
+dict set tables transfer [rst_table {Method {INL (LSB)} {Full-scale error (%)} {Run time}} [list \
+    [list "Code staircase, transient" [number [dict get $values {inl_tt tt}]] [number [dict get $values {transfer_tt tt}]] "part of the transfer bench"] \
+    [list "DC operating point a code" [number [dict get $dc inl_lsb]] [number [dict get $dc fs_error_pct]] "[format %.0f $dc_seconds] s on one thread"]]]
 
 # ------------------------------------------------------------------------------
 # Write

@@ -466,6 +466,74 @@ proc measure::closed_loop_step {frequencies reals imaginaries times} {
     return $values
 }
 
+# Unit step of a response given as lists of frequency, real and imaginary
+# parts, normalised to its value at the lowest frequency, at the given times.
+# The response must have fallen below 2 % of that value at the last frequency.
+proc measure::response_step {frequencies reals imaginaries times} {
+    set count 4000
+    set pi [expr {acos(-1.0)}]
+    set points [llength $frequencies]
+    if {$points < 2 || [llength $reals] != $points || [llength $imaginaries] != $points} {
+        error "a response needs equal lists of two or more points"
+    }
+    set top [lindex $frequencies end]
+    if {[lindex $times end] > 0.5 * $count / $top} {
+        error "the step is wanted up to [lindex $times end] s, beyond half the grid's period"
+    }
+    set dc [lindex $reals 0]
+    if {$dc == 0} {
+        error "the response is zero at the lowest frequency"
+    }
+    if {hypot([lindex $reals end], [lindex $imaginaries end]) > 0.02 * abs($dc)} {
+        error "the response is still at [expr {hypot([lindex $reals end], [lindex $imaginaries end]) / abs($dc)}] of its DC value at the last frequency, so its step can't be formed"
+    }
+
+    # Log magnitude and unwrapped phase, interpolated in log frequency
+    set sizes {}
+    set phases {}
+    set previous {}
+    foreach real $reals imaginary $imaginaries {
+        set phase [expr {atan2($imaginary, $real)}]
+        if {$previous ne {}} {
+            while {$phase - $previous > $pi} {set phase [expr {$phase - 2 * $pi}]}
+            while {$phase - $previous < -$pi} {set phase [expr {$phase + 2 * $pi}]}
+        }
+        lappend sizes [expr {log(hypot($real, $imaginary))}]
+        lappend phases $phase
+        set previous $phase
+    }
+
+    # Weights 2/pi Re(H) dw / w at the midpoints
+    set width [expr {$top / $count}]
+    set omegas {}
+    set weights {}
+    set index 0
+    set last [expr {$points - 1}]
+    for {set point 0} {$point < $count} {incr point} {
+        set frequency [expr {($point + 0.5) * $width}]
+        while {$index < $last - 1 && [lindex $frequencies $index+1] < $frequency} {
+            incr index
+        }
+        set low [lindex $frequencies $index]
+        set high [lindex $frequencies $index+1]
+        set share [expr {max(0.0, log($frequency / $low) / log($high / $low))}]
+        set size [expr {[lindex $sizes $index] + $share * ([lindex $sizes $index+1] - [lindex $sizes $index])}]
+        set phase [expr {[lindex $phases $index] + $share * ([lindex $phases $index+1] - [lindex $phases $index])}]
+        lappend omegas [expr {2.0 * $pi * $frequency}]
+        lappend weights [expr {2.0 / $pi * exp($size) * cos($phase) / $dc / ($point + 0.5)}]
+    }
+
+    set values {}
+    foreach time $times {
+        set sum 0.0
+        foreach omega $omegas weight $weights {
+            set sum [expr {$sum + $weight * sin($omega * $time)}]
+        }
+        lappend values $sum
+    }
+    return $values
+}
+
 # Damping and natural frequency (rad/s) of the second-order system with the
 # same overshoot and peak time as a step response that ends near 1. The peak
 # is refined by a parabola through its neighbours.
@@ -618,6 +686,23 @@ proc measure::command_loopstep {path loop} {
     say f_natural_mhz [expr {$natural / (2.0 * acos(-1.0)) / 1e6}]
 }
 
+# signalstep FILE NAME: the closed loop's step from columns NAME_re and NAME_im
+# against frequency, a signal's transfer to the output, as the second-order
+# system with the same overshoot and peak time
+proc measure::command_signalstep {path name} {
+    set table [read_table $path]
+    set times {}
+    for {set step 0} {$step <= 1000} {incr step} {
+        lappend times [expr {$step * 1e-9}]
+    }
+    set values [response_step [column $table frequency] [column $table ${name}_re] [column $table ${name}_im] $times]
+    lassign [second_order_fit $times $values] overshoot peak_time damping natural
+    say overshoot_pct [expr {$overshoot * 100.0}]
+    say t_peak_ns [expr {$peak_time * 1e9}]
+    say zeta $damping
+    say f_natural_mhz [expr {$natural / (2.0 * acos(-1.0)) / 1e6}]
+}
+
 # settle FILE NAME COLUMN START BAND ?STOP?: time in ns from START (s) until
 # COLUMN stays within BAND (V) of its last value, or of its value at STOP, after
 # which the run is ignored
@@ -730,7 +815,7 @@ proc measure::command_function {path celsius args} {
 }
 
 proc measure::main {arguments} {
-    set commands {staircase codes weight loop loopstep settle decay endpoints startup function}
+    set commands {staircase codes weight loop loopstep signalstep settle decay endpoints startup function}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

@@ -109,7 +109,6 @@ write_text vicdac_seq.spice [string map [list {$ROOT} $root] $seq_text]
 # Newton iteration from them, because the small-signal result after a
 # transient operating point depends on the transient's step.
 set loop_circuit [subst -nocommands {.include $root/spice/vicdac_core.spice
-.include $root/spice/vicdac_core.spice
 .include $root/benches/include/channel.spice
 .include $root/benches/include/static_inputs.spice
 
@@ -120,6 +119,10 @@ Vinjp  fbp    outp   dc 0  ac 0
 Vinjn  fbn    outn   dc 0  ac 0
 Iinjp  0      outp   dc 0  ac 0
 Iinjn  0      outn   dc 0  ac 0
+
+* The DAC's current enters at the summing nodes, inside the core
+Isigp  xdut.sump  0  dc 0  ac 0
+Isign  xdut.sumn  0  dc 0  ac 0
 }]
 write_text seed.sp [subst -nocommands {* VICDAC operating point of the loop deck
 $loop_circuit
@@ -167,11 +170,23 @@ else
   let dm_ti_re = real(ratio)
   let dm_ti_im = imag(ratio)
 
+  * Signal from the summing nodes to Vc
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  alter @isigp[acmag] = 0.5
+  alter @isign[acmag] = -0.5
+  ac dec 20 1 1g
+  let zt = v(outp) - v(outn)
+  let zt_re = real(zt)
+  let zt_im = imag(zt)
+
   let dm_tv_re = ac1.dm_tv_re
   let dm_tv_im = ac1.dm_tv_im
+  let dm_ti_re = ac2.dm_ti_re
+  let dm_ti_im = ac2.dm_ti_im
   set wr_singlescale
   set wr_vecnames
-  wrdata loop.dat dm_tv_re dm_tv_im dm_ti_re dm_ti_im
+  wrdata loop.dat dm_tv_re dm_tv_im dm_ti_re dm_ti_im zt_re zt_im
 end
 .endc
 .end
@@ -253,7 +268,7 @@ if {[string match "*Transient op started*" $loop_log]} {
 set loop [measure loop loop.dat dm]
 set f_cross [figure $loop fc_dm_mhz]
 set margin  [figure $loop pm_dm_deg]
-set closed  [measure loopstep loop.dat dm]
+set closed  [measure signalstep loop.dat zt]
 set damping [figure $closed zeta]
 set natural [figure $closed f_natural_mhz]
 

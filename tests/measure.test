@@ -597,6 +597,54 @@ test command-loopstep-4 {a missing column fails} -body {
     list $status [string match {*no column cm_tv_re*} $output]
 } -result {1 1}
 
+# A transfer K wn^2 / (wn^2 - w^2 + 2j zeta wn w), with a first-order pole at
+# PLUS Hz when it is not 0
+proc second_order_signal_file {name damping natural gain {pole 0}} {
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * $natural}]
+    set text "frequency zt_re zt_im\n"
+    for {set point 0} {$point <= 180} {incr point} {
+        set frequency [expr {10.0 ** ($point / 20.0)}]
+        set w [expr {2.0 * $pi * $frequency}]
+        set denominator [list [expr {$omega * $omega - $w * $w}] [expr {2.0 * $damping * $omega * $w}]]
+        if {$pole > 0} {
+            set denominator [measure::complex_multiply $denominator [list 1.0 [expr {$frequency / $pole}]]]
+        }
+        lassign [measure::complex_divide [list [expr {$gain * $omega * $omega}] 0.0] $denominator] real imaginary
+        append text "$frequency $real $imaginary\n"
+    }
+    return [write_file $name $text]
+}
+
+test command-signalstep {damping and natural frequency come back, for either sign of the transfer} -body {
+    lassign [run_command signalstep [second_order_signal_file light.dat 0.5 10e6 -5e3] zt] status light
+    lassign [run_command signalstep [second_order_signal_file heavy.dat 0.7 5e6 2e3] zt] status heavy
+    regexp {zeta = (\S+)} $light -> light_zeta
+    regexp {f_natural_mhz = (\S+)} $light -> light_natural
+    regexp {zeta = (\S+)} $heavy -> heavy_zeta
+    regexp {f_natural_mhz = (\S+)} $heavy -> heavy_natural
+    list [near $light_zeta 0.5 0.005] [near $light_natural 10.0 0.1] \
+         [near $heavy_zeta 0.7 0.005] [near $heavy_natural 5.0 0.05]
+} -result {ok ok ok ok}
+
+test command-signalstep-2 {an extra pole delays the peak and damps the step} -body {
+    lassign [run_command signalstep [second_order_signal_file pole.dat 0.5 10e6 1 20e6] zt] status output
+    regexp {zeta = (\S+)} $output -> zeta
+    regexp {t_peak_ns = (\S+)} $output -> peak
+    list [expr {$zeta > 0.52}] [expr {$peak > 1e9 / (2 * 10e6 * sqrt(0.75)) + 1.0}]
+} -result {1 1}
+
+test command-signalstep-3 {a transfer that does not fall off fails} -body {
+    set text "frequency zt_re zt_im\n1 1 0\n1e6 1 0\n1e9 0.5 0\n"
+    lassign [run_command signalstep [write_file flat.dat $text] zt] status output
+    list $status [string match {*step can't be formed*} $output]
+} -result {1 1}
+
+test command-signalstep-4 {a missing column fails} -body {
+    lassign [run_command signalstep [second_order_signal_file half.dat 0.5 10e6 1] dm] status output
+    list $status [string match {*no column dm_re*} $output]
+} -result {1 1}
+
 test middlebrook-1 {the double injection combines back to the loop gain} -body {
     set loop {3.0 -4.0}
     set voltage_ratio {5.0 1.0}

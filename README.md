@@ -277,8 +277,9 @@ settles the same way.
 
 Every parameter comes from the model bench, `scripts/model_bench.tcl` (bench
 `model` in `signoff/vicdac.toml`), which simulates the channel on transistors
-at each corner in two ngspice runs. The first is the differential loop of
-`benches/loop.sp`. The second is the wake-up of `benches/wakeup.sp` (en at
+at each corner in three ngspice runs. The first two are the differential loop
+of `benches/loop.sp`, with its operating point from a Newton iteration seeded
+by a transient (`doc/design_notes.rst` 2.13). The second is the wake-up of `benches/wakeup.sp` (en at
 500 ns, code 63, count 30, sequencer through d_cosim), continued by a code step
 to 0 at 1.2 us and en low at 1.45 us. The parameters are listed in the
 following table.
@@ -289,12 +290,12 @@ following table.
 | FS_GAIN | gain | Vc at codes 63 and 0, span over 126 (9 ln 8 / 400) VT |
 | OFFSET_MV | offset_mv | mean of Vc at codes 63 and 0 (printed as its magnitude) |
 | T_BIAS_NS | t_bias_ns | pd release to every bias rail within 1 %, as the startup bench measures it |
-| ZETA, F_NATURAL_MHZ | zeta, f_natural_mhz | second order with the overshoot and peak time of the step of T / (1 + T), from the differential loop gain T |
+| ZETA, F_NATURAL_MHZ | zeta, f_natural_mhz | second order with the overshoot and peak time of the step from the summing nodes to Vc, from an AC current driven into the summing nodes |
 | TAU_MUTE_NS | tau_mute_ns | en fall to Vc at 1/e of its value at code 0 |
 
 The loop's crossover and phase margin are printed too (f_cross_mhz, pm_deg),
-but the two-pole loop that they describe settled too fast
-(`doc/design_notes.rst` 2.13). The bench then runs the model with the same
+but neither the two-pole loop that they describe nor the step of T / (1 + T)
+settled as late as the transistors (`doc/design_notes.rst` 2.14). The bench then runs the model with the same
 sequence and measures both wake-ups as `measure.tcl settle` does, from the
 enable edge to Vc within 0.8 mV of its value at 1.2 us. The locked row
 model_wakeup holds their difference (wakeup_error_pct) to 10 %, and the
