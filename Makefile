@@ -84,14 +84,13 @@ test: build
 # ------------------------------------------------------------------------------
 
 # Curves and result tables of doc/datasheet.rst from the bench data of a
-# finished 'signoff run signoff/vicdac.toml' (RUN), such as CI's, and of make
-# transfer-dc.
+# finished 'signoff run signoff/vicdac.toml' (RUN), such as CI's.
 RUN ?= build/signoff/vicdac
 
 .PHONY: datasheet
 datasheet:
 	tclsh scripts/plots.tcl $(RUN) doc
-	tclsh scripts/datasheet_tables.tcl $(RUN) doc/datasheet.rst build/transfer_dc
+	tclsh scripts/datasheet_tables.tcl $(RUN) doc/datasheet.rst
 
 # ------------------------------------------------------------------------------
 # DC transfer at the typical corner

@@ -139,13 +139,13 @@ cycle, as a count of 1 does.
 The curves below are drawn by ``scripts/plots.tcl`` from the bench data of
 the sign-off run named in section 4, with the op-amp and the CMFB extracted.
 
-Figure 1 shows Vc against code at three corners. The full scale follows VT,
-so the three lines fan out in proportion to absolute temperature.
+Figure 1 shows Vc against code at three temperatures. The full scale follows
+VT, so the three lines fan out in proportion to absolute temperature.
 
 .. figure:: vc_code.png
 
-   Vc against code at slow_cold (-40 C), tt (27 C) and slow_hot (85 C),
-   nominal devices, from the transfer bench's code staircase.
+   Vc against code at -40, 27 and 85 C, typical process at 3.3 V, nominal
+   devices, from the transfer bench's code staircase.
 
 Figure 2 shows the endpoint INL and the DNL at the typical corner.
 
@@ -199,9 +199,8 @@ ready follow the same clock edges as the circuit's, and it computes Vc as
 follows:
 
 - Awake and unmuted, Vc follows gain x (2 code - 63) (9 ln 8 / 400) VT +
-  offset at the temperature given, through a second-order closed loop whose
-  natural frequency and damping come from the differential loop's crossover
-  and phase margin.
+  offset at the temperature given, as a second-order system with the
+  overshoot and peak time of the step from the DAC's summing nodes to Vc.
 - Mute and power-down drive Vc to zero with the mute switch's time constant.
 - After pd is released, the loop starts only once the bias start-up time has
   passed.
@@ -267,12 +266,13 @@ sign-off configuration, are listed in the following table.
 
 - The INL rows take Vc from a code staircase in a transient, one code every
   60 ns, because an operating point at each code takes 15 to 30 s on this
-  circuit. ``make transfer-dc`` finds one DC operating point at each of the 64
-  codes at tt, nominal devices. The results of both are listed in the
-  following table.
-
-.. table transfer begin
-.. table transfer end
+  circuit. ``make transfer-dc`` finds one DC operating point at each of the
+  64 codes at tt with nominal devices and the schematic netlists. Its run on
+  commit 84b89df (1813 s on one thread, beside a CI run) found 63 codes; at
+  code 60 neither source stepping nor ngspice's transient fallback
+  converged, so the target failed. Over the other 63 codes, computed from
+  its output file outside the target, the endpoint INL is 0.0003 LSB and the full-scale error 0.67 %, against the staircase's
+  figures at tt in section 4 (inl_tt and transfer_tt).
 
 - The noise figures are estimates from .noise at the awake operating point.
   ngspice has no periodic noise analysis, so the feedthrough of the

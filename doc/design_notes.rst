@@ -354,6 +354,16 @@ code 31), a residue of settling that makes up its INL. The difference of
 sweep at tt. The DC run was not repeated at the other corners or with
 mismatch.
 
+The run was repeated on commit 84b89df, after the op-amp's input pair, tail
+and Cf had changed, in 1813 s on one thread beside a CI run. Source stepping
+converged at 63 codes. At code 60 it failed, ngspice's transient fallback
+stopped with "timestep too small", and the target failed on the error in the
+log. Over the other 63 codes, computed from transfer_dc.dat outside the
+target, the endpoint INL is 0.0003 LSB and the full-scale error 0.67 %, the
+same as on f14c76b. The failure is taken as a search that did not converge
+rather than a fault of the circuit, because codes 59 and 61 converged and
+the staircase passes through code 60 on its way; it was not run again.
+
 2.11 Crossed corners
 --------------------
 

@@ -2,8 +2,8 @@
 # datasheet_tables.tcl  Datasheet result tables from a sign-off run
 # ==============================================================================
 #
-# tclsh scripts/datasheet_tables.tcl RUN DATASHEET DC: RUN is the out folder
-# of 'signoff run signoff/vicdac.toml', DC that of 'make transfer-dc'. Each table replaces the text between the
+# tclsh scripts/datasheet_tables.tcl RUN DATASHEET: RUN is the out folder of
+# 'signoff run signoff/vicdac.toml'. Each table replaces the text between the
 # lines '.. table NAME begin' and '.. table NAME end' of DATASHEET.
 
 package require csv
@@ -11,11 +11,11 @@ package require csv
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh scripts/datasheet_tables.tcl RUN DATASHEET DC"
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh scripts/datasheet_tables.tcl RUN DATASHEET"
     exit 2
 }
-lassign $argv run datasheet dc_dir
+lassign $argv run datasheet
 set corners {tt slow_cold slow_hot fast_hot}
 
 proc fail {message} {
@@ -178,7 +178,7 @@ set labels {
     quad_vce         "Quad Vce, largest"
     vcm_excursion    "Output CM excursion after enable"
     inl_tt           "INL, nominal devices"
-    full_scale       "Full-scale error, nominal (stretch)"
+    full_scale_temp  "Full-scale error, -40 and 85 C (stretch)"
     model_fs         "Model full-scale error"
 }
 
@@ -304,33 +304,6 @@ foreach {config row label budget} {
     lappend body [list $label "[number $found] uA" "$budget uA"]
 }
 dict set tables cells [rst_table {Cell {Supply current at tt} Budget} $body]
-
-# ------------------------------------------------------------------------------
-# Staircase against DC operating points
-# ------------------------------------------------------------------------------
-
-set dc {}
-foreach line [split [read_text [file join $dc_dir codes.log]] "\n"] {
-    if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-        dict set dc $name $value
-    }
-}
-if {![regexp {wall time ([0-9.]+) s} [read_text [file join $dc_dir time.log]] -> dc_seconds]} {
-    fail "[file join $dc_dir time.log] holds no wall time"
-}
-foreach name {inl_lsb fs_error_pct} {
-    if {![dict exists $dc $name]} {
-        fail "[file join $dc_dir codes.log] holds no $name"
-    }
-}
-foreach name {inl_tt transfer_tt} {
-    if {![dict exists $values [list $name tt]]} {
-        fail "values.csv holds no $name at tt"
-    }
-}
-dict set tables transfer [rst_table {Method {INL (LSB)} {Full-scale error (%)} {Run time}} [list \
-    [list "Code staircase, transient" [number [dict get $values {inl_tt tt}]] [number [dict get $values {transfer_tt tt}]] "part of the transfer bench"] \
-    [list "DC operating point a code" [number [dict get $dc inl_lsb]] [number [dict get $dc fs_error_pct]] "[format %.0f $dc_seconds] s on one thread"]]]
 
 # ------------------------------------------------------------------------------
 # Write

@@ -78,8 +78,8 @@ set describe {slow_cold "slow_cold, -40 C" tt "tt, 27 C" slow_hot "slow_hot, 85 
 # ------------------------------------------------------------------------------
 
 set lines {}
-foreach corner {slow_cold tt slow_hot} {
-    set data [table transfer $corner transfer.dat]
+foreach {folder label} {tt_temp_-40.0 "-40 C" tt "27 C" tt_temp_85.0 "85 C"} {
+    set data [table transfer $folder transfer.dat]
     set codes [measure::staircase_codes [measure::column $data time] [measure::column $data vc] 600e-9 60e-9]
     set millivolts {}
     set numbers {}
@@ -89,13 +89,13 @@ foreach corner {slow_cold tt slow_hot} {
         lappend millivolts [expr {$value * 1e3}]
         incr code
     }
-    set file [write_columns vc_$corner.dat [rows $numbers $millivolts]]
-    lappend lines "'$file' using 1:2 with linespoints pointsize 0.4 title '[dict get $describe $corner]'"
-    if {$corner eq "tt"} {
+    set file [write_columns vc_$folder.dat [rows $numbers $millivolts]]
+    lappend lines "'$file' using 1:2 with linespoints pointsize 0.4 title '$label'"
+    if {$folder eq "tt"} {
         set tt_codes $codes
     }
 }
-plot vc_code "set xlabel 'code'\nset ylabel 'Vc (mV)'\nset xrange \[0:63\]\nplot [join $lines {, }]"
+plot vc_code "set xlabel 'code, tt process, 3.3 V'\nset ylabel 'Vc (mV)'\nset xrange \[0:63\]\nplot [join $lines {, }]"
 
 # ------------------------------------------------------------------------------
 # INL and DNL

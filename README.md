@@ -65,8 +65,9 @@ starts a new hold. An unmute settles within about 105 ns: the wake-up time of
 ## 3 Use
 
 The project needs the tools of the `chip` machine: ngspice, xschem, Icarus
-Verilog, Yosys, Tcl, GNU make, Magic, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT` (default
-`/opt/pdk`), and `signoff`, the sign-off command that judges every figure
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Tcl,
+GNU make, Magic, KLayout's Python module (`$PYTHON_EXE`), the IHP SG13G2 kit
+under `$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges every figure
 against the locked limits in `signoff/vicdac.limits.toml`. Only a run whose last
 line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`.
@@ -108,6 +109,14 @@ command, which prints the figures of section 6. `make pictures` then redraws
 `doc/vicdac_seq_layout.png` from its GDS.
 
     make flow
+
+The datasheet, `doc/datasheet.rst`, takes its result tables and curves from a
+finished `signoff run signoff/vicdac.toml` (by default the one in
+`build/signoff/vicdac`, which `make test` leaves) and from `make transfer-dc`.
+The following command redraws the curves with gnuplot, which it installs from
+Debian's gnuplot-nox when it is missing, and rewrites the tables:
+
+    make datasheet
 
 ## 4 Results
 
