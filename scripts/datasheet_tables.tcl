@@ -84,7 +84,6 @@ if {[lindex [csv::split [lindex $lines 0]] 0] ne "row"} {
     fail "values.csv has no header"
 }
 set values {}
-set sources {}
 set sense {}
 foreach row $rows {
     dict set sense [dict get $row name] [expr {[dict exists $row min] ? "min" : "max"}]
@@ -98,7 +97,6 @@ foreach line [lrange $lines 1 end] {
     if {$corner ni $corners} {
         fail "values.csv: unknown place '$where' of $name"
     }
-    dict set sources $name $netlist
     set key [list $name $corner]
     if {![dict exists $values $key]} {
         dict set values $key $value
@@ -200,15 +198,11 @@ foreach row $rows {
         }
     }
     if {!$found} {
-        lappend line "not measured"
-    } elseif {[dict get $sources $name] eq "schematic"} {
-        lappend line "schematic"
-    } else {
-        lappend line [dict get $sources $name]
+        fail "row $name has no value in the run"
     }
     lappend body $line
 }
-dict set tables rows [rst_table {Row Limit Unit tt slow_cold slow_hot fast_hot Netlist} $body]
+dict set tables rows [rst_table {Row Limit Unit tt slow_cold slow_hot fast_hot} $body]
 
 # ------------------------------------------------------------------------------
 # Figures printed by the command benches
