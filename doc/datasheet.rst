@@ -59,9 +59,8 @@ ready                out       1.2 V CMOS        high once mute is released
 3 Operating conditions
 ======================
 
-The channel is specified over the conditions in the following table. Every
-figure of this datasheet was simulated at the four corners listed in
-section 4.
+The channel is specified over the conditions in the following table. The four
+corners of section 4 combine their extremes.
 
 =============================== ================ ====================================
 Quantity                        Range            Note
@@ -93,7 +92,45 @@ slow_hot   ss      3.0 V 85 C   worst-case speed
 fast_hot   ff      3.6 V 85 C   best-case speed
 ========== ======= ===== ====== ======================================
 
+The figures of this section and of sections 6 to 8 come from the CI run of
+commit 94cd236 (``.ci/run`` in a fresh clone, SIGNOFF PASS on every
+configuration), and the tables are written by ``scripts/datasheet_tables.tcl``
+from its results. Limits are the specification's. A row with mismatch samples
+gives its worst sample at each corner. The logic rows come from Icarus and
+the OpenROAD flow, which run once, and stand in the tt column, as do the rows
+that the specification names at one corner. The full-scale row at -40 and
+85 C is run on the typical process at 3.3 V and gives the worse of the two.
+
 .. table rows begin
+
+======================================== ======= ======= ====== ========= ======== ========
+Row                                      Limit   Unit    tt     slow_cold slow_hot fast_hot
+======================================== ======= ======= ====== ========= ======== ========
+Output noise at 1 MHz, code 63           <= 40   nV/rtHz 20.21  18.63     23.19    21.13
+Wake-up, en to 0.8 mV of final           <= 1000 ns      400.5  415.8     419.4    411.9
+Phase margin, worst of three loops       >= 50   deg     55.59  60.67     54.18    50.97
+Bias start-up, to 1 % of final           <= 300  ns      203.2  232.9     202.1    180.2
+Weight drift against 27 C                <= 5    %       1.19   1.77      1.77     0.674
+INL, worst of 10 mismatch samples        <= 0.5  LSB     0.204  0.362     0.296    0.402
+Supply power, awake, code 63             <= 3.2  mW      1.14   -         -        -
+Power-down current, vdd and vddd         <= 1    uA      -      -         -        0.775
+Model wake-up error                      <= 10   %       3.33   3.62      3.59     2.51
+Full-scale error, typical                <= 2    %       0.57   -         -        -
+Function, worst checkpoint error         <= 5    %       0.719  1.37      0.487    0.476
+Sequencer bench, failed checks           <= 0    count   0      -         -        -
+Reset test, unknown outputs              <= 0    count   0      -         -        -
+Flow, route violations                   <= 0    count   0      -         -        -
+Flow, worst slack at slow                >= 0    ns      0.304  -         -        -
+Flow, worst slack at fast                >= 0    ns      0.0975 -         -        -
+Noise, 10 kHz to 10 MHz (stretch)        <= 150  uV rms  68.98  63.27     78.71    72.67
+Mid-code offset sigma (stretch)          <= 1    mV      0.935  -         -        -
+Quad Vce, largest                        <= 1.5  V       1.19   1.16      1.09     1.23
+Output CM excursion after enable         <= 150  mV      112.7  94.29     136.3    138.6
+INL, nominal devices                     <= 0.5  LSB     0.0969 -         -        -
+Full-scale error, -40 and 85 C (stretch) <= 2    %       1.06   -         -        -
+Model full-scale error                   <= 2    %       0.719  -         -        -
+======================================== ======= ======= ====== ========= ======== ========
+
 .. table rows end
 
 5 Power-down and wake-up
@@ -113,17 +150,17 @@ outputs stay parked on vcm_ref, so the quad keeps its working common mode.
 The steps of a wake-up at full-scale code and count = 30 are listed in the
 following table.
 
-=========================================== =================== ==================
+=========================================== =================== ==========================
 Step                                        Time                Source
-=========================================== =================== ==================
+=========================================== =================== ==========================
 en to pd released (synchroniser)            10 to 20 ns         sequencer RTL
 pd released to every bias branch within 1 % see section 4       bias_startup row
 mute hold                                   count x 10 ns       sequencer RTL
-unmute to Vc within 0.8 mV of final         see section 7       model bench
+unmute to Vc within 0.8 mV of final         105 ns, slow_hot    wakeup_time less the hold
 en to Vc within 0.8 mV of final             see section 4       wakeup_time row
 en falling to mute and ready                combinational       sequencer RTL
 en falling to pd                            10 to 20 ns         sequencer RTL
-=========================================== =================== ==================
+=========================================== =================== ==========================
 
 The hold must cover the bias start-up, which needs a count of 30 or more at
 100 MHz. The sequencer does not enforce it. An en low pulse shorter than two
@@ -211,6 +248,24 @@ compares the model's wake-up time with that of the transistors in the same
 run. The following table lists the parameters and the comparison.
 
 .. table model begin
+
+========================= ====== ========= ======== ========
+Parameter                 tt     slow_cold slow_hot fast_hot
+========================= ====== ========= ======== ========
+Full-scale gain           0.992  0.985     0.994    0.996
+Full-scale error (%)      0.719  1.37      0.488    0.28
+Offset (mV)               0.0001 0.00025   0.00035  5e-05
+Bias start-up (ns)        203.2  232.9     202.1    180.2
+Loop crossover (MHz)      13.96  11.80     11.82    15.66
+Phase margin (deg)        61.01  64.43     64.29    55.05
+Damping                   0.636  0.673     0.672    0.564
+Natural frequency (MHz)   13.14  11.06     11.10    15.04
+Mute time constant (ns)   1.98   2.18      2.56     1.83
+Wake-up, model (ns)       387.1  400.8     404.4    401.6
+Wake-up, transistors (ns) 400.5  415.8     419.4    411.9
+Wake-up error (%)         3.33   3.62      3.59     2.51
+========================= ====== ========= ======== ========
+
 .. table model end
 
 8 Sequencer
@@ -225,6 +280,20 @@ with slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate on
 every delay. The flow's figures are listed in the following table.
 
 .. table flow begin
+
+================================= ======
+Figure                            Value
+================================= ======
+Violations after detailed routing 0
+Violations in the final layout    0
+Setup slack, slow (ns)            5.45
+Hold slack, slow (ns)             0.304
+Setup slack, fast (ns)            5.77
+Hold slack, fast (ns)             0.0975
+Leakage, slow (nW)                62.22
+Leakage, fast (nW)                29.69
+================================= ======
+
 .. table flow end
 
 The flow's leakage comes from the Liberty tables. The kit's fast Liberty is
@@ -251,6 +320,14 @@ The cells' sizes are 143.2 x 210.4 um (vicdac_tia) and 58.6 x 125.8 um
 sign-off configuration, are listed in the following table.
 
 .. table cells begin
+
+=========== ==================== ======
+Cell        Supply current at tt Budget
+=========== ==================== ======
+vicdac_tia  259.1 uA             330 uA
+vicdac_cmfb 18.31 uA             20 uA
+=========== ==================== ======
+
 .. table cells end
 
 .. figure:: vicdac_tia_layout.png
@@ -271,9 +348,9 @@ sign-off configuration, are listed in the following table.
   commit 84b89df (1813 s on one thread, beside a CI run) found 63 codes; at
   code 60 neither source stepping nor ngspice's transient fallback
   converged, so the target failed. Over the other 63 codes, computed from
-  its output file outside the target, the endpoint INL is 0.0003 LSB and the full-scale error 0.67 %, against the staircase's
-  figures at tt in section 4 (inl_tt and transfer_tt).
-
+  its output file outside the target, the endpoint INL is 0.0003 LSB and the
+  full-scale error 0.67 %, against the staircase's figures at tt in
+  section 4 (inl_tt and transfer_tt).
 - The noise figures are estimates from .noise at the awake operating point.
   ngspice has no periodic noise analysis, so the feedthrough of the
   sequencer's 100 MHz clock, which runs while the channel is awake, is not
@@ -281,6 +358,10 @@ sign-off configuration, are listed in the following table.
 - The loop and noise benches take their operating point from a Newton
   iteration seeded by a 2 us transient, because ngspice's transient operating
   point gives small-signal results that depend on the transient's time step.
+- At a crossing that the four corners leave out (ss MOS with bcs passives
+  and HBT, 3.0 V, 85 C) the differential loop's phase margin is 48.7
+  degrees, below the specification's 50 degrees. The other five crossings
+  that were run are met (design notes 2.11).
 - The bench reference vcm_ref (2.0 V through 1 kohm) moves while the parked
   outputs carry the op-amp's start-up current into it, which makes up most of
   the output common-mode excursion row.

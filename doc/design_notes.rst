@@ -473,6 +473,35 @@ The loop figures rest on the extracted cells' small-signal result, which is
 an open question (2.12): at ff_wcs_cold the CMFB loop read 100.7 degrees at
 5.9 MHz, a pattern that 2.12 found wrong at other corners.
 
+With the Newton operating point of 2.13, the loop bench was run again at the
+six crossings on commit 94cd236, one ``signoff sim corners/crossed.toml loop
+--corner NAME`` run each. The margins (differential, CMFB, first stage) are
+listed in the following table. ss_bcs_hot misses the specification's
+50 degrees in the differential loop, so the crossed-corner check fails there
+again; it is listed in signoff/pending (crossed_phase_margin). The other
+benches of the crossed configuration were not run again.
+
+===========  ==========================  =======================
+Corner       Margins (deg)               Crossovers (MHz)
+===========  ==========================  =======================
+ss_cold_3v6  64.8, 59.7, 83.8            11.8, 10.5, 6.0
+ff_hot_3v0   53.7, 51.1, 69.1            15.4, 11.5, 7.6
+ss_bcs_hot   48.7, 50.8, 71.1            14.1, 11.6, 7.3
+ff_wcs_cold  68.9, 60.2, 82.1            13.1, 10.4, 6.2
+sf_cold      61.2, 60.6, 78.4            13.5, 10.3, 6.2
+fs_cold      58.3, 58.2, 77.8            13.2, 10.7, 6.5
+===========  ==========================  =======================
+
+The lowest margins come with bcs passives, whose MIM capacitors are the
+smallest, at 85 C (ff_hot_3v0 and ss_bcs_hot), as in the first crossed run.
+The schematic netlists at ss_bcs_hot give 57.3, 56.3 and 78.7 degrees, so
+the drawn cells' parasitics take about 9 degrees from the differential loop
+there. With Cf raised from 28 um to 34 um squares (1.2 to about 1.8 pF) the
+schematic gives 70.1, 67.7 and 80.0 degrees (scratch runs with
+``signoff sim corners/crossed.toml loop --corner ss_bcs_hot --schematic``).
+Raising Cf is therefore the next step. It changes the drawn op-amp and every
+figure, so it was not made in this run.
+
 2.12 Small-signal results of the extracted channel
 --------------------------------------------------
 
@@ -493,7 +522,8 @@ those on any one group of nets, also restored the schematic's figures. The
 cause is not found. The DC benches now take their operating point from
 0.5 ns steps, with which every corner gives all three loops. The extracted
 loop and noise figures are checked against the schematic's in the README, and
-the question stays open in signoff/pending (extracted_ac).
+the question stayed open in signoff/pending (extracted_ac) until 2.13 found
+its cause.
 
 2.13 Operating point of the small-signal benches
 ------------------------------------------------

@@ -128,9 +128,10 @@ are written down in doc/plan_changes.rst.
        the same 60 uA, which cuts the positive path's gain to 0.02 to 0.11
        over the corners (plan change 2).
      - loop bench: phase_margin with all three loops judged, each with a
-       positive return ratio at DC, at every corner (56.0 degrees at worst,
-       CI run of commit 33e1832). The DC sweep of each broken loop is not
-       built (signoff/pending, cm_operating_points).
+       positive return ratio at DC, at every corner (51.0 degrees at worst
+       with the Newton operating point of S1, CI run of commit 94cd236). The
+       DC sweep of each broken loop did not run through in five attempts
+       (signoff/pending, cm_operating_points).
    * - V3
      - The specification asks for INL from a DC sweep; the transfer bench
        steps the code in a transient.
@@ -138,7 +139,8 @@ are written down in doc/plan_changes.rst.
      - The staircase stays in CI; `make transfer-dc` runs a DC operating
        point at all 64 codes at tt, recorded beside the staircase's figure.
      - `make transfer-dc`, recorded in doc/design_notes.rst 2.10: 0.0004 LSB
-       from DC against 0.028 LSB from the staircase at tt
+       from DC against 0.028 LSB from the staircase at tt on commit f14c76b;
+       on commit 84b89df 63 of 64 codes converged, 0.0003 LSB over those
    * - V4
      - The Iptat diode (m = 200) and the bias mirrors (m = 50) were copies
        made with m, which share one mismatch draw.
@@ -206,3 +208,64 @@ calculation only. The findings and what was done with each are listed below.
      - No change: quad_vce holds the quad's collector-emitter voltage itself
        at every corner, with the corner's vccq.
      - function bench: quad_vce at every corner
+
+4 Findings during verification
+==============================
+
+The rows below were found while the model, the sequencer's benches and the
+datasheet's curves were built, each from a run that contradicted another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The loop and noise benches took their operating point from ngspice's
+       transient operating point, which keeps the matrix of the transient's
+       last step for the analysis that follows. With every node voltage equal
+       within 1 nV, the differential loop gain at 1 mHz read 2.9e3 to 1.6e4
+       at slow_hot as the step went from 0.25 to 1 ns, on the extracted and
+       the schematic netlists alike, and the phase margins were overstated
+       (56.0 degrees at fast_hot against 51.0).
+     - High
+     - ``scripts/small_signal.tcl`` runs each small-signal bench twice: a
+       transient gives the node voltages, and a Newton iteration from them as
+       nodesets gives the operating point of .ac and .noise. A second run that
+       falls back to a transient fails. The model bench's loop deck does the
+       same (design notes 2.13).
+     - loop and noise benches at every corner (phase_margin, noise_1mhz,
+       noise_integrated), model bench (model_wakeup), CI run of commit 94cd236
+   * - S2
+     - An en low pulse that one rising edge saw released mute and raised
+       ready again at once, and pd was asserted on the next edge, so for one
+       cycle the bias shut down with mute released. settled cleared one edge
+       after pd, so one more clock edge reached the flip-flops in power-down.
+     - Medium
+     - settled clears on the edge that asserts pd, and mute and ready also
+       follow the first synchroniser stage (design notes 1.8).
+     - sequencer bench (logic_bench) and reset test (logic_reset); planted
+       fault hold_count; CI run of commit 94cd236
+   * - S3
+     - en rising while clk is high passes a shortened high phase through the
+       and2 clock stop, and the synchroniser's first stage can take en on it,
+       so pd is released on the first full edge instead of the second.
+     - Low
+     - No change. Only the first stage's D input moves near that pulse, and
+       it is the stage that is meant to resolve, with 5 to 10 ns in place of
+       10 ns. The testbench accepts the first or the second edge and checks
+       the hold exactly from there.
+     - sequencer bench (logic_bench)
+   * - S4
+     - The model's second order, fitted to the differential loop's crossover
+       and margin or to the step of T / (1 + T), woke up 7 to 15 % early,
+       because the DAC's current sees the pole of Rf and Cf at the summing
+       nodes as well.
+     - Medium
+     - The model bench drives an AC current into the summing nodes and fits
+       the second order to the step of that transfer (design notes 2.14).
+     - model bench at every corner (model_wakeup), CI run of commit 94cd236

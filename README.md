@@ -60,7 +60,7 @@ settles again as after an unmute, without a new hold. A pulse that the
 synchroniser takes keeps the outputs muted, asserts pd for one clock cycle and
 starts a new hold. An unmute settles within about 105 ns: the wake-up time of
 419 ns at slow_hot less the 315 ns to the end of the hold (CI run of commit
-33e1832).
+94cd236).
 
 ## 3 Use
 
@@ -120,62 +120,64 @@ Debian's gnuplot-nox when it is missing, and rewrites the tables:
 
 ## 4 Results
 
-The figures below come from one CI run of commit 33e1832 through `.ci/run` in
-a fresh clone (2912 s on 8 cores, 50 passed, 0 failed), in which
-`signoff run signoff/vicdac.toml` ended SIGNOFF OPEN with only the rows of the
-unbuilt model, sequencer bench and flow open. The op-amp and the CMFB were
-simulated from their extracted layouts (capacitance only) and the other cells
-from their xschem netlists. Each figure is the worst over the corners listed;
-the limits are the specification's.
+The figures below come from one CI run of commit 94cd236 through `.ci/run` in
+a fresh clone (3148 s on 8 cores, 79 passed, 0 failed), in which `signoff run`
+ended SIGNOFF PASS on all three configurations. The op-amp and the CMFB were simulated from their extracted
+layouts (capacitance only) and the other cells from their xschem netlists.
+Each figure is the worst over the corners listed; the limits are the
+specification's. `doc/datasheet.rst` gives every row at every corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 22.9 nV/rtHz | slow_hot, of all four | met |
+| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.2 nV/rtHz | slow_hot, of all four | met |
 | Wake-up, enable to 0.8 mV of final | 1000 ns | 419 ns | slow_hot, of all four | met |
-| Phase margin, worst of the three loops | 50 deg | 56.0 deg (CMFB loop) | fast_hot, of all four | met, see below |
+| Phase margin, worst of the three loops | 50 deg | 51.0 deg (CMFB loop) | fast_hot, of all four | met |
 | Bias start-up, within 1 % | 300 ns | 233 ns | slow_cold, of all four | met |
 | Weight drift, -40 and 85 C against 27 C | 5 % | 1.77 % | slow_cold, of all four | met |
 | INL, 10 mismatch samples a corner | 0.5 LSB | 0.402 LSB | fast_hot, of all four | met |
 | Supply power, 3.3 V, 27 C | 3.2 mW | 1.14 mW | tt | met |
-| Power-down current, vdd and vddd | 1 uA | 0.779 uA | fast_hot | met |
+| Power-down current, vdd and vddd | 1 uA | 0.775 uA | fast_hot | met |
+| Model wake-up against the transistors | 10 % | 3.62 % | slow_cold, of all four | met |
 | Full-scale error against 2 x 2.944 VT | 2 % | 0.57 % | tt | met |
 | Function, worst checkpoint | 5 % of full scale | 1.37 % | slow_cold, of all four | met |
+| Sequencer bench, failed checks | 0 | 0 | Icarus | met |
+| Reset test, unknown outputs | 0 | 0 | Icarus, RTL and gates | met |
+| Route violations | 0 | 0 | OpenROAD flow | met |
+| Worst slack, slow and fast, 5 % derate | 0 ns | 0.304 and 0.098 ns | OpenROAD flow | met |
 | Quad Vce over the function run (project row) | 1.5 V | 1.235 V | fast_hot, of all four | met |
 | Output common-mode excursion after enable (project row) | 150 mV | 138.6 mV | fast_hot, of all four | met |
 | INL of the staircase, nominal (project row) | 0.5 LSB | 0.097 LSB | tt | met |
-| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 71.4 uV | fast_hot, of all four | met |
+| Model full-scale error (project row) | 2 % | 0.72 % | tt | met |
+| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 78.7 uV | slow_hot, of all four | met |
 | Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.93 mV | tt | met |
+| Full-scale error at -40 and 85 C (stretch) | 2 % | 1.06 % | -40 C, typical process | met |
 
-The three planted faults were caught in the same run: Rf drawn as 8 Ru moved
-the full-scale error to 11.6 %, bit 4 wired to 15 units moved the nominal INL
-to 0.84 LSB, and the crossed gates of one input-pair quadrant failed LVS. The
+The four planted faults were caught in the same run: Rf drawn as 8 Ru moved
+the full-scale error to 11.6 % and the model's full-scale error to 11.8 %,
+bit 4 wired to 15 units moved the nominal INL to 0.84 LSB, and the hold
+counter loaded with count - 1 failed 9 checks of the sequencer bench. The
+crossed gates of one input-pair quadrant failed LVS in `signoff/tia.toml`. The
 power-down current counts the synthesised sequencer as sg13g2 cells at
 transistor level on vddd, with the 100 MHz clock running. During the function
-run the bench's vcm_ref (2.0 V through 1 kohm) moved by up to 104 mV at
-fast_hot while the parked outputs carried the op-amp's start-up current into
-it, which makes up most of the output common-mode excursion.
+run the bench's vcm_ref (2.0 V through 1 kohm) moved while the parked outputs
+carried the op-amp's start-up current into it, which makes up most of the
+output common-mode excursion.
 
-The loop and noise figures of the extracted channel are not yet trusted
-(`signoff/pending`, extracted_ac; `doc/design_notes.rst` 2.12), so the
-following table sets them beside the same benches on the schematic (scratch
-runs with `signoff sim --schematic` of the same circuit). The phase margins are
-differential, CMFB and first-stage loop, in degrees. Outside slow_hot the two
-agree within 8 degrees, the extracted lower, and within 0.3 nV/rtHz; at slow_hot the extracted loop
-crossovers are half the schematic's, which is the pattern 2.12 describes.
-
-| Corner | Margins, extracted | Margins, schematic | Noise at 1 MHz, extracted | Noise at 1 MHz, schematic |
-|---|---|---|---|---|
-| tt | 68.5, 65.2, 78.3 | 74.2, 67.7, 84.5 | 20.20 nV/rtHz | 20.24 nV/rtHz |
-| slow_cold | 71.1, 69.4, 85.1 | 78.4, 76.0, 91.5 | 18.61 nV/rtHz | 18.63 nV/rtHz |
-| slow_hot | 79.4, 94.2, 86.1 | 78.8, 70.6, 90.1 | 22.90 nV/rtHz | 23.17 nV/rtHz |
-| fast_hot | 60.3, 56.0, 69.9 | 67.6, 61.8, 76.6 | 21.13 nV/rtHz | 21.18 nV/rtHz |
+The loop and noise benches take their operating point from a Newton iteration
+seeded by a transient (`scripts/small_signal.tcl`), because ngspice's
+transient operating point gave small-signal results that moved with the
+transient's time step (`doc/design_notes.rst` 2.12 and 2.13). With the
+seeded operating point the extracted and the schematic channel agree at
+slow_hot within 1 % in the differential loop gain at 1 mHz and 1 MHz (scratch
+runs). The CMFB loop's margin at fast_hot, 51.0 degrees, is the row's closest
+figure.
 
 The INL comes from a code staircase in a transient, not from a DC sweep (see
-`doc/design_notes.rst`, 2.2). On commit f14c76b, before the op-amp's input
-pair, tail and Cf were changed, DC operating points at all 64 codes gave an INL
-of 0.0004 LSB at tt against 0.028 LSB from the staircase, so the staircase was
-within 0.05 LSB of the DC sweep there (2.10). The DC run has not been repeated
-on the present circuit, whose staircase reads 0.097 LSB at tt.
+`doc/design_notes.rst`, 2.2). `make transfer-dc` on commit 84b89df found DC
+operating points at 63 of the 64 codes at tt and failed at code 60, where
+neither source stepping nor the transient fallback converged; over the other
+codes the endpoint INL is 0.0003 LSB against 0.097 LSB from the staircase
+(2.10).
 
 ## 5 Layout
 
@@ -218,7 +220,7 @@ whole channel with the extracted cell and reads the cell's supply current at
 code 63. The row holds the cell to its current budget at the typical corner.
 The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
-must refuse it. The results of the CI run of commit 33e1832 in a fresh clone
+must refuse it. The results of the CI run of commit 94cd236 in a fresh clone
 are listed in the following table; the currents are from the extracted cells.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Budget |
@@ -234,26 +236,25 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the sg13g2 cells and
 keeps the and2 clock stop and sg13g2_lgcp_1 as the RTL places them. The `flow`
 bench then times the final database at each corner alone, with only that
 corner's Liberty, the flow's extracted parasitics and a 5 % derate on early
-and late delays. Its figures from one run on commit ed05c25 of
-`signoff sim signoff/vicdac.toml flow` (112 s with NUM_CORES=2) are listed in
-the following table.
+and late delays. Its figures from the CI run of commit 94cd236 (the flow took
+144 s with NUM_CORES=2 there) are listed in the following table.
 
 | Row | Limit | Figure |
 |---|---|---|
 | Violations after detailed routing | at most 0 | 0 |
-| Worst slack at the slow corner, setup or hold | at least 0 ns | 0.404 ns (hold) |
-| Worst slack at the fast corner, setup or hold | at least 0 ns | 0.140 ns (hold) |
+| Worst slack at the slow corner, setup or hold | at least 0 ns | 0.304 ns (hold) |
+| Worst slack at the fast corner, setup or hold | at least 0 ns | 0.098 ns (hold) |
 
-The worst setup slack is 5.50 ns at the slow corner, from en to mute. The
-router's own DRC check of the final database finds no violation either. The
-die is 93.5 um square and holds 79 cells besides fill, among them 11
-flip-flops, 3 clock buffers and 17 port and repair buffers.
+The worst setup slack is 5.45 ns at the slow corner. The router's own DRC
+check of the final database finds no violation either. The die is 93.5 um
+square and holds 75 cells besides fill, among them 11 flip-flops, 3 clock
+buffers and 16 repair buffers (the flow's final report).
 `doc/vicdac_seq_layout.png` shows the routed layout.
 
-The power report of the fast corner gives a leakage of 30.2 nW for the
-sequencer, and that of the slow corner, at 125 C, 63.2 nW. The kit has no fast
+The power report of the fast corner gives a leakage of 29.7 nW for the
+sequencer, and that of the slow corner, at 125 C, 62.2 nW. The kit has no fast
 Liberty above -40 C, so neither figure stands for fast_hot, where the
-power-down current of 0.779 uA in section 4 includes the sequencer at
+power-down current of 0.775 uA in section 4 includes the sequencer at
 transistor level.
 
 ## 7 Model
@@ -304,30 +305,28 @@ following table.
 
 The loop's crossover and phase margin are printed too (f_cross_mhz, pm_deg),
 but neither the two-pole loop that they describe nor the step of T / (1 + T)
-settled as late as the transistors (`doc/design_notes.rst` 2.14). The bench then runs the model with the same
-sequence and measures both wake-ups as `measure.tcl settle` does, from the
+settled as late as the transistors (`doc/design_notes.rst` 2.14). The bench
+then runs the model with the same sequence and measures both wake-ups as `measure.tcl settle` does, from the
 enable edge to Vc within 0.8 mV of its value at 1.2 us. The locked row
 model_wakeup holds their difference (wakeup_error_pct) to 10 %, and the
 project row model_fs holds the model's Vc(63) - Vc(0) against 2 x 2.944 VT
 (fs_error_pct) to 2 % at tt.
 
-The following table gives the bench's figures at the four corners, from one
-`signoff sim signoff/vicdac.toml model --corner NAME` run a corner on commit
-81009e0, two corners at a time. The op-amp and the CMFB were simulated from
-their extracted layouts and the other cells from their xschem netlists. The
-offset was below 0.001 mV at every corner, and a run took 5.4 to 6.5 minutes.
+The following table gives the bench's figures at the four corners from the CI
+run of commit 94cd236, with the op-amp and the CMFB extracted and the other
+cells from their xschem netlists. The offset was below 0.001 mV at every
+corner.
 
 | Corner | gain | t_bias_ns | f_cross_mhz | pm_deg | zeta | f_natural_mhz | tau_mute_ns | t_wake_ns | t_wake_model_ns | wakeup_error_pct | fs_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9917 | 203.2 | 10.13 | 68.5 | 0.669 | 12.79 | 1.98 | 400.5 | 390.5 | 2.50 | 0.72 |
-| slow_cold | 0.9852 | 232.9 | 8.87 | 71.1 | 0.699 | 11.19 | 2.18 | 415.8 | 400.0 | 3.80 | 1.37 |
-| slow_hot | 0.9941 | 202.1 | 4.76 | 79.4 | 0.847 | 6.94 | 2.56 | 419.4 | 412.7 | 1.60 | 0.49 |
-| fast_hot | 0.9961 | 180.2 | 13.02 | 60.3 | 0.581 | 16.21 | 1.83 | 411.9 | 393.3 | 4.52 | 0.28 |
+| tt | 0.9917 | 203.2 | 13.96 | 61.0 | 0.636 | 13.14 | 1.98 | 400.5 | 387.1 | 3.33 | 0.72 |
+| slow_cold | 0.9852 | 232.9 | 11.80 | 64.4 | 0.673 | 11.06 | 2.18 | 415.8 | 400.8 | 3.62 | 1.37 |
+| slow_hot | 0.9941 | 202.1 | 11.82 | 64.3 | 0.672 | 11.10 | 2.56 | 419.4 | 404.4 | 3.59 | 0.49 |
+| fast_hot | 0.9961 | 180.2 | 15.66 | 55.1 | 0.564 | 15.04 | 1.83 | 411.9 | 401.6 | 2.51 | 0.28 |
 
 The model settles earlier than the transistors at every corner, because it
-leaves out the DAC's switching kick, and its loop figures carry the open
-question of the extracted channel's small-signal results (`signoff/pending`,
-extracted_ac).
+leaves out the DAC's switching kick at unmute and at every code step (-18 mV
+at unmute at tt), and the op-amp's offset in mute.
 
 `make model-run` runs the model alone with its default parameters, the figures
 of tt, and writes `build/model/model.dat`.
