@@ -571,8 +571,8 @@ margin of the differential loop (second pole at wc tan PM). Its wake-up came
 out 7.2 % early at tt, 15.2 % early at slow_cold and 11.4 % early at fast_hot,
 against the specification's limit of 10 % (scratch runs of the model bench).
 The measured loop gain is not a two-pole one. It falls as an integrator up to
-about 1 MHz (|T| f = 13.3 MHz at tt), then faster towards the crossover, and
-flatter again above it, where the Rf Cf zero lies. T / (1 + T) therefore peaks
+about 1 MHz (the magnitude of T times f is 13.3 MHz at tt), then faster
+towards the crossover, and flatter again above it, where the Rf Cf zero lies. T / (1 + T) therefore peaks
 by 2.5 % near 5 MHz at tt and by 8.7 % near 10 MHz at fast_hot, and its step
 overshoots by 5.9 % and 10.6 % against 2.3 % and 8.5 % for the two-pole fit.
 The slow return from that overshoot is what sets the settling into 0.8 mV.
