@@ -390,85 +390,28 @@ proc measure::loop_gain {table loop} {
 }
 
 # Step response of the closed loop H = T / (1 + T) at the given times, divided
-# by H at the lowest frequency. It is the sine integral of the real part,
-# s(t) = 2/pi * integral of Re(H) sin(w t) / w dw, summed at the midpoints of
-# 4000 equal intervals up to the last frequency. T is interpolated between its
-# points as log magnitude and phase against log frequency, because H peaks
-# between them. The grid repeats the response every 4000 / fmax seconds, and H
-# must have fallen off by fmax.
+# by H at the lowest frequency, formed by response_step below.
 proc measure::closed_loop_step {frequencies reals imaginaries times} {
-    set count 4000
-    set pi [expr {acos(-1.0)}]
-    set top [lindex $frequencies end]
-    if {[lindex $times end] > 0.5 * $count / $top} {
-        error "the step is wanted up to [lindex $times end] s, beyond half the grid's period"
-    }
-
-    # Open loop as log magnitude and unwrapped phase
-    set sizes {}
-    set phases {}
-    set previous {}
+    set closed_reals {}
+    set closed_imaginaries {}
     foreach real $reals imaginary $imaginaries {
-        set phase [expr {atan2($imaginary, $real)}]
-        if {$previous ne {}} {
-            while {$phase - $previous > $pi} {set phase [expr {$phase - 2 * $pi}]}
-            while {$phase - $previous < -$pi} {set phase [expr {$phase + 2 * $pi}]}
-        }
-        lappend sizes [expr {log(hypot($real, $imaginary))}]
-        lappend phases $phase
-        set previous $phase
+        lassign [complex_divide [list $real $imaginary] [list [expr {1.0 + $real}] $imaginary]] closed_real closed_imaginary
+        lappend closed_reals $closed_real
+        lappend closed_imaginaries $closed_imaginary
     }
-
-    set ends {}
-    foreach index {0 end} {
-        set open [expr {exp([lindex $sizes $index])}]
-        set phase [lindex $phases $index]
-        set real [expr {$open * cos($phase)}]
-        set imaginary [expr {$open * sin($phase)}]
-        lappend ends [complex_divide [list $real $imaginary] [list [expr {1.0 + $real}] $imaginary]]
-    }
-    set dc [lindex $ends 0 0]
-    if {hypot([lindex $ends 1 0], [lindex $ends 1 1]) > 0.02} {
-        error "the closed loop is still at [hypot([lindex $ends 1 0], [lindex $ends 1 1])] at the last frequency, so its step can't be formed"
-    }
-
-    # Weights 2/pi Re(H) dw / w at the midpoints
-    set width [expr {$top / $count}]
-    set omegas {}
-    set weights {}
-    set index 0
-    set last [expr {[llength $frequencies] - 1}]
-    for {set point 0} {$point < $count} {incr point} {
-        set frequency [expr {($point + 0.5) * $width}]
-        while {$index < $last - 1 && [lindex $frequencies $index+1] < $frequency} {
-            incr index
-        }
-        set low [lindex $frequencies $index]
-        set high [lindex $frequencies $index+1]
-        set share [expr {max(0.0, log($frequency / $low) / log($high / $low))}]
-        set size [expr {[lindex $sizes $index] + $share * ([lindex $sizes $index+1] - [lindex $sizes $index])}]
-        set phase [expr {[lindex $phases $index] + $share * ([lindex $phases $index+1] - [lindex $phases $index])}]
-        set real [expr {exp($size) * cos($phase)}]
-        set imaginary [expr {exp($size) * sin($phase)}]
-        set part [lindex [complex_divide [list $real $imaginary] [list [expr {1.0 + $real}] $imaginary]] 0]
-        lappend omegas [expr {2.0 * $pi * $frequency}]
-        lappend weights [expr {2.0 / $pi * $part / $dc / ($point + 0.5)}]
-    }
-
-    set values {}
-    foreach time $times {
-        set sum 0.0
-        foreach omega $omegas weight $weights {
-            set sum [expr {$sum + $weight * sin($omega * $time)}]
-        }
-        lappend values $sum
+    if {[catch {response_step $frequencies $closed_reals $closed_imaginaries $times} values]} {
+        error [string map {"the response is" "the closed loop is"} $values]
     }
     return $values
 }
 
 # Unit step of a response given as lists of frequency, real and imaginary
 # parts, normalised to its value at the lowest frequency, at the given times.
-# The response must have fallen below 2 % of that value at the last frequency.
+# It is the sine integral of the real part, s(t) = 2/pi * integral of
+# Re(H) sin(w t) / w dw, summed at the midpoints of 4000 equal intervals up to
+# the last frequency, with H interpolated as log magnitude and phase against
+# log frequency. The grid repeats the response every 4000 / fmax seconds, and
+# the response must have fallen below 2 % of its DC value by fmax.
 proc measure::response_step {frequencies reals imaginaries times} {
     set count 4000
     set pi [expr {acos(-1.0)}]
