@@ -607,6 +607,19 @@ DC value, and fits the same second order to it. The wake-up error is then
 3.3 % at tt, 3.6 % at slow_cold, 3.6 % at slow_hot and 2.5 % at fast_hot
 (scratch runs, the model still early at each).
 
+2.15 Weight against the quad's current
+--------------------------------------
+
+The first sweep of the quad's tail current for the datasheet set the
+temperature with ``option temp`` and ran ``dc i.xquad.itail`` at -40, 27 and
+85 C, each from a fresh operating point. At 85 C the operating point failed
+(source stepping, then the transient fallback with "timestep too small"),
+although the bench's own sweep from 27 to 85 C in 1 C steps converges. The
+tail current is now the outer variable of a nested sweep whose inner
+variable walks 27, 56 and 85 C (and 27, -6.5 and -40 C), so each point starts
+from its neighbour's solution. Both sweeps ran through at tt in 174 s
+(scratch run by hand) and at every corner in CI.
+
 3 Layout
 ========
 
