@@ -58,8 +58,8 @@ set tia_devices {
     MXC    pmos  2      0.5   1  {cm1o   pdb    vdd}
     CCA    cmim  44     44    1  {o1a    za}
     CCB    cmim  44     44    1  {o1b    zb}
-    CFP    cmim  28     28    1  {fbp    sump}
-    CFN    cmim  28     28    1  {fbn    sumn}
+    CFP    cmim  34     34    1  {fbp    sump}
+    CFN    cmim  34     34    1  {fbn    sumn}
     RZA    rppd  1      24    1  {za     outn}
     RZB    rppd  1      24    1  {zb     outp}
     DR1    rppd  1      2.35  1  {vss    vss}

@@ -296,10 +296,10 @@ C {sg13g2_pr/rppd.sym} 8860 860 0 0 {name=RFP9 w=1u l=2.35u model=rppd body=vss 
 C {devices/lab_pin.sym} 8860 830 0 0 {name=l157 sig_type=std_logic lab=rfp8}
 C {devices/lab_pin.sym} 8860 890 0 0 {name=l158 sig_type=std_logic lab=fbp}
 T {one Ru of nine, matched to R1} 8990 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 8860 970 0 0 {name=CFP model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 8860 970 0 0 {name=CFP model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 8860 940 0 0 {name=l159 sig_type=std_logic lab=fbp}
 C {devices/lab_pin.sym} 8860 1000 0 0 {name=l160 sig_type=std_logic lab=sump}
-T {1.2 pF puts the Rf Cf zero near 22 MHz, ahead of the input pole} 8990 960 0 0 0.25 0.25 {}
+T {1.74 pF puts the Rf Cf zero near 15 MHz, ahead of the input pole with its parasitics at 85 C} 8990 960 0 0 0.25 0.25 {}
 T {Feedback, n side} 9900 -130 0 0 0.4 0.4 {}
 L 4 9900 -100 10360 -100 {}
 C {sg13g2_pr/rppd.sym} 9960 -20 0 0 {name=RFN1 w=1u l=2.35u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -338,7 +338,7 @@ C {sg13g2_pr/rppd.sym} 9960 860 0 0 {name=RFN9 w=1u l=2.35u model=rppd body=vss 
 C {devices/lab_pin.sym} 9960 830 0 0 {name=l177 sig_type=std_logic lab=rfn8}
 C {devices/lab_pin.sym} 9960 890 0 0 {name=l178 sig_type=std_logic lab=fbn}
 T {one Ru of nine, matched to R1} 10090 850 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 9960 970 0 0 {name=CFN model=cap_cmim w=28u l=28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 9960 970 0 0 {name=CFN model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 9960 940 0 0 {name=l179 sig_type=std_logic lab=fbn}
 C {devices/lab_pin.sym} 9960 1000 0 0 {name=l180 sig_type=std_logic lab=sumn}
-T {1.2 pF puts the Rf Cf zero near 22 MHz, ahead of the input pole} 10090 960 0 0 0.25 0.25 {}
+T {1.74 pF puts the Rf Cf zero near 15 MHz, ahead of the input pole with its parasitics at 85 C} 10090 960 0 0 0.25 0.25 {}
