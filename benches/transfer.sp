@@ -3,10 +3,13 @@
 * transfer.sp  Vc at every code from a slow code staircase
 * ==============================================================================
 
-* The code counts up from 0 to 63, one step every 60 ns from 600 ns, with
-* 100 ps edges through 2 kohm. The closed-loop time constant is under 10 ns, so
-* each code has settled below 0.01 LSB when it is sampled 56 ns into its
-* step. A DC sweep would have to find a new operating point across every
+* The code counts up from 0 to 63, one step every 120 ns from 600 ns, with
+* 100 ps edges through 2 kohm. At a carry the switches' channel charge kicks
+* Vc by a few LSB, and the closed loop's ringing decays with 1/(zeta wn), about
+* 20 ns at the slow corners. Each code is sampled 112.5 ns into its step,
+* where it lay within 0.001 LSB of a sample at 119 ns at fast_hot; with 60 ns
+* steps the residue of that ringing read up to 0.27 LSB of INL, nominal.
+* A DC sweep would have to find a new operating point across every
 * level-shifter latch flip, which takes 15 to 30 s a code on this circuit.
 * measure.tcl staircase turns the waveform into inl_lsb and fs_error_pct.
 * The run starts from 0 V on every node (uic) and settles at code 0 first,
@@ -17,7 +20,7 @@
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
 
-.param step = 60n
+.param step = 120n
 .param start = 600n
 
 Vcode5  code5_drive  0  PULSE(0 {vddd} {start + 32*step} 100p 100p {32*step - 100p} {64*step})
@@ -43,11 +46,11 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 
 .control
 save outp outn
-tran 0.5n 4.46u 0 2n uic
+tran 0.5n 8.30u 0 2n uic
 let vc = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
-meas tran vcm_low min vcm from=600n to=4.44u
-meas tran vcm_high max vcm from=600n to=4.44u
+meas tran vcm_low min vcm from=600n to=8.28u
+meas tran vcm_high max vcm from=600n to=8.28u
 let cm_outside = (vcm_low lt 1.98) + (vcm_high gt 2.02)
 if cm_outside gt 0
   echo "Error: output common mode runs from $&vcm_low to $&vcm_high V, more than 20 mV from 2.0 V"

@@ -187,9 +187,10 @@ A DC sweep over the code needs a full operating-point search at every code,
 because each code step flips at least one level-shifter latch and the sweep's
 continuation cannot follow the jump: 15 to 30 s a code, about 30 minutes a
 corner and far more with ten mismatch samples a corner. The transfer bench
-therefore steps the code every 60 ns in a transient and samples each code 56 ns
-into its step, about eight closed-loop time constants. The specification asks
-for a DC sweep, and 2.10 compares the staircase with DC operating points at tt.
+therefore steps the code in a transient and samples each code near the end of
+its step. The specification asks for a DC sweep, and 2.10 compares the
+staircase with DC operating points at tt. The step was 60 ns until 2.16 found
+the residue of the channel's settling in it; it is now 120 ns.
 
 2.3 Control blocks and bench measures
 -------------------------------------
@@ -499,8 +500,8 @@ the drawn cells' parasitics take about 9 degrees from the differential loop
 there. With Cf raised from 28 um to 34 um squares (1.2 to about 1.8 pF) the
 schematic gives 70.1, 67.7 and 80.0 degrees (scratch runs with
 ``signoff sim corners/crossed.toml loop --corner ss_bcs_hot --schematic``).
-Raising Cf is therefore the next step. It changes the drawn op-amp and every
-figure, so it was not made in this run.
+Cf was raised to 34 um squares on commit a531ecf; the runs that followed
+are in 2.16.
 
 2.12 Small-signal results of the extracted channel
 --------------------------------------------------

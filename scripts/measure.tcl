@@ -3,7 +3,7 @@
 # ==============================================================================
 #
 # Run as a bench's post command, for example
-#   tclsh scripts/measure.tcl staircase $SIGNOFF_DIR/transfer.dat 27 600e-9 60e-9
+#   tclsh scripts/measure.tcl staircase $SIGNOFF_DIR/transfer.dat 27 600e-9 120e-9
 # Each command prints lines 'name = number'. Any missing, short or garbled input
 # stops it with an error and exit code 1, so no figure is printed from bad data.
 
