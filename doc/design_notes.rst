@@ -621,6 +621,78 @@ variable walks 27, 56 and 85 C (and 27, -6.5 and -40 C), so each point starts
 from its neighbour's solution. Both sweeps ran through at tt in 174 s
 (scratch run by hand) and at every corner in CI.
 
+2.16 Feedback capacitor and the staircase's step
+------------------------------------------------
+
+The differential loop's margin at ss_bcs_hot had been run three times (2.11):
+47.9 degrees on b5763ac, 56.0 degrees with Cf doubled on e1a1496 but with the
+transient operating point that 2.13 found wrong, and 48.7 degrees with the
+Newton operating point on 94cd236, extracted. Cf was raised from 28 um to
+34 um squares (1.18 to 1.74 pF), which moves the Rf Cf zero from about 22 to
+15 MHz, on commit a531ecf. The loop bench then gave the following margins
+with the op-amp and the CMFB extracted (one ``signoff sim ... loop --corner
+NAME`` run each, in degrees; differential, CMFB, first stage).
+
+==========================  ==================  ==================
+Corner                      Cf 1.18 pF          Cf 1.74 pF
+==========================  ==================  ==================
+ss_bcs_hot (crossed)        48.7, 50.8, 71.1    53.0, 50.5, 71.0
+ff_hot_3v0 (crossed)        53.7, 51.1, 69.1    58.5, 50.9, 69.1
+fast_hot (locked)           (CI) 51.0 CMFB      59.8, 50.7, 68.7
+==========================  ==================  ==================
+
+The larger Cf loads the outputs, so the CMFB loop loses a few tenths of a
+degree, and it is now the closest loop at these corners. The CMFB sense
+capacitors were tried at 28 um squares in place of 20 um (scratch runs on
+a531ecf): the CMFB loop gained 1.5 degrees, but the differential loop lost 5.5
+degrees at ss_bcs_hot (47.4 degrees), because each output then sees the
+larger sense capacitor to the common-mode node. The sense capacitors stay at
+20 um.
+
+The whole crossed configuration, run on a531ecf with ``signoff run
+corners/crossed.toml -j 8`` (493 s for the benches), ended in SIGNOFF PASS,
+but its staircase INL rose at the cold 3.6 V crossings, to 0.380 LSB at
+ss_cold_3v6 and 0.399 LSB at ff_wcs_cold (0.207 and 0.183 LSB with the old
+Cf), while the DC transfer at tt lies within 0.0003 LSB of a straight line
+(2.10). The error followed the code's bits: about -0.1 LSB at every odd code
+and +0.35 to +0.40 LSB at codes 8, 24, 40 and 56. A scratch run of the first
+16 codes at fast_hot with the summing nodes, the switch gates and the bit
+nodes saved showed why. At a carry (code 7 to 8) the switches' channel charge
+drives the summing nodes 7 mV apart within 2 ns, Vc kicks by -1.8 LSB and
+then rings to +2.6 LSB at 20 ns, and the ringing decays with about 20 ns,
+close to 1 / (zeta wn) of the model bench's second order (zeta 0.56, 15 MHz
+at fast_hot). Sampled 56 ns into each 60 ns step, a code still carried 0.1
+to 0.4 LSB of that ringing; the bit nodes themselves settle within 8 ns. A
+larger Cf lowers wn, so it raised the residue at the slow corners and lowered
+it at fast_hot (nominal staircase INL 0.267 against 0.166 LSB at slow_cold,
+0.155 against 0.312 LSB at fast_hot, Cf 1.74 against 1.18 pF).
+
+The staircase therefore steps every 120 ns and samples 112.5 ns into each
+step. The scratch run at fast_hot gave 0.0057 LSB, and each sample lay within
+0.001 LSB of one at 119 ns; a maximum time step of 5 ns in place of 2 ns
+moved the samples by up to 0.0035 LSB and was not taken. With the bench
+changed (commit 6a5bbac), ``signoff sim signoff/vicdac.toml transfer
+--samples 0`` gave a nominal INL of 0.0115 LSB at tt and 0.0247 LSB at
+slow_cold, and a full-scale error of 0.72 % at tt. The transfer bench's
+transient is now 8.3 us in place of 4.46 us.
+
+The crossed configuration was run again, whole, on 6a5bbac (``signoff run
+corners/crossed.toml -j 8``, 517 s for the benches) and ended in SIGNOFF PASS
+with the figures of the following table. The phase margin is the worst of
+the three loops; it is the CMFB loop at every crossing.
+
+===========  =========  ======  =======  ============  =========
+Corner       t_bias_ns  pm_deg  inl_lsb  fs_error_pct  t_wake_ns
+===========  =========  ======  =======  ============  =========
+Limit        300 max    50 min  0.5 max  2 max         1000 max
+ss_cold_3v6  251.7      59.2    0.046    1.32          420.4
+ff_hot_3v0   170.0      50.9    0.003    0.30          395.3
+ss_bcs_hot   178.1      50.5    0.009    0.41          422.1
+ff_wcs_cold  251.8      59.8    0.044    1.19          417.7
+sf_cold      218.0      60.4    0.012    1.26          409.5
+fs_cold      216.7      57.9    0.013    1.20          408.4
+===========  =========  ======  =======  ============  =========
+
 3 Layout
 ========
 
