@@ -479,8 +479,9 @@ six crossings on commit 94cd236, one ``signoff sim corners/crossed.toml loop
 --corner NAME`` run each. The margins (differential, CMFB, first stage) are
 listed in the following table. ss_bcs_hot misses the specification's
 50 degrees in the differential loop, so the crossed-corner check fails there
-again; it is listed in signoff/pending (crossed_phase_margin). The other
-benches of the crossed configuration were not run again.
+again; it stood in signoff/pending (crossed_phase_margin) until the runs of
+2.16 met it. The other benches of the crossed configuration were not run
+again on that commit.
 
 ===========  ==========================  =======================
 Corner       Margins (deg)               Crossovers (MHz)
