@@ -93,7 +93,7 @@ fast_hot   ff      3.6 V 85 C   best-case speed
 ========== ======= ===== ====== ======================================
 
 The figures of this section and of sections 6 to 8 come from the CI run of
-commit 94cd236 (``.ci/run`` in a fresh clone, SIGNOFF PASS on every
+commit eb2fd96 (``.ci/run`` in a fresh clone, SIGNOFF PASS on every
 configuration), and the tables are written by ``scripts/datasheet_tables.tcl``
 from its results. Limits are the specification's. A row with mismatch samples
 gives its worst sample at each corner. The logic rows come from Icarus and
@@ -106,28 +106,28 @@ that the specification names at one corner. The full-scale row at -40 and
 ======================================== ======= ======= ====== ========= ======== ========
 Row                                      Limit   Unit    tt     slow_cold slow_hot fast_hot
 ======================================== ======= ======= ====== ========= ======== ========
-Output noise at 1 MHz, code 63           <= 40   nV/rtHz 20.21  18.63     23.19    21.13
-Wake-up, en to 0.8 mV of final           <= 1000 ns      400.5  415.8     419.4    411.9
-Phase margin, worst of three loops       >= 50   deg     55.59  60.67     54.18    50.97
-Bias start-up, to 1 % of final           <= 300  ns      203.2  232.9     202.1    180.2
-Weight drift against 27 C                <= 5    %       1.19   1.77      1.77     0.674
-INL, worst of 10 mismatch samples        <= 0.5  LSB     0.204  0.362     0.296    0.402
+Output noise at 1 MHz, code 63           <= 40   nV/rtHz 20.21  18.62     23.17    21.12
+Wake-up, en to 0.8 mV of final           <= 1000 ns      410.4  426.2     432.4    395.1
+Phase margin, worst of three loops       >= 50   deg     55.22  60.29     53.71    50.68
+Bias start-up, to 1 % of final           <= 300  ns      203.2  232.8     201.9    180.1
+Weight drift against 27 C                <= 5    %       1.26   1.77      1.77     0.801
+INL, worst of 10 mismatch samples        <= 0.5  LSB     0.165  0.207     0.15     0.135
 Supply power, awake, code 63             <= 3.2  mW      1.14   -         -        -
 Power-down current, vdd and vddd         <= 1    uA      -      -         -        0.775
-Model wake-up error                      <= 10   %       3.33   3.62      3.59     2.51
-Full-scale error, typical                <= 2    %       0.57   -         -        -
-Function, worst checkpoint error         <= 5    %       0.719  1.37      0.487    0.476
+Model wake-up error                      <= 10   %       3.09   3.49      3.43     2.89
+Full-scale error, typical                <= 2    %       0.716  -         -        -
+Function, worst checkpoint error         <= 5    %       0.719  1.37      0.487    0.478
 Sequencer bench, failed checks           <= 0    count   0      -         -        -
 Reset test, unknown outputs              <= 0    count   0      -         -        -
 Flow, route violations                   <= 0    count   0      -         -        -
 Flow, worst slack at slow                >= 0    ns      0.304  -         -        -
 Flow, worst slack at fast                >= 0    ns      0.0975 -         -        -
-Noise, 10 kHz to 10 MHz (stretch)        <= 150  uV rms  68.98  63.27     78.71    72.67
-Mid-code offset sigma (stretch)          <= 1    mV      0.935  -         -        -
+Noise, 10 kHz to 10 MHz (stretch)        <= 150  uV rms  67.45  61.45     76.40    71.57
+Mid-code offset sigma (stretch)          <= 1    mV      0.908  -         -        -
 Quad Vce, largest                        <= 1.5  V       1.19   1.16      1.09     1.23
-Output CM excursion after enable         <= 150  mV      112.7  94.29     136.3    138.6
-INL, nominal devices                     <= 0.5  LSB     0.0969 -         -        -
-Full-scale error, -40 and 85 C (stretch) <= 2    %       1.06   -         -        -
+Output CM excursion after enable         <= 150  mV      112.6  94.19     136.7    138.5
+INL, nominal devices                     <= 0.5  LSB     0.0115 -         -        -
+Full-scale error, -40 and 85 C (stretch) <= 2    %       1.22   -         -        -
 Model full-scale error                   <= 2    %       0.719  -         -        -
 ======================================== ======= ======= ====== ========= ======== ========
 
@@ -156,7 +156,7 @@ Step                                        Time                Source
 en to pd released (synchroniser)            10 to 20 ns         sequencer RTL
 pd released to every bias branch within 1 % see section 4       bias_startup row
 mute hold                                   count x 10 ns       sequencer RTL
-unmute to Vc within 0.8 mV of final         105 ns, slow_hot    wakeup_time less the hold
+unmute to Vc within 0.8 mV of final         117 ns, slow_hot    wakeup_time less the hold
 en to Vc within 0.8 mV of final             see section 4       wakeup_time row
 en falling to mute and ready                combinational       sequencer RTL
 en falling to pd                            10 to 20 ns         sequencer RTL
@@ -249,22 +249,22 @@ run. The following table lists the parameters and the comparison.
 
 .. table model begin
 
-========================= ====== ========= ======== ========
-Parameter                 tt     slow_cold slow_hot fast_hot
-========================= ====== ========= ======== ========
-Full-scale gain           0.992  0.985     0.994    0.996
-Full-scale error (%)      0.719  1.37      0.488    0.28
-Offset (mV)               0.0001 0.00025   0.00035  5e-05
-Bias start-up (ns)        203.2  232.9     202.1    180.2
-Loop crossover (MHz)      13.96  11.80     11.82    15.66
-Phase margin (deg)        61.01  64.43     64.29    55.05
-Damping                   0.636  0.673     0.672    0.564
-Natural frequency (MHz)   13.14  11.06     11.10    15.04
-Mute time constant (ns)   1.98   2.18      2.56     1.83
-Wake-up, model (ns)       387.1  400.8     404.4    401.6
-Wake-up, transistors (ns) 400.5  415.8     419.4    411.9
-Wake-up error (%)         3.33   3.62      3.59     2.51
-========================= ====== ========= ======== ========
+========================= ===== ========= ======== ========
+Parameter                 tt    slow_cold slow_hot fast_hot
+========================= ===== ========= ======== ========
+Full-scale gain           0.992 0.985     0.994    0.996
+Full-scale error (%)      0.719 1.37      0.484    0.28
+Offset (mV)               5e-05 0.00085   0.00135  0
+Bias start-up (ns)        203.2 232.8     201.9    180.1
+Loop crossover (MHz)      14.35 12.10     12.11    16.02
+Phase margin (deg)        65.83 69.13     68.94    59.84
+Damping                   0.704 0.731     0.731    0.645
+Natural frequency (MHz)   11.87 9.9       9.93     14.01
+Mute time constant (ns)   2     2.2       2.59     1.84
+Wake-up, model (ns)       397.7 411.3     417.5    383.7
+Wake-up, transistors (ns) 410.4 426.2     432.4    395.1
+Wake-up error (%)         3.09  3.49      3.43     2.89
+========================= ===== ========= ======== ========
 
 .. table model end
 
@@ -315,7 +315,7 @@ segment with dummy segments at both ends, and the Miller and feedback
 capacitors are placed as symmetric pairs. Both cells are clean in the kit's
 KLayout DRC and match their schematics in LVS.
 
-The cells' sizes are 143.2 x 210.4 um (vicdac_tia) and 58.6 x 125.8 um
+The cells' sizes are 143.2 x 216.4 um (vicdac_tia) and 58.6 x 125.8 um
 (vicdac_cmfb). Their supply currents in the channel, from each cell's own
 sign-off configuration, are listed in the following table.
 
@@ -342,7 +342,7 @@ vicdac_cmfb 18.31 uA             20 uA
 ========
 
 - The INL rows take Vc from a code staircase in a transient, one code every
-  60 ns, because an operating point at each code takes 15 to 30 s on this
+  120 ns, because an operating point at each code takes 15 to 30 s on this
   circuit. ``make transfer-dc`` finds one DC operating point at each of the
   64 codes at tt with nominal devices and the schematic netlists. Its run on
   commit 84b89df (1813 s on one thread, beside a CI run) found 63 codes; at
@@ -358,10 +358,17 @@ vicdac_cmfb 18.31 uA             20 uA
 - The loop and noise benches take their operating point from a Newton
   iteration seeded by a 2 us transient, because ngspice's transient operating
   point gives small-signal results that depend on the transient's time step.
-- At a crossing that the four corners leave out (ss MOS with bcs passives
-  and HBT, 3.0 V, 85 C) the differential loop's phase margin is 48.7
-  degrees, below the specification's 50 degrees. The other five crossings
-  that were run are met (design notes 2.11).
+- Six crossings that the four corners leave out (ss and ff MOS with wcs or
+  bcs passives and HBT at 3.0 and 3.6 V, sf and fs MOS cold) were run with
+  corners/crossed.toml on commit 6a5bbac, outside CI, and every row it holds
+  was met. The closest figure is the CMFB loop's phase margin, 50.5 degrees
+  at ss MOS with bcs passives and HBT, 3.0 V, 85 C (design notes 2.16).
+- A code step that carries (code 7 to 8, for example) kicks Vc by a few LSB
+  through the steering switches' channel charge, and the closed loop's
+  ringing then decays with about 20 ns. Sampled 112.5 ns after each step of
+  the staircase, every code lay within 0.001 LSB of its value at 119 ns at
+  fast_hot (scratch run, design notes 2.16); the channel has no row for the
+  settling of a code step.
 - The bench reference vcm_ref (2.0 V through 1 kohm) moves while the parked
   outputs carry the op-amp's start-up current into it, which makes up most of
   the output common-mode excursion row.

@@ -632,14 +632,16 @@ Newton operating point on 94cd236, extracted. Cf was raised from 28 um to
 34 um squares (1.18 to 1.74 pF), which moves the Rf Cf zero from about 22 to
 15 MHz, on commit a531ecf. The loop bench then gave the following margins
 with the op-amp and the CMFB extracted (one ``signoff sim ... loop --corner
-NAME`` run each, in degrees; differential, CMFB, first stage).
+NAME`` run each, in degrees; differential, CMFB, first stage). For fast_hot
+with the old Cf only the CMFB loop's margin, the row's worst, is kept from the
+CI run of 94cd236.
 
 ==========================  ==================  ==================
 Corner                      Cf 1.18 pF          Cf 1.74 pF
 ==========================  ==================  ==================
 ss_bcs_hot (crossed)        48.7, 50.8, 71.1    53.0, 50.5, 71.0
 ff_hot_3v0 (crossed)        53.7, 51.1, 69.1    58.5, 50.9, 69.1
-fast_hot (locked)           (CI) 51.0 CMFB      59.8, 50.7, 68.7
+fast_hot (locked)           none, 51.0, none    59.8, 50.7, 68.7
 ==========================  ==================  ==================
 
 The larger Cf loads the outputs, so the CMFB loop loses a few tenths of a
@@ -675,7 +677,10 @@ moved the samples by up to 0.0035 LSB and was not taken. With the bench
 changed (commit 6a5bbac), ``signoff sim signoff/vicdac.toml transfer
 --samples 0`` gave a nominal INL of 0.0115 LSB at tt and 0.0247 LSB at
 slow_cold, and a full-scale error of 0.72 % at tt. The transfer bench's
-transient is now 8.3 us in place of 4.46 us.
+transient is now 8.3 us in place of 4.46 us, and the CI run of eb2fd96 took
+3307 s in place of 3148 s. In that run the worst INL over 40 mismatch samples
+is 0.207 LSB (slow_cold) against 0.402 LSB (fast_hot) in the run of 94cd236,
+and the wake-up time 432 ns against 419 ns at slow_hot, from the larger Cf.
 
 The crossed configuration was run again, whole, on 6a5bbac (``signoff run
 corners/crossed.toml -j 8``, 517 s for the benches) and ended in SIGNOFF PASS

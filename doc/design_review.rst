@@ -128,8 +128,8 @@ are written down in doc/plan_changes.rst.
        the same 60 uA, which cuts the positive path's gain to 0.02 to 0.11
        over the corners (plan change 2).
      - loop bench: phase_margin with all three loops judged, each with a
-       positive return ratio at DC, at every corner (51.0 degrees at worst
-       with the Newton operating point of S1, CI run of commit 94cd236). The
+       positive return ratio at DC, at every corner (50.7 degrees at worst
+       with the Newton operating point of S1, CI run of commit eb2fd96). The
        DC sweep of each broken loop did not run through in five attempts
        (signoff/pending, cm_operating_points).
    * - V3
@@ -239,7 +239,7 @@ datasheet's curves were built, each from a run that contradicted another.
        falls back to a transient fails. The model bench's loop deck does the
        same (design notes 2.13).
      - loop and noise benches at every corner (phase_margin, noise_1mhz,
-       noise_integrated), model bench (model_wakeup), CI run of commit 94cd236
+       noise_integrated), model bench (model_wakeup), CI run of commit eb2fd96
    * - S2
      - An en low pulse that one rising edge saw released mute and raised
        ready again at once, and pd was asserted on the next edge, so for one
@@ -249,7 +249,7 @@ datasheet's curves were built, each from a run that contradicted another.
      - settled clears on the edge that asserts pd, and mute and ready also
        follow the first synchroniser stage (design notes 1.8).
      - sequencer bench (logic_bench) and reset test (logic_reset); planted
-       fault hold_count; CI run of commit 94cd236
+       fault hold_count; CI run of commit eb2fd96
    * - S3
      - en rising while clk is high passes a shortened high phase through the
        and2 clock stop, and the synchroniser's first stage can take en on it,
@@ -268,4 +268,28 @@ datasheet's curves were built, each from a run that contradicted another.
      - Medium
      - The model bench drives an AC current into the summing nodes and fits
        the second order to the step of that transfer (design notes 2.14).
-     - model bench at every corner (model_wakeup), CI run of commit 94cd236
+     - model bench at every corner (model_wakeup), CI run of commit eb2fd96
+   * - S5
+     - At the crossed corner ss_bcs_hot (ss MOS, bcs passives and HBT, 3.0 V,
+       85 C) the differential loop's margin was 48.7 degrees with the drawn
+       op-amp and CMFB, below the specification's 50 degrees; the drawn
+       cells' parasitics took about 9 degrees there.
+     - High
+     - Cf raised from 1.18 to 1.74 pF (34 um squares), which gives 53.0
+       degrees there; the CMFB loop is then the closest at 50.5 degrees
+       (design notes 2.16).
+     - loop bench at every corner (phase_margin), CI run of commit eb2fd96;
+       corners/crossed.toml (outside CI), run on commit 6a5bbac
+   * - S6
+     - The transfer bench stepped the code every 60 ns, while a carry kicks
+       Vc by a few LSB through the switches' channel charge and the closed
+       loop's ringing decays with about 20 ns. The residue read as INL:
+       0.27 LSB on a nominal run at slow_cold and 0.40 LSB at a crossed cold
+       corner, against 0.0003 LSB from DC operating points at tt.
+     - Medium
+     - The staircase steps every 120 ns and samples 112.5 ns into each step;
+       the nominal INL is then 0.012 LSB at tt and 0.025 LSB at slow_cold
+       (design notes 2.16).
+     - transfer bench at every corner with mismatch samples (inl,
+       transfer_tt, inl_tt, full_scale_temp), CI run of commit eb2fd96:
+       0.207 LSB worst over 40 samples

@@ -58,9 +58,9 @@ at once. An en low pulse shorter than two clock periods may be missed by the
 synchroniser; it mutes and parks the outputs while it lasts, and Vc then
 settles again as after an unmute, without a new hold. A pulse that the
 synchroniser takes keeps the outputs muted, asserts pd for one clock cycle and
-starts a new hold. An unmute settles within about 105 ns: the wake-up time of
-419 ns at slow_hot less the 315 ns to the end of the hold (CI run of commit
-94cd236).
+starts a new hold. An unmute settles within about 117 ns: the wake-up time of
+432 ns at slow_hot less the 315 ns to the end of the hold (CI run of commit
+eb2fd96).
 
 ## 3 Use
 
@@ -120,8 +120,8 @@ Debian's gnuplot-nox when it is missing, and rewrites the tables:
 
 ## 4 Results
 
-The figures below come from one CI run of commit 94cd236 through `.ci/run` in
-a fresh clone (3148 s on 8 cores, 79 passed, 0 failed), in which `signoff run`
+The figures below come from one CI run of commit eb2fd96 through `.ci/run` in
+a fresh clone (3307 s on 8 cores, 79 passed, 0 failed), in which `signoff run`
 ended SIGNOFF PASS on all three configurations. The op-amp and the CMFB were simulated from their extracted
 layouts (capacitance only) and the other cells from their xschem netlists.
 Each figure is the worst over the corners listed; the limits are the
@@ -130,31 +130,31 @@ specification's. `doc/datasheet.rst` gives every row at every corner.
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.2 nV/rtHz | slow_hot, of all four | met |
-| Wake-up, enable to 0.8 mV of final | 1000 ns | 419 ns | slow_hot, of all four | met |
-| Phase margin, worst of the three loops | 50 deg | 51.0 deg (CMFB loop) | fast_hot, of all four | met |
+| Wake-up, enable to 0.8 mV of final | 1000 ns | 432 ns | slow_hot, of all four | met |
+| Phase margin, worst of the three loops | 50 deg | 50.7 deg (CMFB loop) | fast_hot, of all four | met |
 | Bias start-up, within 1 % | 300 ns | 233 ns | slow_cold, of all four | met |
 | Weight drift, -40 and 85 C against 27 C | 5 % | 1.77 % | slow_cold, of all four | met |
-| INL, 10 mismatch samples a corner | 0.5 LSB | 0.402 LSB | fast_hot, of all four | met |
+| INL, 10 mismatch samples a corner | 0.5 LSB | 0.207 LSB | slow_cold, of all four | met |
 | Supply power, 3.3 V, 27 C | 3.2 mW | 1.14 mW | tt | met |
 | Power-down current, vdd and vddd | 1 uA | 0.775 uA | fast_hot | met |
-| Model wake-up against the transistors | 10 % | 3.62 % | slow_cold, of all four | met |
-| Full-scale error against 2 x 2.944 VT | 2 % | 0.57 % | tt | met |
+| Model wake-up against the transistors | 10 % | 3.49 % | slow_cold, of all four | met |
+| Full-scale error against 2 x 2.944 VT | 2 % | 0.72 % | tt | met |
 | Function, worst checkpoint | 5 % of full scale | 1.37 % | slow_cold, of all four | met |
 | Sequencer bench, failed checks | 0 | 0 | Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | Icarus, RTL and gates | met |
 | Route violations | 0 | 0 | OpenROAD flow | met |
 | Worst slack, slow and fast, 5 % derate | 0 ns | 0.304 and 0.098 ns | OpenROAD flow | met |
 | Quad Vce over the function run (project row) | 1.5 V | 1.235 V | fast_hot, of all four | met |
-| Output common-mode excursion after enable (project row) | 150 mV | 138.6 mV | fast_hot, of all four | met |
-| INL of the staircase, nominal (project row) | 0.5 LSB | 0.097 LSB | tt | met |
+| Output common-mode excursion after enable (project row) | 150 mV | 138.5 mV | fast_hot, of all four | met |
+| INL of the staircase, nominal (project row) | 0.5 LSB | 0.012 LSB | tt | met |
 | Model full-scale error (project row) | 2 % | 0.72 % | tt | met |
-| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 78.7 uV | slow_hot, of all four | met |
-| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.93 mV | tt | met |
-| Full-scale error at -40 and 85 C (stretch) | 2 % | 1.06 % | -40 C, typical process | met |
+| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 76.4 uV | slow_hot, of all four | met |
+| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.91 mV | tt | met |
+| Full-scale error at -40 and 85 C (stretch) | 2 % | 1.22 % | -40 C, typical process | met |
 
 The four planted faults were caught in the same run: Rf drawn as 8 Ru moved
-the full-scale error to 11.6 % and the model's full-scale error to 11.8 %,
-bit 4 wired to 15 units moved the nominal INL to 0.84 LSB, and the hold
+the full-scale error to 11.8 % and the model's full-scale error to 11.8 %,
+bit 4 wired to 15 units moved the nominal INL to 0.77 LSB, and the hold
 counter loaded with count - 1 failed 9 checks of the sequencer bench. The
 crossed gates of one input-pair quadrant failed LVS in `signoff/tia.toml`. The
 power-down current counts the synthesised sequencer as sg13g2 cells at
@@ -169,15 +169,17 @@ transient operating point gave small-signal results that moved with the
 transient's time step (`doc/design_notes.rst` 2.12 and 2.13). With the
 seeded operating point the extracted and the schematic channel agree at
 slow_hot within 1 % in the differential loop gain at 1 mHz and 1 MHz (scratch
-runs). The CMFB loop's margin at fast_hot, 51.0 degrees, is the row's closest
+runs). The CMFB loop's margin at fast_hot, 50.7 degrees, is the row's closest
 figure.
 
 The INL comes from a code staircase in a transient, not from a DC sweep (see
 `doc/design_notes.rst`, 2.2). `make transfer-dc` on commit 84b89df found DC
 operating points at 63 of the 64 codes at tt and failed at code 60, where
 neither source stepping nor the transient fallback converged; over the other
-codes the endpoint INL is 0.0003 LSB against 0.097 LSB from the staircase
-(2.10).
+codes the endpoint INL is 0.0003 LSB against 0.012 LSB from the staircase
+(2.10). The staircase steps every 120 ns: with 60 ns steps it read the closed
+loop's ringing after each code step as INL, up to 0.27 LSB on a nominal run
+at slow_cold (2.16).
 
 ## 5 Layout
 
@@ -220,12 +222,12 @@ whole channel with the extracted cell and reads the cell's supply current at
 code 63. The row holds the cell to its current budget at the typical corner.
 The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
-must refuse it. The results of the CI run of commit 94cd236 in a fresh clone
+must refuse it. The results of the CI run of commit eb2fd96 in a fresh clone
 are listed in the following table; the currents are from the extracted cells.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Budget |
 |---|---|---|---|---|---|
-| vicdac_tia | 143.2 x 210.4 um | clean | match | 259.1 uA | 330 uA |
+| vicdac_tia | 143.2 x 216.4 um | clean | match | 259.1 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
 
 ## 6 Sequencer layout
@@ -236,7 +238,7 @@ slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners of the sg13g2 cells and
 keeps the and2 clock stop and sg13g2_lgcp_1 as the RTL places them. The `flow`
 bench then times the final database at each corner alone, with only that
 corner's Liberty, the flow's extracted parasitics and a 5 % derate on early
-and late delays. Its figures from the CI run of commit 94cd236 (the flow took
+and late delays. Its figures from the CI run of commit eb2fd96 (the flow took
 144 s with NUM_CORES=2 there) are listed in the following table.
 
 | Row | Limit | Figure |
@@ -313,20 +315,21 @@ project row model_fs holds the model's Vc(63) - Vc(0) against 2 x 2.944 VT
 (fs_error_pct) to 2 % at tt.
 
 The following table gives the bench's figures at the four corners from the CI
-run of commit 94cd236, with the op-amp and the CMFB extracted and the other
-cells from their xschem netlists. The offset was below 0.001 mV at every
+run of commit eb2fd96, with the op-amp and the CMFB extracted and the other
+cells from their xschem netlists. The offset was below 0.002 mV at every
 corner.
 
 | Corner | gain | t_bias_ns | f_cross_mhz | pm_deg | zeta | f_natural_mhz | tau_mute_ns | t_wake_ns | t_wake_model_ns | wakeup_error_pct | fs_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9917 | 203.2 | 13.96 | 61.0 | 0.636 | 13.14 | 1.98 | 400.5 | 387.1 | 3.33 | 0.72 |
-| slow_cold | 0.9852 | 232.9 | 11.80 | 64.4 | 0.673 | 11.06 | 2.18 | 415.8 | 400.8 | 3.62 | 1.37 |
-| slow_hot | 0.9941 | 202.1 | 11.82 | 64.3 | 0.672 | 11.10 | 2.56 | 419.4 | 404.4 | 3.59 | 0.49 |
-| fast_hot | 0.9961 | 180.2 | 15.66 | 55.1 | 0.564 | 15.04 | 1.83 | 411.9 | 401.6 | 2.51 | 0.28 |
+| tt | 0.9917 | 203.2 | 14.35 | 65.8 | 0.704 | 11.87 | 2.00 | 410.4 | 397.7 | 3.09 | 0.72 |
+| slow_cold | 0.9852 | 232.8 | 12.10 | 69.1 | 0.731 | 9.90 | 2.20 | 426.2 | 411.3 | 3.49 | 1.37 |
+| slow_hot | 0.9941 | 201.9 | 12.11 | 68.9 | 0.731 | 9.93 | 2.59 | 432.4 | 417.5 | 3.43 | 0.48 |
+| fast_hot | 0.9961 | 180.1 | 16.02 | 59.8 | 0.645 | 14.01 | 1.84 | 395.1 | 383.7 | 2.89 | 0.28 |
 
 The model settles earlier than the transistors at every corner, because it
-leaves out the DAC's switching kick at unmute and at every code step (-18 mV
-at unmute at tt), and the op-amp's offset in mute.
+leaves out the DAC's switching kick at unmute and at every code step (-21 mV
+at unmute and +26 mV at the step from code 63 to 0, at tt in the same run),
+and the op-amp's offset in mute.
 
 `make model-run` runs the model alone with its default parameters, the figures
 of tt, and writes `build/model/model.dat`.
