@@ -579,8 +579,8 @@ by 2.5 % near 5 MHz at tt and by 8.7 % near 10 MHz at fast_hot, and its step
 overshoots by 5.9 % and 10.6 % against 2.3 % and 8.5 % for the two-pole fit.
 The slow return from that overshoot is what sets the settling into 0.8 mV.
 
-``measure.tcl loopstep`` now forms the step of T / (1 + T) from the measured
-loop gain, and the model takes the damping and natural frequency of the
+A command ``measure.tcl loopstep`` then formed the step of T / (1 + T) from the
+measured loop gain, and the model took the damping and natural frequency of the
 second-order system with the same overshoot and peak time. The crossover and
 the margin are still printed. The wake-up error is then 1.6 to 4.5 % over the
 four corners, with the model early at each (scratch runs of the model bench). Two effects
@@ -607,7 +607,9 @@ differential AC current into the summing nodes and records Vc, and
 ``measure.tcl signalstep`` forms the step of that transfer, normalised to its
 DC value, and fits the same second order to it. The wake-up error is then
 3.3 % at tt, 3.6 % at slow_cold, 3.6 % at slow_hot and 2.5 % at fast_hot
-(scratch runs, the model still early at each).
+(scratch runs, the model still early at each). No bench called loopstep after
+that, and the command was removed with its tests; signalstep keeps the step
+integral and the fit.
 
 2.15 Weight against the quad's current
 --------------------------------------

@@ -389,22 +389,6 @@ proc measure::loop_gain {table loop} {
     return [list $reals $imaginaries]
 }
 
-# Step response of the closed loop H = T / (1 + T) at the given times, divided
-# by H at the lowest frequency, formed by response_step below.
-proc measure::closed_loop_step {frequencies reals imaginaries times} {
-    set closed_reals {}
-    set closed_imaginaries {}
-    foreach real $reals imaginary $imaginaries {
-        lassign [complex_divide [list $real $imaginary] [list [expr {1.0 + $real}] $imaginary]] closed_real closed_imaginary
-        lappend closed_reals $closed_real
-        lappend closed_imaginaries $closed_imaginary
-    }
-    if {[catch {response_step $frequencies $closed_reals $closed_imaginaries $times} values]} {
-        error [string map {"the response is" "the closed loop is"} $values]
-    }
-    return $values
-}
-
 # Unit step of a response given as lists of frequency, real and imaginary
 # parts, normalised to its value at the lowest frequency, at the given times.
 # It is the sine integral of the real part, s(t) = 2/pi * integral of
@@ -608,27 +592,6 @@ proc measure::command_loop {path args} {
     say pm_deg $lowest
 }
 
-# loopstep FILE LOOP: overshoot and peak time of the step response of the
-# closed loop T / (1 + T) over the first microsecond, with T as in the loop
-# command, and the damping and natural frequency of the second-order system
-# that has the same two
-proc measure::command_loopstep {path loop} {
-    set table [read_table $path]
-    set frequencies [column $table frequency]
-    lassign [loop_gain $table $loop] reals imaginaries
-    phase_margin $frequencies $reals $imaginaries
-    set times {}
-    for {set step 0} {$step <= 1000} {incr step} {
-        lappend times [expr {$step * 1e-9}]
-    }
-    set values [closed_loop_step $frequencies $reals $imaginaries $times]
-    lassign [second_order_fit $times $values] overshoot peak_time damping natural
-    say overshoot_pct [expr {$overshoot * 100.0}]
-    say t_peak_ns [expr {$peak_time * 1e9}]
-    say zeta $damping
-    say f_natural_mhz [expr {$natural / (2.0 * acos(-1.0)) / 1e6}]
-}
-
 # signalstep FILE NAME: the closed loop's step from columns NAME_re and NAME_im
 # against frequency, a signal's transfer to the output, as the second-order
 # system with the same overshoot and peak time
@@ -758,7 +721,7 @@ proc measure::command_function {path celsius args} {
 }
 
 proc measure::main {arguments} {
-    set commands {staircase codes weight loop loopstep signalstep settle decay endpoints startup function}
+    set commands {staircase codes weight loop signalstep settle decay endpoints startup function}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

@@ -529,74 +529,6 @@ test command-loop {a loop that can't be judged fails after the others print} -bo
     list $status [regexp {pm_good_deg = 5[12]\.} $output] [regexp {bad: .*not negative feedback} $output] [regexp {pm_deg} $output]
 } -result {1 1 1 0}
 
-# Loop file whose combination equals T = a0 / ((1 + s/p1) (1 + s/p2)) with a0
-# = 1e4, for which the closed loop is second order with the given damping and
-# natural frequency: p1 + p2 = 2 zeta wn and p1 p2 = wn^2 / (1 + a0)
-proc second_order_loop_file {name damping natural sign} {
-    set pi [expr {acos(-1.0)}]
-    set gain 1e4
-    set omega [expr {2.0 * $pi * $natural}]
-    set sum [expr {2.0 * $damping * $omega}]
-    set product [expr {$omega * $omega / (1.0 + $gain)}]
-    set first [expr {0.5 * ($sum - sqrt($sum * $sum - 4.0 * $product))}]
-    set second [expr {$sum - $first}]
-    set text "frequency dm_tv_re dm_tv_im dm_ti_re dm_ti_im\n"
-    for {set point 0} {$point <= 180} {incr point} {
-        set frequency [expr {10.0 ** ($point / 20.0)}]
-        set w [expr {2.0 * $pi * $frequency}]
-        set poles [measure::complex_multiply [list 1.0 [expr {$w / $first}]] [list 1.0 [expr {$w / $second}]]]
-        lassign [measure::complex_divide [list [expr {$sign * $gain}] 0.0] $poles] real imaginary
-        append text "$frequency $real $imaginary 1e12 0\n"
-    }
-    return [write_file $name $text]
-}
-
-test closed-step-1 {a known second-order loop gives its overshoot and peak time} -body {
-    set pi [expr {acos(-1.0)}]
-    set table [measure::read_table [second_order_loop_file half.dat 0.5 10e6 1]]
-    lassign [measure::loop_gain $table dm] reals imaginaries
-    set times {}
-    for {set step 0} {$step <= 500} {incr step} {
-        lappend times [expr {$step * 1e-9}]
-    }
-    set values [measure::closed_loop_step [measure::column $table frequency] $reals $imaginaries $times]
-    lassign [measure::second_order_fit $times $values] overshoot peak
-    list [near $overshoot [expr {exp(-$pi * 0.5 / sqrt(0.75))}] 0.001] [near [expr {$peak * 1e9}] [expr {1e9 / (2 * 10e6 * sqrt(0.75))}] 0.3]
-} -result {ok ok}
-
-test closed-step-2 {a step wanted past half the grid's period fails} -body {
-    set table [measure::read_table [second_order_loop_file half.dat 0.5 10e6 1]]
-    lassign [measure::loop_gain $table dm] reals imaginaries
-    measure::closed_loop_step [measure::column $table frequency] $reals $imaginaries {0 1e-6 3e-6}
-} -returnCodes error -match glob -result {*beyond half the grid's period}
-
-test command-loopstep {damping and natural frequency come back from two loops} -body {
-    lassign [run_command loopstep [second_order_loop_file light.dat 0.5 10e6 1] dm] status light
-    lassign [run_command loopstep [second_order_loop_file heavy.dat 0.7 5e6 1] dm] status heavy
-    regexp {zeta = (\S+)} $light -> light_zeta
-    regexp {f_natural_mhz = (\S+)} $light -> light_natural
-    regexp {zeta = (\S+)} $heavy -> heavy_zeta
-    regexp {f_natural_mhz = (\S+)} $heavy -> heavy_natural
-    regexp {overshoot_pct = (\S+)} $heavy -> heavy_overshoot
-    list [near $light_zeta 0.5 0.005] [near $light_natural 10.0 0.1] \
-         [near $heavy_zeta 0.7 0.005] [near $heavy_natural 5.0 0.05] [near $heavy_overshoot 4.60 0.05]
-} -result {ok ok ok ok ok}
-
-test command-loopstep-2 {a reversed probe fails} -body {
-    lassign [run_command loopstep [second_order_loop_file reversed.dat 0.5 10e6 -1] dm] status output
-    list $status [string match {*not negative feedback*} $output]
-} -result {1 1}
-
-test command-loopstep-3 {a loop that does not overshoot fails} -body {
-    lassign [run_command loopstep [second_order_loop_file damped.dat 1.5 10e6 1] dm] status output
-    list $status [string match {*does not overshoot*} $output]
-} -result {1 1}
-
-test command-loopstep-4 {a missing column fails} -body {
-    lassign [run_command loopstep [second_order_loop_file half.dat 0.5 10e6 1] cm] status output
-    list $status [string match {*no column cm_tv_re*} $output]
-} -result {1 1}
-
 # A transfer K wn^2 / (wn^2 - w^2 + 2j zeta wn w), with a first-order pole at
 # PLUS Hz when it is not 0
 proc second_order_signal_file {name damping natural gain {pole 0}} {
@@ -638,6 +570,17 @@ test command-signalstep-3 {a transfer that does not fall off fails} -body {
     set text "frequency zt_re zt_im\n1 1 0\n1e6 1 0\n1e9 0.5 0\n"
     lassign [run_command signalstep [write_file flat.dat $text] zt] status output
     list $status [string match {*step can't be formed*} $output]
+} -result {1 1}
+
+test response-step-1 {a step wanted past half the grid's period fails} -body {
+    set table [measure::read_table [second_order_signal_file half.dat 0.5 10e6 1]]
+    measure::response_step [measure::column $table frequency] [measure::column $table zt_re] \
+        [measure::column $table zt_im] {0 1e-6 3e-6}
+} -returnCodes error -match glob -result {*beyond half the grid's period}
+
+test command-signalstep-5 {a transfer that does not overshoot fails} -body {
+    lassign [run_command signalstep [second_order_signal_file damped.dat 1.5 10e6 1] zt] status output
+    list $status [string match {*does not overshoot*} $output]
 } -result {1 1}
 
 test command-signalstep-4 {a missing column fails} -body {
