@@ -22,6 +22,11 @@
 
 .param step = 120n
 .param start = 600n
+* The run ends 20 ns after the last code's step; the common-mode check spans
+* the staircase.
+.csparam tstart = {start}
+.csparam tend = {start + 64*step}
+.csparam tstop = {start + 64*step + 20n}
 
 Vcode5  code5_drive  0  PULSE(0 {vddd} {start + 32*step} 100p 100p {32*step - 100p} {64*step})
 Vcode4  code4_drive  0  PULSE(0 {vddd} {start + 16*step} 100p 100p {16*step - 100p} {32*step})
@@ -46,11 +51,11 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 
 .control
 save outp outn
-tran 0.5n 8.30u 0 2n uic
+tran 0.5n $&tstop 0 2n uic
 let vc = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
-meas tran vcm_low min vcm from=600n to=8.28u
-meas tran vcm_high max vcm from=600n to=8.28u
+meas tran vcm_low min vcm from=$&tstart to=$&tend
+meas tran vcm_high max vcm from=$&tstart to=$&tend
 let cm_outside = (vcm_low lt 1.98) + (vcm_high gt 2.02)
 if cm_outside gt 0
   echo "Error: output common mode runs from $&vcm_low to $&vcm_high V, more than 20 mV from 2.0 V"
