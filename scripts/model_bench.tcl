@@ -104,11 +104,12 @@ close $stream
 write_text vicdac_seq.spice [string map [list {$ROOT} $root] $seq_text]
 
 # Differential loop, probed as in benches/loop.sp with the common-mode loops
-# closed. As in scripts/small_signal.tcl, a first run takes the transient
-# operating point and writes its node voltages, and the loop deck starts a
-# Newton iteration from them, because the small-signal result after a
-# transient operating point depends on the transient's step.
-set loop_circuit [subst -nocommands {.include $root/spice/vicdac_core.spice
+# closed, and run by scripts/small_signal.tcl as that bench is: the deck's
+# transient operating point seeds a Newton iteration, because the small-signal
+# result after a transient operating point depends on the transient's step.
+# small_signal.tcl adds the netlist and the corner's header.
+write_text loop.sp [subst -nocommands {* VICDAC differential loop gain for the model
+.include $root/spice/vicdac_core.spice
 .include $root/benches/include/channel.spice
 .include $root/benches/include/static_inputs.spice
 
@@ -123,41 +124,22 @@ Iinjn  0      outn   dc 0  ac 0
 * The DAC's current enters at the summing nodes, inside the core
 Isigp  xdut.sump  0  dc 0  ac 0
 Isign  xdut.sumn  0  dc 0  ac 0
-}]
-write_text seed.sp [subst -nocommands {* VICDAC operating point of the loop deck
-$loop_circuit
-.include $cells
-.include $header
 
 .control
 optran 0 0 0 0.5n 2u 0
 op
-wrnodev seed.ic
-.endc
-.end
-}]
-write_text loop.sp [subst -nocommands {* VICDAC differential loop gain for the model
-$loop_circuit
-.include seed.ns
-.option keepopinfo
-.include $cells
-.include $header
-
-.control
-optran 1 0 0 0.5n 2u 0
-
-* Voltage injection
-alter @vinjp[acmag] = 0.5
-alter @vinjn[acmag] = -0.5
-ac dec 20 1 1g
-let ratio = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
-let dm_tv_re = real(ratio)
-let dm_tv_im = imag(ratio)
-
-let vcm = (op1.v(outp) + op1.v(outn))/2
+let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02
   echo "Error: output common mode \$&vcm V lies more than 20 mV from 2.0 V"
 else
+
+  * Voltage injection
+  alter @vinjp[acmag] = 0.5
+  alter @vinjn[acmag] = -0.5
+  ac dec 20 1 1g
+  let ratio = -(v(outp) - v(outn))/(v(fbp) - v(fbn))
+  let dm_tv_re = real(ratio)
+  let dm_tv_im = imag(ratio)
 
   * Current injection
   alter @vinjp[acmag] = 0
@@ -241,29 +223,9 @@ wrdata channel.dat vc pd mute vcasn vbn vcn vcp cmfb cm1
 # Block runs on transistors
 # ------------------------------------------------------------------------------
 
-run_deck seed.sp
-set nodesets {}
-set stream [open seed.ic r]
-foreach line [split [read $stream] "\n"] {
-    if {$line eq {} || [string match {\**} $line]} {
-        continue
-    }
-    if {![regexp {^\.ic v\((\S+)\) = (\S+)$} $line -> node value] || ![string is double -strict $value]} {
-        fail "seed.ic: unread line '$line'"
-    }
-    append nodesets ".nodeset v($node)=$value\n"
-}
-close $stream
-if {$nodesets eq {}} {
-    fail "seed.ic holds no node voltage"
-}
-write_text seed.ns $nodesets
-run_deck loop.sp
-set stream [open loop.log r]
-set loop_log [read $stream]
-close $stream
-if {[string match "*Transient op started*" $loop_log]} {
-    fail "the loop deck's Newton iteration from the seed did not converge; see loop.log"
+file delete -force loop.dat
+if {[catch {exec tclsh [file join $root scripts small_signal.tcl] loop.sp 2>@1} output]} {
+    fail "the loop deck failed: $output"
 }
 set loop [measure loop loop.dat dm]
 set f_cross [figure $loop fc_dm_mhz]

@@ -2,7 +2,8 @@
 # small_signal.tcl  Small-signal bench from a Newton operating point
 # ==============================================================================
 #
-# tclsh scripts/small_signal.tcl DECK, as a sign-off command bench. ngspice's
+# tclsh scripts/small_signal.tcl DECK, as a sign-off command bench or from the
+# model bench, with the run folder as SIGNOFF_DIR. ngspice's
 # transient operating point (optran) keeps the matrix of the transient's last
 # step, so an .ac or .noise run after it depends on that step. The deck is run
 # twice: the first run takes the transient operating point and writes every
