@@ -312,12 +312,13 @@ The op-amp and the CMFB are drawn in Magic from the kit's device generators by
 ``layout/vicdac_layout.tcl``. The input pair of each is a common-centroid quad
 with dummies, Rf and the CMFB sense resistors are interleaved segment by
 segment with dummy segments at both ends, and the Miller and feedback
-capacitors are placed as symmetric pairs. Both cells are clean in the kit's
-KLayout DRC and match their schematics in LVS.
+capacitors are placed as symmetric pairs. In the CI run of commit eb2fd96
+named in section 4, both cells are clean in the kit's KLayout DRC and match
+their schematics in LVS (signoff/tia.toml and signoff/cmfb.toml).
 
 The cells' sizes are 143.2 x 216.4 um (vicdac_tia) and 58.6 x 125.8 um
 (vicdac_cmfb). Their supply currents in the channel, from each cell's own
-sign-off configuration, are listed in the following table.
+sign-off configuration in the same run, are listed in the following table.
 
 .. table cells begin
 

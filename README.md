@@ -239,7 +239,7 @@ keeps the and2 clock stop and sg13g2_lgcp_1 as the RTL places them. The `flow`
 bench then times the final database at each corner alone, with only that
 corner's Liberty, the flow's extracted parasitics and a 5 % derate on early
 and late delays. Its figures from the CI run of commit eb2fd96 (the flow took
-144 s with NUM_CORES=2 there) are listed in the following table.
+114 s with NUM_CORES=2 there) are listed in the following table.
 
 | Row | Limit | Figure |
 |---|---|---|
