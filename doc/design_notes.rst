@@ -701,6 +701,19 @@ sf_cold      218.0      60.4    0.012    1.26          409.5
 fs_cold      216.7      57.9    0.013    1.20          408.4
 ===========  =========  ======  =======  ============  =========
 
+2.17 Sequencer path in the model bench
+--------------------------------------
+
+A whole run of .ci/run in a clone under a folder made by mktemp
+(/tmp/tmp.YOjBRVguQx, commit 4f5d597) failed at the model bench at all four
+corners: the channel never powered down, because ngspice had lowercased the
+path of the sequencer's Icarus model that the bench wrote into the d_cosim
+model line, and d_cosim could not open it ("Unable to open input file" in
+channel.log). The deck benches did not fail, because sign-off writes that
+path as a link with a lowercase name in each run folder. Every earlier run
+had lowercase paths. The model bench now makes the same kind of link,
+seq.vvp in its run folder, and names it in the deck.
+
 3 Layout
 ========
 

@@ -93,15 +93,23 @@ proc figure {figures name} {
 
 cd $dir
 
-# d_cosim needs the Icarus model's path written out.
+# d_cosim needs the Icarus model's path written out. ngspice lowercases the
+# model line, so the path is a link in the run folder with a lowercase name,
+# as sign-off makes for the deck benches.
 set seq_vvp [file join $root build seq vicdac_seq.vvp]
 if {![file exists $seq_vvp]} {
     fail "$seq_vvp is missing: run make build first"
 }
+file delete -force seq.vvp
+file link -symbolic seq.vvp $seq_vvp
 set stream [open [file join $root spice vicdac_seq.spice] r]
 set seq_text [read $stream]
 close $stream
-write_text vicdac_seq.spice [string map [list {$ROOT} $root] $seq_text]
+set seq_path {$ROOT/build/seq/vicdac_seq.vvp}
+if {[string first $seq_path $seq_text] < 0} {
+    fail "spice/vicdac_seq.spice names no $seq_path"
+}
+write_text vicdac_seq.spice [string map [list $seq_path ./seq.vvp] $seq_text]
 
 # Differential loop, probed as in benches/loop.sp with the common-mode loops
 # closed, and run by scripts/small_signal.tcl as that bench is: the deck's
