@@ -1,10 +1,11 @@
-* VICDAC op-amp and CMFB supply currents in the channel
+* VICDAC block supply currents in the channel
 * ==============================================================================
-* supply.sp  Supply current of the op-amp and of the CMFB, awake at code 63
+* supply.sp  Supply current of each drawn block, awake at code 63
 * ==============================================================================
 
-* The channel is wired here as in vicdac_core, with the op-amp and the CMFB fed
-* through the bench's own 0 V sources, so each block's current can be read.
+* The channel is wired here as in vicdac_core, with the op-amp, the CMFB, the
+* eight level shifters and the mute switches fed through the bench's own 0 V
+* sources, so each block's current can be read.
 * The cells that a configuration does not list come from their schematics.
 
 .include ../build/xschem/vicdac_ls.spice
@@ -20,14 +21,14 @@
 * Channel
 * ------------------------------------------------------------------------------
 
-Xls_code5  vdd vddd 0 code5 d5     db5     vicdac_ls
-Xls_code4  vdd vddd 0 code4 d4     db4     vicdac_ls
-Xls_code3  vdd vddd 0 code3 d3     db3     vicdac_ls
-Xls_code2  vdd vddd 0 code2 d2     db2     vicdac_ls
-Xls_code1  vdd vddd 0 code1 d1     db1     vicdac_ls
-Xls_code0  vdd vddd 0 code0 d0     db0     vicdac_ls
-Xls_pd     vdd vddd 0 pd    pd_h   pdb_h   vicdac_ls
-Xls_mute   vdd vddd 0 mute  mute_h muteb_h vicdac_ls
+Xls_code5  vdd_ls vddd_ls 0 code5 d5     db5     vicdac_ls
+Xls_code4  vdd_ls vddd_ls 0 code4 d4     db4     vicdac_ls
+Xls_code3  vdd_ls vddd_ls 0 code3 d3     db3     vicdac_ls
+Xls_code2  vdd_ls vddd_ls 0 code2 d2     db2     vicdac_ls
+Xls_code1  vdd_ls vddd_ls 0 code1 d1     db1     vicdac_ls
+Xls_code0  vdd_ls vddd_ls 0 code0 d0     db0     vicdac_ls
+Xls_pd     vdd_ls vddd_ls 0 pd    pd_h   pdb_h   vicdac_ls
+Xls_mute   vdd_ls vddd_ls 0 mute  mute_h muteb_h vicdac_ls
 
 Xbias  vdd 0 iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
 Xdac   vdd 0 iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
@@ -35,10 +36,13 @@ Xdac   vdd 0 iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 Xtia   vdd_tia 0 sump sumn outp outn outp outn cmfb cm1 cm1 pd_h pdb_h
 +      vbn vcn vcp vicdac_tia
 Xcmfb  vdd_cmfb 0 outp outn vcm_ref cmfb pd_h pdb_h vbn vcn vicdac_cmfb
-Xmute  vdd 0 outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
+Xmute  vdd_mute 0 outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
 
-Vtia   vdd  vdd_tia   0
-Vcmfb  vdd  vdd_cmfb  0
+Vtia   vdd   vdd_tia   0
+Vcmfb  vdd   vdd_cmfb  0
+Vls    vdd   vdd_ls    0
+Vlsd   vddd  vddd_ls   0
+Vmute  vdd   vdd_mute  0
 
 .control
 * Operating point from a 0.5 ns transient, as in noise.sp.
@@ -50,6 +54,8 @@ if abs(vcm - 2.0) gt 0.02
 else
   let i_tia_ua = abs(i(vtia))*1e6
   let i_cmfb_ua = abs(i(vcmfb))*1e6
-  print i_tia_ua i_cmfb_ua
+  let i_ls_pa = (abs(i(vls)) + abs(i(vlsd)))*1e12
+  let i_mute_fa = abs(i(vmute))*1e15
+  print i_tia_ua i_cmfb_ua i_ls_pa i_mute_fa
 end
 .endc

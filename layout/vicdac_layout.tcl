@@ -1,5 +1,5 @@
 # ==============================================================================
-# vicdac_layout.tcl  Op-amp and CMFB layouts from kit devices
+# vicdac_layout.tcl  Analog cell layouts from kit devices
 # ==============================================================================
 
 # Every coordinate is in Magic's internal unit of 5 nm; the tables are in um.
@@ -147,6 +147,65 @@ set cmfb_rows {
 set cmfb_ports {vdd vss outp outn vcm_ref vcmfb pd pdb vbn vcn}
 
 # ------------------------------------------------------------------------------
+# Devices of vicdac_ls
+# ------------------------------------------------------------------------------
+
+set ls_devices {
+    MIN    nmos  1      0.45  1  {inb     in       vss}
+    MN1    nmos  2      0.45  1  {latchb  in       vss}
+    MN2    nmos  2      0.45  1  {latch   inb      vss}
+    MBN1   nmos  0.3    0.45  1  {bufb    latch    vss}
+    MBN2   nmos  0.3    0.45  1  {buf     latchb   vss}
+    MON1   nmos  1      0.45  1  {out     bufb     vss}
+    MON2   nmos  1      0.45  1  {outb    buf      vss}
+    MP1    pmos  0.3    1     1  {latchb  latch    vdd}
+    MP2    pmos  0.3    1     1  {latch   latchb   vdd}
+    MBP1   pmos  0.6    0.45  1  {bufb    latch    vdd}
+    MBP2   pmos  0.6    0.45  1  {buf     latchb   vdd}
+    MOP1   pmos  2      0.45  1  {out     bufb     vdd}
+    MOP2   pmos  2      0.45  1  {outb    buf      vdd}
+    MIP    pmos  2      0.45  1  {inb     in       vddd}
+}
+
+# The latch pairs sit mirrored about the row centre, with the buffers outside
+# them. The input inverter's pmos has its own nwell on vddd.
+set ls_rows {
+    {ptap        MON1 MBN1 MN1 MIN MN2 MBN2 MON2}
+    {nwell       MOP1 MBP1 MP1 MP2 MBP2 MOP2}
+    {nwell:vddd  MIP}
+}
+
+set ls_ports {vdd vddd vss in out outb}
+
+# ------------------------------------------------------------------------------
+# Devices of vicdac_mute
+# ------------------------------------------------------------------------------
+
+# The outp side is on the left and the outn side on the right, its mirror: a
+# one-finger switch of outn lists its source first. MMN is drawn as two halves
+# of one finger each, because two fingers side by side put outp on both ends.
+set mute_devices {
+    MMP    pmos  50     0.45  5  {outp     muteb  outn}
+    MMN_1  nmos  5      0.45  1  {outp     mute   outn}
+    MMN_2  nmos  5      0.45  1  {outp     mute   outn}
+    MPP    pmos  10     0.45  2  {outp     pdb    vcm_ref}
+    MNP    pmos  10     0.45  2  {outn     pdb    vcm_ref}
+    MPPM   pmos  10     0.45  2  {outp     muteb  vcm_ref}
+    MNPM   pmos  10     0.45  2  {outn     muteb  vcm_ref}
+    MPN    nmos  4      0.45  1  {outp     pd     vcm_ref}
+    MNN    nmos  4      0.45  1  {vcm_ref  pd     outn}
+    MPNM   nmos  4      0.45  1  {outp     mute   vcm_ref}
+    MNNM   nmos  4      0.45  1  {vcm_ref  mute   outn}
+}
+
+set mute_rows {
+    {ptap   MPNM MPN MMN_1 MMN_2 MNN MNNM}
+    {nwell  MPPM MPP MMP MNP MNPM}
+}
+
+set mute_ports {vdd vss outp outn vcm_ref mute muteb pd pdb}
+
+# ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
 
@@ -203,12 +262,20 @@ proc generate {device args} {
 # the terminal is wired to, and layer is the metal of its vertical drop. The
 # gates of a MOS are joined in the channel above it, because the generator's
 # gate strap sits 0.15 um from the source and drain Metal2 (M2.b).
+#
+# Below 0.4 um a finger's source and drain Metal1 is under the minimum area
+# (M1.d), and at L = 0.45 um its corner lies 0.17 um from the gate contact's
+# Metal1 (M1.b). Such devices get their gate contact 0.1 um further out and
+# their source and drain Metal1 lengthened away from it, painted into the
+# generated cell.
 proc make_device {kind w l nf nets} {
     switch $kind {
         nmos - pmos {
             set finger [expr {double($w) / $nf}]
+            set narrow [expr {$finger < 0.4}]
+            set options [expr {$narrow ? {gate_to_polycont 0.32} : {}}]
             set cellname [generate sg13_hv_$kind \
-                w $finger l $l nf $nf guard 0 topc 1 botc 0 conn_gates 0]
+                w $finger l $l nf $nf guard 0 topc 1 botc 0 conn_gates 0 {*}$options]
             lassign $nets drain gate source
             set pitch [um [expr {$l + 0.38}]]
             set terminals {}
@@ -217,6 +284,10 @@ proc make_device {kind w l nf nets} {
                 set x [expr {round(($i - $nf / 2.0) * $pitch)}]
                 set net [expr {$i % 2 ? $source : $drain}]
                 lappend terminals [list $net down $x $y m2]
+                if {$narrow} {
+                    rect m1 [expr {$x - [um 0.15]}] [expr {$y - [um 0.225]}] \
+                        [expr {$x + [um 0.15]}] [expr {$y + [um 0.105]}]
+                }
             }
             set y [lindex [label_at $cellname [expr {$nf == 1 ? "G" : "G0"}]] 1]
             for {set i 0} {$i < $nf} {incr i} {
@@ -320,11 +391,21 @@ proc wire_channel {terminals tracks side edge} {
 # Rows
 # ------------------------------------------------------------------------------
 
+# A row's tie is ptap, sub or nwell, tied to vss, vss and vdd; nwell:NET ties
+# the well to another supply.
+proc tie_kind {tie} { return [lindex [split $tie :] 0] }
+
+proc tie_net {tie} {
+    lassign [split $tie :] kind net
+    if {$net ne ""} { return $net }
+    return [expr {$kind eq "nwell" ? "vdd" : "vss"}]
+}
+
 proc ring {tie x1 y1 x2 y2} {
     global rule
-    set contact [dict get {ptap hvpsc nwell hvnsc sub psc} $tie]
+    set contact [dict get {ptap hvpsc nwell hvnsc sub psc} [tie_kind $tie]]
     set w $rule(ring)
-    if {$tie eq "nwell"} {
+    if {[tie_kind $tie] eq "nwell"} {
         rect nwell [expr {$x1 - $rule(well)}] [expr {$y1 - $rule(well)}] \
             [expr {$x2 + $rule(well)}] [expr {$y2 + $rule(well)}]
     }
@@ -374,8 +455,7 @@ proc draw_row {row y} {
     }
     set half [expr {$height / 2}]
     if {$tie ne "none"} {
-        set supply [expr {$tie eq "nwell" ? "vdd" : "vss"}]
-        dict lappend terminals down [list $supply down \
+        dict lappend terminals down [list [tie_net $tie] down \
             [expr {$left + $rule(ring) / 2}] [expr {-$half + $rule(ring) / 2}] m2]
     }
 
@@ -432,7 +512,7 @@ proc draw_cell {name devices rows ports} {
             }
         }
         if {$tie ne "none"} {
-            dict lappend sides [expr {$tie eq "nwell" ? "vdd" : "vss"}] "$index down"
+            dict lappend sides [tie_net $tie] "$index down"
         }
         incr index
     }
@@ -502,4 +582,6 @@ proc draw_cell {name devices rows ports} {
 file mkdir build/layout
 draw_cell vicdac_tia  $tia_devices  $tia_rows  $tia_ports
 draw_cell vicdac_cmfb $cmfb_devices $cmfb_rows $cmfb_ports
+draw_cell vicdac_ls   $ls_devices   $ls_rows   $ls_ports
+draw_cell vicdac_mute $mute_devices $mute_rows $mute_ports
 quit -noprompt
