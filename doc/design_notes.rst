@@ -733,3 +733,11 @@ seq.vvp in its run folder, and names it in the deck.
 - Magic writes rppd without EXTBlock (111/0), so neither KLayout nor LVS sees
   the resistor. scripts/gds_extblock.py adds it over each resistor's pSD and
   poly with 0.2 um to spare.
+- Below a finger width of 0.4 um the generator's source and drain Metal1 is
+  0.3 by 0.21 um, under the minimum area of 0.09 um2 (M1.d), and at
+  L = 0.45 um its corner lies 0.17 um from the gate contact's Metal1 (M1.b).
+  The first run of signoff/ls.toml gave 8 markers of each, M1.d on MBN1,
+  MBN2, MP1 and MP2 and M1.b on MBN1 and MBN2. Such fingers are now generated
+  with gate_to_polycont 0.32 um in place of the kit's 0.22 um, which moves the
+  gate contact 0.1 um out, and their source and drain Metal1 is lengthened by
+  0.12 um away from the gate.

@@ -182,8 +182,10 @@ set ls_ports {vdd vddd vss in out outb}
 # ------------------------------------------------------------------------------
 
 # The outp side is on the left and the outn side on the right, its mirror: a
-# one-finger switch of outn lists its source first. MMN is drawn as two halves
-# of one finger each, because two fingers side by side put outp on both ends.
+# one-finger switch of outn lists its source first. A switch across outp and
+# outn mirrors onto itself with an odd finger count (MMP). MMN has two fingers
+# in the schematic and is drawn as two halves of one finger each, because two
+# fingers side by side put outp on both ends.
 set mute_devices {
     MMP    pmos  50     0.45  5  {outp     muteb  outn}
     MMN_1  nmos  5      0.45  1  {outp     mute   outn}
