@@ -183,10 +183,12 @@ at slow_cold (2.16).
 
 ## 5 Layout
 
-The op-amp and the CMFB are drawn by one Magic script, `layout/vicdac_layout.tcl`,
-from the kit's device generators. Each cell is a stack of device rows, each
-inside its own substrate or nwell ring (the CMFB's capacitor row needs none),
-with a channel of Metal3 tracks below and above it. Sources and drains drop to
+The op-amp, the CMFB, the level shifter and the mute switches are drawn by one
+Magic script, `layout/vicdac_layout.tcl`, from the kit's device generators.
+Each cell is a stack of device rows, each inside its own substrate or nwell
+ring (the CMFB's capacitor row needs none), with a channel of Metal3 tracks
+below and above it. An nwell ring is tied to vdd unless its row names another
+supply, as the level shifter's input inverter does with vddd. Sources and drains drop to
 the channel below on Metal2, gates and resistor tops rise to the channel above,
 and nets that leave a channel run on Metal4 trunks at the right edge, where the
 ports are labelled. The device list and the rows are tables at the top of the
@@ -206,6 +208,19 @@ The matched devices are placed as follows.
 | vicdac_cmfb | M1, M2 | common-centroid quad with dummies, each quadrant 40u/2u in 4 fingers |
 | vicdac_cmfb | RSP, RSN | four 15 um segments each, interleaved, one dummy at each end |
 | vicdac_cmfb | CSP, CSN | side by side |
+| vicdac_ls | MN1, MN2 and MP1, MP2 | side by side at the centre of their rows, MIN between MN1 and MN2 |
+| vicdac_ls | MBN1, MON1 and MBN2, MON2; MBP1, MOP1 and MBP2, MOP2 | mirrored about the row centre, outside the latch pair |
+| vicdac_ls | MIP | alone in its own nwell on vddd, apart from the vdd nwell |
+| vicdac_mute | MMP, MMN | at the centre of their rows, MMN as two halves of one 5 um finger each |
+| vicdac_mute | MPP, MPPM, MPN, MPNM and MNP, MNPM, MNN, MNNM | outp side left of the centre, outn side its mirror image on the right |
+
+No level-shifter device needs a dummy, because each device of a pair has its
+partner's neighbours in mirror image. In the mute cell every switch terminal
+on outp has a mirror-image counterpart on outn, and the extracted netlist gives
+both outputs 23.9 um2 of source and drain diffusion. The wiring is not
+mirrored: the tracks run to trunks at the right edge, so those of the outp
+side are longer, and the extraction gives outp 37.2 fF of wiring capacitance
+against 33.6 fF on outn.
 
 The following commands build the GDS files in `build/layout/` (Magic leaves
 EXTBlock out of rppd, so `scripts/gds_extblock.py` adds it), redraw the
@@ -215,20 +230,34 @@ pictures in `doc/` and sign off each cell alone:
     make pictures
     signoff run signoff/tia.toml
     signoff run signoff/cmfb.toml
+    signoff run signoff/ls.toml
+    signoff run signoff/mute.toml
 
 Each configuration runs the kit's KLayout DRC, LVS against the xschem netlist,
 capacitance extraction, and one row from `benches/supply.sp`, which runs the
 whole channel with the extracted cell and reads the cell's supply current at
 code 63. The row holds the cell to its current budget at the typical corner.
+The plan gives the level shifters and the mute switches no current, so their
+rows hold the static current of all eight shifters (vdd and vddd together)
+to 1 nA and the nwell current of the mute switches to 1 pA, both far below
+the channel's 0.5 uA power-down budget.
 The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
-must refuse it. The results of the CI run of commit eb2fd96 in a fresh clone
-are listed in the following table; the currents are from the extracted cells.
+must refuse it. The results are listed in the following table; the currents
+are from the extracted cells. The op-amp's and the CMFB's come from the CI run
+of commit eb2fd96 in a fresh clone, the level shifter's and the mute
+switches' from `signoff run signoff/ls.toml` and `signoff run
+signoff/mute.toml` on commit eadcf07.
 
-| Cell | Size | DRC | LVS | Supply current at tt | Budget |
+| Cell | Size | DRC | LVS | Supply current at tt | Limit |
 |---|---|---|---|---|---|
 | vicdac_tia | 143.2 x 216.4 um | clean | match | 259.1 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
+| vicdac_ls | 35.8 x 40.7 um | clean | match | 7.44 pA (eight cells) | 1 nA |
+| vicdac_mute | 36.4 x 34.7 um | clean | match | 55.8 fA | 1 pA |
+
+In the same runs Magic extracted 99.2 fF of wiring capacitance in the level
+shifter and 87.6 fF in the mute cell.
 
 ## 6 Sequencer layout
 
