@@ -56,8 +56,8 @@ set tia_devices {
     MOB    pmos  38     1     4  {outp   o1b    sb}
     MXE    pmos  2      0.5   1  {enb    pdb    vdd}
     MXC    pmos  2      0.5   1  {cm1o   pdb    vdd}
-    CCA    cmim  44     44    1  {o1a    za}
-    CCB    cmim  44     44    1  {o1b    zb}
+    CCA    cmim  48     48    1  {o1a    za}
+    CCB    cmim  48     48    1  {o1b    zb}
     CFP    cmim  34     34    1  {fbp    sump}
     CFN    cmim  34     34    1  {fbn    sumn}
     RZA    rppd  1      24    1  {za     outn}
@@ -117,9 +117,9 @@ set cmfb_devices {
     MT     nmos  6      1     1  {ct1    vbn      vss}
     MN     nmos  1.6    2     1  {vcmfb  vcmfb    vss}
     MX1    nmos  2      0.5   1  {vcmfb  pd       vss}
-    MP1    pmos  6      4     1  {c1     c1       vdd}
-    MP2    pmos  6      4     1  {c2     c2       vdd}
-    MP3    pmos  6      4     1  {vcmfb  c1       vdd}
+    MP1    pmos  3      1     1  {c1     c1       vdd}
+    MP2    pmos  3      1     1  {c2     c2       vdd}
+    MP3    pmos  3      1     1  {vcmfb  c1       vdd}
     MX2    pmos  2      0.5   1  {c1     pdb      vdd}
     CSP    cmim  20     20    1  {outp   sense}
     CSN    cmim  20     20    1  {outn   sense}

@@ -66,19 +66,19 @@ C {devices/lab_pin.sym} 1180 310 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {13 uA tail keeps the CMFB in its 20 uA budget} 1290 300 0 0 0.25 0.25 {}
 T {Loads and sink reference} 2200 -130 0 0 0.4 0.4 {}
 L 4 2200 -100 2660 -100 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -20 0 0 {name=MP1 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 -20 0 0 {name=MP1 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 -50 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2240 -20 0 0 {name=l26 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2280 10 0 1 {name=l27 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2280 -20 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {diode load, L=4u for matching} 2390 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 90 0 0 {name=MP2 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {diode load, 3 um2 keeps the c1 pole above 50 MHz} 2390 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 90 0 0 {name=MP2 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 60 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2240 90 0 0 {name=l30 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2280 120 0 1 {name=l31 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 2280 90 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {diode load balancing the pair} 2390 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MP3 l=4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2260 200 0 0 {name=MP3 l=1u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2280 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2240 200 0 0 {name=l34 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 2280 230 0 1 {name=l35 sig_type=std_logic lab=vcmfb}

@@ -190,10 +190,10 @@ C {devices/lab_pin.sym} 5540 200 0 0 {name=l98 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 5580 230 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5580 200 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {61 uA sink, L=2u as the CMFB diode} 5690 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 5560 310 0 0 {name=CCA model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 5560 310 0 0 {name=CCA model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5560 280 0 0 {name=l101 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 5560 340 0 0 {name=l102 sig_type=std_logic lab=za}
-T {2.9 pF puts the loop crossover near 20 MHz} 5690 300 0 0 0.25 0.25 {}
+T {3.4 pF for 60 degrees at fast_hot, extracted} 5690 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 5560 420 0 0 {name=RZA w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5560 390 0 0 {name=l103 sig_type=std_logic lab=za}
 C {devices/lab_pin.sym} 5560 450 0 0 {name=l104 sig_type=std_logic lab=outn}
@@ -218,10 +218,10 @@ C {devices/lab_pin.sym} 6640 200 0 0 {name=l114 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 6680 230 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 6680 200 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {61 uA sink, L=2u as the CMFB diode} 6790 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 6660 310 0 0 {name=CCB model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 6660 310 0 0 {name=CCB model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 6660 280 0 0 {name=l117 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 6660 340 0 0 {name=l118 sig_type=std_logic lab=zb}
-T {2.9 pF puts the loop crossover near 20 MHz} 6790 300 0 0 0.25 0.25 {}
+T {3.4 pF for 60 degrees at fast_hot, extracted} 6790 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 6660 420 0 0 {name=RZB w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 6660 390 0 0 {name=l119 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 6660 450 0 0 {name=l120 sig_type=std_logic lab=outp}
