@@ -103,3 +103,92 @@ the returned output crosses the forced input. Each crossing is an operating
 point, so the project rows cmsweep.cm_crossings and cmsweep.cm1_crossings must
 be exactly 1 at every corner. The phase_margin row is judged on all three loops
 at every corner, each with a positive return ratio at DC.
+
+3 Start-up order of the op-amp and release of the park
+=======================================================
+
+3.1 Failing case
+----------------
+
+The outputs are parked on vcm_ref from the enable edge to the end of the mute
+hold (change 1), so every current that the op-amp's start-up pushes into its
+outputs flows into vcm_ref, which the I and Q channels of an element and the
+elements of an array share. With the bench's vcm_ref (2.0 V through 1 kohm and
+10 pF), one wake-up moved vcm_ref by 79 mV at tt and 104 mV at fast_hot, and
+the output common mode by up to 138 mV. Scratch runs of the channel with the
+inner nodes saved found five causes, in order of time after pd is released:
+
+- The folding sinks come up with vbn, while the folding sources wait for the
+  first-stage loop to pull cm1o down from vdd, where it is clamped in
+  power-down. The input pair's tail pulls its common source and drains down,
+  the pair (576 um2 a side) enters triode, and its gate capacitance drags the
+  summing nodes, and through Rf and Cf the parked outputs, by up to 0.2 V.
+- o1a and o1b are tied to the outputs in power-down and until the drivers are
+  released, so the first stage's start-up current flows into the outputs
+  directly, and every later movement of o1 reaches them through the Miller
+  capacitors (2.9 pF a side).
+- The drivers are released as vbn rises, before vcmfb has brought the sinks up,
+  so for some 50 ns the output stage sources 50 to 75 uA into the park.
+- The DAC's current (12.6 uA at 27 C) flows from the parked outputs through Rf
+  from the moment vcasn rises until the output stage runs.
+- At the end of the hold the DAC's switches and the park open on the same
+  edge, and the step of the DAC's current first drives Vc the wrong way (7 to
+  10 LSB), because the outputs follow the summing nodes through Cf before the
+  op-amp responds.
+
+3.2 Change
+----------
+
+The op-amp's output stage starts as a whole, once its bias and its two
+common-mode loops have settled against the parked outputs, and nothing that
+moves before then is coupled into the outputs.
+
+- Sinks MSA and MSB get series switches, and a node enw, clamped to vdd in
+  power-down and pulled down by a weak device gated by vcmfb, drives the
+  drivers' source switches and the sinks' switches together through two
+  inverters, so the output stage turns on in one edge once the CMFB is up.
+- Until then o1a and o1b are held on vref1, the first-stage replica that sets
+  their working level, in place of the outputs, and each Miller branch is
+  opened by a PMOS switch in series with Rz, closed in power-down and once the
+  output stage runs. o1 can then move during the start-up without reaching
+  the outputs, and at the release the Miller capacitors carry only the
+  difference between vref1 and its power-down value.
+- The input pair's tail cascode takes its gate through an rppd of about
+  100 kohm, so the tail current rises after the folding sources, and cm1o is no
+  longer clamped to vdd in power-down, where its diode holds it a threshold
+  below vdd.
+- The bias block holds vcasn at vss until the output stage runs (a new pin
+  hold of vicdac_bias, driven by the op-amp), so the DAC's current starts with
+  the output stage.
+- vicdac_mute releases its short and its parking switches 15 to 30 ns after
+  mute falls, through a slow inverter inside the cell, and opens them over
+  about 10 ns, while it closes them at once when mute rises. The DAC leaves
+  mute while the outputs are still parked, so its switching lands on parked
+  outputs, and the switches' channel charge leaves the outputs slowly enough
+  for the CMFB to hold them. The cell now takes mute alone, so its muteb pin
+  is dropped.
+
+No branch draws from vdd in power-down. The sequencer, the pins of vicdac and
+the bench are unchanged.
+
+3.3 Budgets and checks
+----------------------
+
+The output stage now starts some 90 to 150 ns after pd is released, inside the
+300 ns hold, and the unmute comes 15 to 30 ns later, so the wake-up budget of
+Table 5 keeps its margin. The function bench prints the largest shift of
+vcm_ref after the first enable (function.vref_shift_mv, a project row of at
+most 10 mV at every corner), the output common-mode excursion (vcm_excursion,
+now at most 50 mV), the largest wrong-way excursion of Vc at unmute and at the
+code step (function.kick_lsb, at most 1 LSB at the run's temperature) and the
+settling of the code step from 63 to 10 into 0.8 mV (function.t_step_ns, at
+most 150 ns). The crossed configuration adds the function bench and the
+crossing of ff MOS with bcs passives at 3.6 V and -40 C. The loop bench judges
+every loop at 60 degrees (project row), the plan's budget. The Miller branch
+switches add about 0.4 kohm to Rz, which the loop row covers.
+
+The wrong-way step of Vc at a code step (9 to 11 LSB from 63 to 10) is not
+changed by this plan. It comes from the feedback network, whose admittance
+reaches the outputs ahead of the op-amp, and not from the switches' charge:
+cross-coupled dummy switches and slower switch gates left it unchanged in
+scratch runs.

@@ -25,7 +25,7 @@ set tia_devices {
     DQ2    nmos  8      3     1  {vss    vss    vss}
     DQ3    nmos  8      3     1  {vss    vss    vss}
     DQ4    nmos  8      3     1  {vss    vss    vss}
-    MTC    nmos  120    2     6  {tail   vcn    t1}
+    MTC    nmos  120    2     6  {tail   vcnt   t1}
     MT     nmos  92     4     4  {t1     vbn    vss}
     MNCA   nmos  6.25   0.5   1  {o1a    vcn    na}
     MNA    nmos  12.5   2     2  {na     vbn    vss}
@@ -39,11 +39,11 @@ set tia_devices {
     MDTB   nmos  10     2     1  {db     vbn    vss}
     MRC    nmos  10     1     1  {vref1  vcn    r1}
     MRN    nmos  10     2     1  {r1     vbn    vss}
-    MSA    nmos  15.5   2     2  {outn   vcmfb  vss}
-    MSB    nmos  15.5   2     2  {outp   vcmfb  vss}
-    MEN    nmos  0.5    1     1  {enb    vbn    vss}
-    MXNA   nmos  4      0.5   1  {o1a    enb    outn}
-    MXNB   nmos  4      0.5   1  {o1b    enb    outp}
+    MSA    nmos  15.5   2     2  {outn   vcmfb  sna}
+    MSB    nmos  15.5   2     2  {outp   vcmfb  snb}
+    MEN    nmos  0.3    8     1  {enw    vcmfb  vss}
+    MXNA   nmos  4      0.5   1  {o1a    enb    vref1}
+    MXNB   nmos  4      0.5   1  {o1b    enb    vref1}
     MFA    pmos  38     2     4  {fa     cm1i   vdd}
     MFCA   pmos  20     0.5   2  {o1a    vcp    fa}
     MFB    pmos  38     2     4  {fb     cm1i   vdd}
@@ -54,14 +54,31 @@ set tia_devices {
     MOA    pmos  38     1     4  {outn   o1a    sa}
     MXSB   pmos  20     0.45  2  {sb     enb    vdd}
     MOB    pmos  38     1     4  {outp   o1b    sb}
-    MXE    pmos  2      0.5   1  {enb    pdb    vdd}
-    MXC    pmos  2      0.5   1  {cm1o   pdb    vdd}
+    MXE    pmos  2      0.5   1  {enw    pdb    vdd}
+    MTSA   nmos  8      0.45  1  {sna    en     vss}
+    MTSB   nmos  8      0.45  1  {snb    en     vss}
+    MI1N   nmos  0.5    0.45  1  {en     enw    vss}
+    MI2N   nmos  1      0.45  1  {enb    en     vss}
+    MNZN1  nmos  1      0.45  1  {zon    enb    zmid}
+    MNZN2  nmos  1      0.45  1  {zmid   pdb    vss}
+    MZIN   nmos  0.5    0.45  1  {zoff   zon    vss}
+    MI1P   pmos  1      0.45  1  {en     enw    vdd}
+    MI2P   pmos  2      0.45  1  {enb    en     vdd}
+    MNZP1  pmos  1      0.45  1  {zon    enb    vdd}
+    MNZP2  pmos  1      0.45  1  {zon    pdb    vdd}
+    MZIP   pmos  1      0.45  1  {zoff   zon    vdd}
+    MZA    pmos  8      0.45  1  {outn   zoff   zra}
+    MZB    pmos  8      0.45  1  {outp   zoff   zrb}
+    RTG1   rppd  0.5    40    1  {vcn    rtg1}
+    RTG2   rppd  0.5    40    1  {rtg2   rtg1}
+    RTG3   rppd  0.5    40    1  {rtg2   rtg3}
+    RTG4   rppd  0.5    40    1  {vcnt   rtg3}
     CCA    cmim  48     48    1  {o1a    za}
     CCB    cmim  48     48    1  {o1b    zb}
     CFP    cmim  34     34    1  {fbp    sump}
     CFN    cmim  34     34    1  {fbn    sumn}
-    RZA    rppd  1      24    1  {za     outn}
-    RZB    rppd  1      24    1  {zb     outp}
+    RZA    rppd  1      24    1  {za     zra}
+    RZB    rppd  1      24    1  {zb     zrb}
     DR1    rppd  1      2.35  1  {vss    vss}
     DR2    rppd  1      2.35  1  {vss    vss}
     RFP1   rppd  1      2.35  1  {sump   rfp1}
@@ -93,11 +110,13 @@ set tia_rows {
     {ptap   MDXA MDRA DQ3 M1B_2 M1A_2 DQ4 MDRB MDXB}
     {ptap   MDTA DQ1 M1A_1 M1B_1 DQ2 MDTB}
     {ptap   MTC MNCA MNA MNB MNCB MXNA MSA MSB MXNB MRC MRN MEN MT}
-    {nwell  MOA MXSA MDIO MXE MFCA MFA MFB MFCB MXC MREP MXSB MOB}
-    {sub    RZA CCA CCB RZB}
+    {ptap   MI1N MI2N MTSA MNZN1 MNZN2 MZIN MTSB}
+    {nwell  MOA MXSA MDIO MXE MFCA MFA MFB MFCB MREP MXSB MOB}
+    {nwell  MI1P MI2P MZA MNZP1 MNZP2 MZIP MZB}
+    {sub    RTG1 RTG2 RZA CCA CCB RZB RTG3 RTG4}
 }
 
-set tia_ports {vdd vss sump sumn fbp fbn outp outn vcmfb cm1o cm1i pd pdb vbn vcn vcp}
+set tia_ports {vdd vss sump sumn fbp fbn outp outn vcmfb cm1o cm1i pd pdb vbn vcn vcp enb}
 
 # ------------------------------------------------------------------------------
 # Devices of vicdac_cmfb
@@ -187,25 +206,36 @@ set ls_ports {vdd vddd vss in out outb}
 # in the schematic and is drawn as two halves of one finger each, because two
 # fingers side by side put outp on both ends.
 set mute_devices {
-    MMP    pmos  50     0.45  5  {outp     muteb  outn}
-    MMN_1  nmos  5      0.45  1  {outp     mute   outn}
-    MMN_2  nmos  5      0.45  1  {outp     mute   outn}
+    MMP    pmos  50     0.45  5  {outp     muteb_d  outn}
+    MMN_1  nmos  5      0.45  1  {outp     mute_d   outn}
+    MMN_2  nmos  5      0.45  1  {outp     mute_d   outn}
     MPP    pmos  10     0.45  2  {outp     pdb    vcm_ref}
     MNP    pmos  10     0.45  2  {outn     pdb    vcm_ref}
-    MPPM   pmos  10     0.45  2  {outp     muteb  vcm_ref}
-    MNPM   pmos  10     0.45  2  {outn     muteb  vcm_ref}
+    MPPM   pmos  10     0.45  2  {outp     muteb_d  vcm_ref}
+    MNPM   pmos  10     0.45  2  {outn     muteb_d  vcm_ref}
     MPN    nmos  4      0.45  1  {outp     pd     vcm_ref}
     MNN    nmos  4      0.45  1  {vcm_ref  pd     outn}
-    MPNM   nmos  4      0.45  1  {outp     mute   vcm_ref}
-    MNNM   nmos  4      0.45  1  {vcm_ref  mute   outn}
+    MPNM   nmos  4      0.45  1  {outp     mute_d   vcm_ref}
+    MNNM   nmos  4      0.45  1  {vcm_ref  mute_d   outn}
+    MRN    nmos  1      0.45  1  {slow     mute     vss}
+    MRC    nmos  2      2     1  {vss      slow     vss}
+    MBN    nmos  0.5    0.45  1  {mutebn_d slow     vss}
+    MCN    nmos  2      0.45  1  {muteb_d  mutebn_d vss}
+    MDN    nmos  0.3    4     1  {mute_d   muteb_d  vss}
+    MRP    pmos  0.3    10    1  {slow     mute     vdd}
+    MBP    pmos  1      0.45  1  {mutebn_d slow     vdd}
+    MCP    pmos  0.3    4     1  {muteb_d  mutebn_d vdd}
+    MDP    pmos  4      0.45  1  {mute_d   muteb_d  vdd}
 }
 
 set mute_rows {
     {ptap   MPNM MPN MMN_1 MMN_2 MNN MNNM}
     {nwell  MPPM MPP MMP MNP MNPM}
+    {ptap   MRN MRC MBN MCN MDN}
+    {nwell  MRP MBP MCP MDP}
 }
 
-set mute_ports {vdd vss outp outn vcm_ref mute muteb pd pdb}
+set mute_ports {vdd vss outp outn vcm_ref mute pd pdb}
 
 # ------------------------------------------------------------------------------
 # Drawing rules

@@ -720,8 +720,41 @@ proc measure::command_function {path celsius args} {
     say error_pct $worst
 }
 
+# kick FILE CELSIUS START:STOP...: largest excursion of column vc against the
+# direction of its step over each window, in LSB at the run's temperature. A
+# window's step runs from its value at START to its value at STOP.
+proc measure::command_kick {path celsius args} {
+    if {![llength $args]} {
+        error "name at least one window as START:STOP"
+    }
+    set table [read_table $path]
+    set times [column $table time]
+    set values [column $table vc]
+    set lsb [expr {[ideal_vc 1 $celsius] - [ideal_vc 0 $celsius]}]
+    set worst 0.0
+    foreach window $args {
+        if {![regexp {^([^:]+):([^:]+)$} $window -> start stop]
+            || ![string is double -strict $start] || ![string is double -strict $stop]
+            || $stop <= $start} {
+            error "window '$window' is not START:STOP in seconds"
+        }
+        set first [value_at $times $values $start]
+        set last [value_at $times $values $stop]
+        set direction [expr {$last >= $first ? 1.0 : -1.0}]
+        foreach time $times value $values {
+            if {$time >= $start && $time <= $stop} {
+                set against [expr {($first - $value) * $direction}]
+                if {$against > $worst} {
+                    set worst $against
+                }
+            }
+        }
+    }
+    say kick_lsb [expr {$worst / $lsb}]
+}
+
 proc measure::main {arguments} {
-    set commands {staircase codes weight loop signalstep settle decay endpoints startup function}
+    set commands {staircase codes weight loop signalstep settle decay endpoints startup function kick}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

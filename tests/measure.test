@@ -646,6 +646,69 @@ test function-4 {a code out of range fails} -body {
     lindex [run_command function $path 27 0.5e-6:64] 0
 } -result 1
 
+# ------------------------------------------------------------------------------
+# Wrong-way kick
+# ------------------------------------------------------------------------------
+
+# A step of Vc from 0 at 1 us that first dips below 0, or one that falls from
+# code 63 to code 10 and first rises, each with a known excursion in LSB.
+proc kick_file {name celsius first last excursion} {
+    set lsb [expr {[measure::ideal_vc 1 $celsius] - [measure::ideal_vc 0 $celsius]}]
+    set sign [expr {$last >= $first ? -1.0 : 1.0}]
+    set peak [expr {$first + $sign * $excursion * $lsb}]
+    return [write_file $name "time vc\n0 $first\n1e-6 $first\n1.01e-6 $peak\n1.05e-6 $last\n2e-6 $last\n"]
+}
+
+proc kick_of {output} {
+    if {![regexp {kick_lsb = (\S+)} $output -> value]} {
+        return "no kick_lsb in '$output'"
+    }
+    return $value
+}
+
+test kick-1 {a rising step that dips first gives its dip in LSB} -body {
+    set path [kick_file rise.dat 27 0.0 [measure::ideal_vc 63 27] 5.0]
+    lassign [run_command kick $path 27 0.5e-6:1.5e-6] status output
+    list $status [near [kick_of $output] 5.0 0.01]
+} -result {0 ok}
+
+test kick-2 {a falling step that rises first gives its rise in LSB} -body {
+    set path [kick_file fall.dat 27 [measure::ideal_vc 63 27] [measure::ideal_vc 10 27] 3.0]
+    lassign [run_command kick $path 27 0.5e-6:1.5e-6] status output
+    list $status [near [kick_of $output] 3.0 0.01]
+} -result {0 ok}
+
+test kick-3 {the larger kick of two windows is reported, in either order} -body {
+    set lsb [expr {[measure::ideal_vc 1 27] - [measure::ideal_vc 0 27]}]
+    set full [measure::ideal_vc 63 27]
+    set text "time vc\n0 0\n1e-6 0\n1.01e-6 [expr {-2 * $lsb}]\n1.05e-6 $full\n2e-6 $full\n2.01e-6 [expr {$full + 4 * $lsb}]\n2.05e-6 0\n3e-6 0\n"
+    set path [write_file two.dat $text]
+    lassign [run_command kick $path 27 0.5e-6:1.5e-6 1.5e-6:2.5e-6] status first
+    lassign [run_command kick $path 27 1.5e-6:2.5e-6 0.5e-6:1.5e-6] status second
+    list [near [kick_of $first] 4.0 0.01] [near [kick_of $second] 4.0 0.01]
+} -result {ok ok}
+
+test kick-4 {a step with no wrong-way excursion gives zero} -body {
+    set full [measure::ideal_vc 63 27]
+    set path [write_file clean.dat "time vc\n0 0\n1e-6 0\n1.05e-6 $full\n2e-6 $full\n"]
+    lassign [run_command kick $path 27 0.5e-6:1.5e-6] status output
+    list $status [near [kick_of $output] 0.0 1e-9]
+} -result {0 ok}
+
+test kick-5 {the LSB is taken at the run's temperature} -body {
+    set path [kick_file hot.dat 27 0.0 [measure::ideal_vc 63 27] 5.0]
+    lassign [run_command kick $path 85 0.5e-6:1.5e-6] status output
+    near [kick_of $output] [expr {5.0 * 300.15 / 358.15}] 0.01
+} -result ok
+
+test kick-6 {a garbled or empty window fails} -body {
+    set path [write_file window.dat "time vc\n0 0\n1e-6 0\n"]
+    list [lindex [run_command kick $path 27 0.5e-6-0.9e-6] 0] \
+        [lindex [run_command kick $path 27 0.9e-6:0.5e-6] 0] \
+        [lindex [run_command kick $path 27 0.5e-6:2e-6] 0] \
+        [lindex [run_command kick $path 27] 0]
+} -result {1 1 1 1}
+
 foreach leftover [glob -nocomplain -directory $scratch *] {
     file delete $leftover
 }

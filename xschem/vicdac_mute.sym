@@ -29,9 +29,6 @@ T {vcm_ref} -95 -26 0 0 0.2 0.2 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=mute dir=in}
 L 4 -120 0 -100 0 {}
 T {mute} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=muteb dir=in}
-L 4 -120 20 -100 20 {}
-T {muteb} -95 14 0 0 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=pd dir=in}
 L 4 -120 40 -100 40 {}
 T {pd} -95 34 0 0 0.2 0.2 {}

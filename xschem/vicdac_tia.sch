@@ -44,10 +44,10 @@ C {devices/lab_pin.sym} 80 90 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {576 um2 for 0.3 mV offset sigma and low 1/f noise} 190 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 200 0 0 {name=MTC l=2u w=120u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 170 0 1 {name=l9 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 40 200 0 0 {name=l10 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 40 200 0 0 {name=l10 sig_type=std_logic lab=vcnt}
 C {devices/lab_pin.sym} 80 230 0 1 {name=l11 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 80 200 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {L=2u tail cascode keeps input CM off o1} 190 190 0 0 0.25 0.25 {}
+T {L=2u tail cascode keeps input CM off o1, gate through RTG} 190 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 310 0 0 {name=MT l=4u w=92u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 280 0 1 {name=l13 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 40 310 0 0 {name=l14 sig_type=std_logic lab=vbn}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 5580 -50 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5540 -20 0 0 {name=l90 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 5580 10 0 1 {name=l91 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 5580 -20 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {opens the driver once vbn is up} 5690 -30 0 0 0.25 0.25 {}
+T {opens the driver with the sink, on enb} 5690 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5560 90 0 0 {name=MOA l=1u w=38u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 60 0 1 {name=l93 sig_type=std_logic lab=sa}
 C {devices/lab_pin.sym} 5540 90 0 0 {name=l94 sig_type=std_logic lab=o1a}
@@ -187,7 +187,7 @@ T {56 to 79 uA driver, gm 0.4 mS} 5690 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5560 200 0 0 {name=MSA l=2u w=15.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5580 170 0 1 {name=l97 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 5540 200 0 0 {name=l98 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 5580 230 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5580 230 0 1 {name=l99 sig_type=std_logic lab=sna}
 C {devices/lab_pin.sym} 5580 200 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {61 uA sink, L=2u as the CMFB diode} 5690 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 5560 310 0 0 {name=CCA model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 5560 340 0 0 {name=l102 sig_type=std_logic lab=za}
 T {3.4 pF for 60 degrees at fast_hot, extracted} 5690 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 5560 420 0 0 {name=RZA w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5560 390 0 0 {name=l103 sig_type=std_logic lab=za}
-C {devices/lab_pin.sym} 5560 450 0 0 {name=l104 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 5560 450 0 0 {name=l104 sig_type=std_logic lab=zra}
 T {6.3 kohm moves the zero into the left half plane} 5690 410 0 0 0.25 0.25 {}
 T {Second stage, side b} 6600 -130 0 0 0.4 0.4 {}
 L 4 6600 -100 7060 -100 {}
@@ -205,7 +205,7 @@ C {devices/lab_pin.sym} 6680 -50 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6640 -20 0 0 {name=l106 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 6680 10 0 1 {name=l107 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 6680 -20 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {opens the driver once vbn is up} 6790 -30 0 0 0.25 0.25 {}
+T {opens the driver with the sink, on enb} 6790 -30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6660 90 0 0 {name=MOB l=1u w=38u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 6680 60 0 1 {name=l109 sig_type=std_logic lab=sb}
 C {devices/lab_pin.sym} 6640 90 0 0 {name=l110 sig_type=std_logic lab=o1b}
@@ -215,7 +215,7 @@ T {56 to 79 uA driver, gm 0.4 mS} 6790 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 6660 200 0 0 {name=MSB l=2u w=15.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 6680 170 0 1 {name=l113 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 6640 200 0 0 {name=l114 sig_type=std_logic lab=vcmfb}
-C {devices/lab_pin.sym} 6680 230 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6680 230 0 1 {name=l115 sig_type=std_logic lab=snb}
 C {devices/lab_pin.sym} 6680 200 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {61 uA sink, L=2u as the CMFB diode} 6790 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 6660 310 0 0 {name=CCB model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
@@ -224,40 +224,34 @@ C {devices/lab_pin.sym} 6660 340 0 0 {name=l118 sig_type=std_logic lab=zb}
 T {3.4 pF for 60 degrees at fast_hot, extracted} 6790 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 6660 420 0 0 {name=RZB w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 6660 390 0 0 {name=l119 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 6660 450 0 0 {name=l120 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 6660 450 0 0 {name=l120 sig_type=std_logic lab=zrb}
 T {6.3 kohm moves the zero into the left half plane} 6790 410 0 0 0.25 0.25 {}
 T {Power-down and wake-up} 7700 -130 0 0 0.4 0.4 {}
 L 4 7700 -100 8160 -100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7760 -20 0 0 {name=MXE l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 7780 -50 0 1 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 7740 -20 0 0 {name=l122 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 7780 10 0 1 {name=l123 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 7780 10 0 1 {name=l123 sig_type=std_logic lab=enw}
 C {devices/lab_pin.sym} 7780 -20 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {holds enb high in power-down} 7890 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7760 90 0 0 {name=MEN l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 7780 60 0 1 {name=l125 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 7740 90 0 0 {name=l126 sig_type=std_logic lab=vbn}
+T {holds enw high in power-down} 7890 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7760 90 0 0 {name=MEN l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 7780 60 0 1 {name=l125 sig_type=std_logic lab=enw}
+C {devices/lab_pin.sym} 7740 90 0 0 {name=l126 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 7780 120 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 7780 90 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {weak pull-down ramps the drivers on over 20 ns} 7890 80 0 0 0.25 0.25 {}
+T {weak pull-down starts the output stage once vcmfb is up} 7890 80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7760 200 0 0 {name=MXNA l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7780 170 0 1 {name=l129 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 7740 200 0 0 {name=l130 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 7780 230 0 1 {name=l131 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 7780 230 0 1 {name=l131 sig_type=std_logic lab=vref1}
 C {devices/lab_pin.sym} 7780 200 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {parks o1a on outn while enb is high} 7890 190 0 0 0.25 0.25 {}
+T {holds o1a on vref1 until the output stage runs} 7890 190 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7760 310 0 0 {name=MXNB l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7780 280 0 1 {name=l133 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 7740 310 0 0 {name=l134 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 7780 340 0 1 {name=l135 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 7780 340 0 1 {name=l135 sig_type=std_logic lab=vref1}
 C {devices/lab_pin.sym} 7780 310 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {parks o1b on outp while enb is high} 7890 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 7760 420 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 7780 390 0 1 {name=l137 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 7740 420 0 0 {name=l138 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 7780 450 0 1 {name=l139 sig_type=std_logic lab=cm1o}
-C {devices/lab_pin.sym} 7780 420 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {clamp} 7890 410 0 0 0.25 0.25 {}
+T {holds o1b on vref1 until the output stage runs} 7890 300 0 0 0.25 0.25 {}
 T {Feedback, p side} 8800 -130 0 0 0.4 0.4 {}
 L 4 8800 -100 9260 -100 {}
 C {sg13g2_pr/rppd.sym} 8860 -20 0 0 {name=RFP1 w=1u l=2.35u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -342,3 +336,110 @@ C {sg13g2_pr/cap_cmim.sym} 9960 970 0 0 {name=CFN model=cap_cmim w=34u l=34u m=1
 C {devices/lab_pin.sym} 9960 940 0 0 {name=l179 sig_type=std_logic lab=fbn}
 C {devices/lab_pin.sym} 9960 1000 0 0 {name=l180 sig_type=std_logic lab=sumn}
 T {1.74 pF puts the Rf Cf zero near 15 MHz, ahead of the input pole with its parasitics at 85 C} 10090 960 0 0 0.25 0.25 {}
+T {Output-stage enable} 11000 -130 0 0 0.4 0.4 {}
+L 4 11000 -100 11460 -100 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 11060 -20 0 0 {name=MTSA l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11080 -50 0 1 {name=l181 sig_type=std_logic lab=sna}
+C {devices/lab_pin.sym} 11040 -20 0 0 {name=l182 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 11080 10 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 11080 -20 0 1 {name=l184 sig_type=std_logic lab=vss}
+T {sink switch, 0.1 V at 61 uA} 11190 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 11060 90 0 0 {name=MTSB l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11080 60 0 1 {name=l185 sig_type=std_logic lab=snb}
+C {devices/lab_pin.sym} 11040 90 0 0 {name=l186 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 11080 120 0 1 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 11080 90 0 1 {name=l188 sig_type=std_logic lab=vss}
+T {as MTSA} 11190 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 11060 200 0 0 {name=MI1P l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 11080 170 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 11040 200 0 0 {name=l190 sig_type=std_logic lab=enw}
+C {devices/lab_pin.sym} 11080 230 0 1 {name=l191 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 11080 200 0 1 {name=l192 sig_type=std_logic lab=vdd}
+T {enw to en, fast edge} 11190 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 11060 310 0 0 {name=MI1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11080 280 0 1 {name=l193 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 11040 310 0 0 {name=l194 sig_type=std_logic lab=enw}
+C {devices/lab_pin.sym} 11080 340 0 1 {name=l195 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 11080 310 0 1 {name=l196 sig_type=std_logic lab=vss}
+T {as MI1P} 11190 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 11060 420 0 0 {name=MI2P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 11080 390 0 1 {name=l197 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 11040 420 0 0 {name=l198 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 11080 450 0 1 {name=l199 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 11080 420 0 1 {name=l200 sig_type=std_logic lab=vdd}
+T {drives MXSA, MXSB and the hold pin} 11190 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 11060 530 0 0 {name=MI2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 11080 500 0 1 {name=l201 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 11040 530 0 0 {name=l202 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 11080 560 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 11080 530 0 1 {name=l204 sig_type=std_logic lab=vss}
+T {as MI2P} 11190 520 0 0 0.25 0.25 {}
+T {Miller branch switches} 12100 -130 0 0 0.4 0.4 {}
+L 4 12100 -100 12560 -100 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 12160 -20 0 0 {name=MZA l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 -50 0 1 {name=l205 sig_type=std_logic lab=zra}
+C {devices/lab_pin.sym} 12140 -20 0 0 {name=l206 sig_type=std_logic lab=zoff}
+C {devices/lab_pin.sym} 12180 10 0 1 {name=l207 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 12180 -20 0 1 {name=l208 sig_type=std_logic lab=vdd}
+T {opens RZA during the start-up, 0.4 kohm on} 12290 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 12160 90 0 0 {name=MZB l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 60 0 1 {name=l209 sig_type=std_logic lab=zrb}
+C {devices/lab_pin.sym} 12140 90 0 0 {name=l210 sig_type=std_logic lab=zoff}
+C {devices/lab_pin.sym} 12180 120 0 1 {name=l211 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 12180 90 0 1 {name=l212 sig_type=std_logic lab=vdd}
+T {as MZA} 12290 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 12160 200 0 0 {name=MNZP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 170 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 12140 200 0 0 {name=l214 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 12180 230 0 1 {name=l215 sig_type=std_logic lab=zon}
+C {devices/lab_pin.sym} 12180 200 0 1 {name=l216 sig_type=std_logic lab=vdd}
+T {zon = NAND(enb, pdb)} 12290 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 12160 310 0 0 {name=MNZP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 280 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 12140 310 0 0 {name=l218 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 12180 340 0 1 {name=l219 sig_type=std_logic lab=zon}
+C {devices/lab_pin.sym} 12180 310 0 1 {name=l220 sig_type=std_logic lab=vdd}
+T {as MNZP1} 12290 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 12160 420 0 0 {name=MNZN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 390 0 1 {name=l221 sig_type=std_logic lab=zon}
+C {devices/lab_pin.sym} 12140 420 0 0 {name=l222 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 12180 450 0 1 {name=l223 sig_type=std_logic lab=zmid}
+C {devices/lab_pin.sym} 12180 420 0 1 {name=l224 sig_type=std_logic lab=vss}
+T {as MNZP1} 12290 410 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 12160 530 0 0 {name=MNZN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 500 0 1 {name=l225 sig_type=std_logic lab=zmid}
+C {devices/lab_pin.sym} 12140 530 0 0 {name=l226 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 12180 560 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 12180 530 0 1 {name=l228 sig_type=std_logic lab=vss}
+T {as MNZP1} 12290 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 12160 640 0 0 {name=MZIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 610 0 1 {name=l229 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 12140 640 0 0 {name=l230 sig_type=std_logic lab=zon}
+C {devices/lab_pin.sym} 12180 670 0 1 {name=l231 sig_type=std_logic lab=zoff}
+C {devices/lab_pin.sym} 12180 640 0 1 {name=l232 sig_type=std_logic lab=vdd}
+T {zoff low in power-down and once running} 12290 630 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 12160 750 0 0 {name=MZIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 12180 720 0 1 {name=l233 sig_type=std_logic lab=zoff}
+C {devices/lab_pin.sym} 12140 750 0 0 {name=l234 sig_type=std_logic lab=zon}
+C {devices/lab_pin.sym} 12180 780 0 1 {name=l235 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 12180 750 0 1 {name=l236 sig_type=std_logic lab=vss}
+T {as MZIP} 12290 740 0 0 0.25 0.25 {}
+T {Tail cascode gate} 13200 -130 0 0 0.4 0.4 {}
+L 4 13200 -100 13660 -100 {}
+C {sg13g2_pr/rppd.sym} 13260 -20 0 0 {name=RTG1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 13260 -50 0 0 {name=l237 sig_type=std_logic lab=vcn}
+C {devices/lab_pin.sym} 13260 10 0 0 {name=l238 sig_type=std_logic lab=rtg1}
+T {one of four, 100 kohm with MTC gate: 50 ns} 13390 -30 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 13260 90 0 0 {name=RTG2 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 13260 60 0 0 {name=l239 sig_type=std_logic lab=rtg1}
+C {devices/lab_pin.sym} 13260 120 0 0 {name=l240 sig_type=std_logic lab=rtg2}
+T {one of four, 100 kohm with MTC gate: 50 ns} 13390 80 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 13260 200 0 0 {name=RTG3 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 13260 170 0 0 {name=l241 sig_type=std_logic lab=rtg2}
+C {devices/lab_pin.sym} 13260 230 0 0 {name=l242 sig_type=std_logic lab=rtg3}
+T {one of four, 100 kohm with MTC gate: 50 ns} 13390 190 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 13260 310 0 0 {name=RTG4 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 13260 280 0 0 {name=l243 sig_type=std_logic lab=rtg3}
+C {devices/lab_pin.sym} 13260 340 0 0 {name=l244 sig_type=std_logic lab=vcnt}
+T {one of four, 100 kohm with MTC gate: 50 ns} 13390 300 0 0 0.25 0.25 {}
+C {devices/opin.sym} -660 580 0 0 {name=p17 lab=enb}
