@@ -55,7 +55,7 @@ else
   let i_tia_ua = abs(i(vtia))*1e6
   let i_cmfb_ua = abs(i(vcmfb))*1e6
   let i_ls_pa = (abs(i(vls)) + abs(i(vlsd)))*1e12
-  let i_mute_fa = abs(i(vmute))*1e15
-  print i_tia_ua i_cmfb_ua i_ls_pa i_mute_fa
+  let i_mute_pa = abs(i(vmute))*1e12
+  print i_tia_ua i_cmfb_ua i_ls_pa i_mute_pa
 end
 .endc

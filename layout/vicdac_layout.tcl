@@ -59,6 +59,7 @@ set tia_devices {
     MTSB   nmos  8      0.45  1  {snb    en     vss}
     MI1N   nmos  0.5    0.45  1  {en     enw    vss}
     MI2N   nmos  1      0.45  1  {enb    en     vss}
+    MEK    nmos  0.3    16    1  {enw    vbn    vss}
     MNZN1  nmos  1      0.45  1  {zon    enb    zmid}
     MNZN2  nmos  1      0.45  1  {zmid   pdb    vss}
     MZIN   nmos  0.5    0.45  1  {zoff   zon    vss}
@@ -110,7 +111,7 @@ set tia_rows {
     {ptap   MDXA MDRA DQ3 M1B_2 M1A_2 DQ4 MDRB MDXB}
     {ptap   MDTA DQ1 M1A_1 M1B_1 DQ2 MDTB}
     {ptap   MTC MNCA MNA MNB MNCB MXNA MSA MSB MXNB MRC MRN MEN MT}
-    {ptap   MI1N MI2N MTSA MNZN1 MNZN2 MZIN MTSB}
+    {ptap   MEK MI1N MI2N MTSA MNZN1 MNZN2 MZIN MTSB}
     {nwell  MOA MXSA MDIO MXE MFCA MFA MFB MFCB MREP MXSB MOB}
     {nwell  MI1P MI2P MZA MNZP1 MNZP2 MZIP MZB}
     {sub    RTG1 RTG2 RZA CCA CCB RZB RTG3 RTG4}
