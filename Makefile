@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 CELLS      := vicdac_bias vicdac_dac vicdac_tia vicdac_cmfb vicdac_mute vicdac_ls
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-DRAWN      := vicdac_tia vicdac_cmfb
+DRAWN      := vicdac_tia vicdac_cmfb vicdac_bias
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -44,7 +44,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 layout: $(LAYOUTS)
 
-# One Magic run draws both cells. Magic exits 0 even when the script fails, so
+# One Magic run draws every cell. Magic exits 0 even when the script fails, so
 # the old GDS files are removed first and the new ones must exist afterwards.
 $(LAYOUTS) &: layout/vicdac_layout.tcl scripts/gds_extblock.py
 	@mkdir -p build/layout

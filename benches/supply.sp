@@ -1,10 +1,11 @@
-* VICDAC op-amp and CMFB supply currents in the channel
+* VICDAC op-amp, CMFB and bias supply currents in the channel
 * ==============================================================================
-* supply.sp  Supply current of the op-amp and of the CMFB, awake at code 63
+* supply.sp  Supply currents of the op-amp, CMFB and bias at code 63
 * ==============================================================================
 
-* The channel is wired here as in vicdac_core, with the op-amp and the CMFB fed
-* through the bench's own 0 V sources, so each block's current can be read.
+* The channel is wired here as in vicdac_core, with the op-amp, the CMFB and the
+* bias fed through the bench's own 0 V sources, so each block's current can be
+* read. The bias is read on vdd alone, because iptat comes from the bench.
 * The cells that a configuration does not list come from their schematics.
 
 .include ../build/xschem/vicdac_ls.spice
@@ -29,7 +30,7 @@ Xls_code0  vdd vddd 0 code0 d0     db0     vicdac_ls
 Xls_pd     vdd vddd 0 pd    pd_h   pdb_h   vicdac_ls
 Xls_mute   vdd vddd 0 mute  mute_h muteb_h vicdac_ls
 
-Xbias  vdd 0 iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
+Xbias  vdd_bias 0 iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
 Xdac   vdd 0 iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 +      mute_h muteb_h sump sumn vicdac_dac
 Xtia   vdd_tia 0 sump sumn outp outn outp outn cmfb cm1 cm1 pd_h pdb_h
@@ -39,6 +40,7 @@ Xmute  vdd 0 outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
 
 Vtia   vdd  vdd_tia   0
 Vcmfb  vdd  vdd_cmfb  0
+Vbias  vdd  vdd_bias  0
 
 .control
 * Operating point from a 0.5 ns transient, as in noise.sp.
@@ -50,6 +52,7 @@ if abs(vcm - 2.0) gt 0.02
 else
   let i_tia_ua = abs(i(vtia))*1e6
   let i_cmfb_ua = abs(i(vcmfb))*1e6
-  print i_tia_ua i_cmfb_ua
+  let i_bias_ua = abs(i(vbias))*1e6
+  print i_tia_ua i_cmfb_ua i_bias_ua
 end
 .endc

@@ -1,5 +1,5 @@
 # ==============================================================================
-# vicdac_layout.tcl  Op-amp and CMFB layouts from kit devices
+# vicdac_layout.tcl  Op-amp, CMFB and bias layouts from kit devices
 # ==============================================================================
 
 # Every coordinate is in Magic's internal unit of 5 nm; the tables are in um.
@@ -145,6 +145,93 @@ set cmfb_rows {
 }
 
 set cmfb_ports {vdd vss outp outn vcm_ref vcmfb pd pdb vbn vcn}
+
+# ------------------------------------------------------------------------------
+# Devices of vicdac_bias
+# ------------------------------------------------------------------------------
+
+set bias_devices {
+    MAS    nmos  2      0.5   1  {vbp    pdb    na1}
+    MBS    nmos  2      0.5   1  {vcp    pdb    nb1}
+    MNCC   nmos  10     0.5   1  {vbn    vcn    nc1}
+    MNC    nmos  10     1     1  {nc1    vbn    vss}
+    MND    nmos  1      2     1  {vcn    vcn    vss}
+    MXN1   nmos  2      0.5   1  {vbn    pd     vss}
+    MXN2   nmos  2      0.5   1  {vcn    pd     vss}
+    MXN3   nmos  2      0.5   1  {vcasn  pd     vss}
+    MPA    pmos  10     2     1  {pa1    vbp    vdd}
+    MPAC   pmos  5      0.5   1  {vbp    vcp    pa1}
+    MPB    pmos  2      2     1  {vcp    vcp    vdd}
+    MPC    pmos  20     2     2  {pc1    vbp    vdd}
+    MPCC   pmos  10     0.5   1  {vbn    vcp    pc1}
+    MPD    pmos  10     2     1  {pd1    vbp    vdd}
+    MPDC   pmos  5      0.5   1  {vcn    vcp    pd1}
+    MPE    pmos  5      2     1  {pe1    vbp    vdd}
+    MPEC   pmos  2.5    0.5   1  {vcasn  vcp    pe1}
+    MXP1   pmos  2      0.5   1  {vbp    pdb    vdd}
+    MXP2   pmos  2      0.5   1  {vcp    pdb    vdd}
+}
+
+# Unit array of 0.5u/10u NMOS, one row of letters for each row of units, from
+# bottom to top. The interior is symmetric about its centre, so the centroid of
+# every group lies there, and each interior row has the same nets in its
+# channels, so the rows keep one pitch. The centre row carries the vcasn units
+# and one track more on each side, which keeps it centred.
+set bias_units {
+    N  MIN  {iptat  iptat  vss}
+    A  MA   {na1    iptat  vss}
+    B  MB   {nb1    iptat  vss}
+    E  MNE  {vcasn  vcasn  vss}
+    D  DU   {vss    vss    vss}
+}
+
+set bias_array {
+    DDDDDDDDDDDDDDDDDD
+    DANNBNNANNBNNANNBD
+    DNBNNANNBNNANNBNND
+    DNNANNBNNANNBNNAND
+    DANNBNNANNBNNANNBD
+    DNBNNANNBNNANNBNND
+    DNNANNBNNANNBNNAND
+    DANNBNNANNBNNANNBD
+    DNBNNANNBNNANNBNND
+    DNNANNBNNANNBNNAND
+    DNANENBNEENBNENAND
+    DNANNBNNANNBNNANND
+    DNNBNNANNBNNANNBND
+    DBNNANNBNNANNBNNAD
+    DNANNBNNANNBNNANND
+    DNNBNNANNBNNANNBND
+    DBNNANNBNNANNBNNAD
+    DNANNBNNANNBNNANND
+    DNNBNNANNBNNANNBND
+    DBNNANNBNNANNBNNAD
+    DDDDDDDDDDDDDDDDDD
+}
+
+# Each unit is its own instance, so each draws its own mismatch.
+foreach {letter prefix nets} $bias_units {
+    set unit($letter) [list $prefix $nets]
+    set count($letter) 0
+}
+set bias_rows {}
+foreach line $bias_array {
+    set row ptap
+    foreach letter [split $line ""] {
+        lassign $unit($letter) prefix nets
+        set name ${prefix}_$count($letter)
+        incr count($letter)
+        lappend bias_devices $name nmos 0.5 10 1 $nets
+        lappend row $name
+    }
+    lappend bias_rows $row
+}
+
+lappend bias_rows \
+    {ptap   MXN1 MXN2 MNCC MNC MAS MBS MND MXN3} \
+    {nwell  MXP1 MPAC MPB MPE MPA MPC MPD MPCC MPDC MPEC MXP2}
+
+set bias_ports {vdd vss iptat pd pdb vcasn vbn vcn vcp}
 
 # ------------------------------------------------------------------------------
 # Drawing rules
@@ -502,4 +589,5 @@ proc draw_cell {name devices rows ports} {
 file mkdir build/layout
 draw_cell vicdac_tia  $tia_devices  $tia_rows  $tia_ports
 draw_cell vicdac_cmfb $cmfb_devices $cmfb_rows $cmfb_ports
+draw_cell vicdac_bias $bias_devices $bias_rows $bias_ports
 quit -noprompt

@@ -5,7 +5,7 @@
 * code5..code0, pd and mute are vddd-level inputs. The loop-break pin pairs
 * (outp/fbp, outn/fbn, cm1o/cm1i, cmfbo/cmfbi) are joined by the level above,
 * or opened by the loop bench. Each block's estimated wire loads sit in its own
-* include; the drawn op-amp and CMFB carry their extracted wiring instead.
+* include. The drawn op-amp, CMFB and bias carry their extracted wiring instead.
 
 .subckt vicdac_core vdd vss vddd iptat vcm_ref code5 code4 code3 code2 code1
 + code0 pd mute outp outn fbp fbn cm1o cm1i cmfbo cmfbi
@@ -44,7 +44,6 @@ Xmute  vdd vss outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
 * ------------------------------------------------------------------------------
 
 .include wires/vicdac_ls.spice
-.include wires/vicdac_bias.spice
 .include wires/vicdac_dac.spice
 .include wires/vicdac_mute.spice
 
