@@ -733,3 +733,25 @@ seq.vvp in its run folder, and names it in the deck.
 - Magic writes rppd without EXTBlock (111/0), so neither KLayout nor LVS sees
   the resistor. scripts/gds_extblock.py adds it over each resistor's pSD and
   poly with 0.2 um to spare.
+
+3.2 Bias unit array
+-------------------
+
+- The table of unit letters was first read with dict get, but each of its
+  entries holds three words (letter, name prefix and nets), so Tcl stopped the
+  script with "missing value to go with key" before any cell was drawn, and
+  make layout found no GDS. The table is now read into an array by letter.
+- The first array spread the MA and MB units over all 16 columns, and every
+  row carried Metal3 tracks of na1 and nb1 out to trunks at the right edge.
+  The cell was clean in DRC and matched in LVS, but the extraction put 0.69 pF
+  on na1 and 0.67 pF on nb1, much of it coupled to iptat, and
+  ``signoff sim signoff/vicdac.toml function --corner tt`` on commit f7f944a
+  missed the output common-mode excursion row (177.9 mV against 150 mV, and
+  112.6 mV with the bias from its schematic). The mirror drains sit at 0 V in
+  power-down, so MAS and MBS share their charge with vbp and vcp at every
+  wake-up. A scratch run of the same deck with the capacitors of na1 and nb1
+  removed from the extracted netlist gave 114.5 mV, which confirmed them as
+  the cause (the rails themselves were not probed). The MA and MB units now
+  sit in the six centre columns, and na1 and nb1 are joined from row to row by
+  Metal4 straps over those columns, so their tracks are short. Each net then
+  carries 0.20 pF, and the same command gives 118.5 mV.

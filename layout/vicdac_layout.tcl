@@ -174,9 +174,11 @@ set bias_devices {
 
 # Unit array of 0.5u/10u NMOS, one row of letters for each row of units, from
 # bottom to top. The interior is symmetric about its centre, so the centroid of
-# every group lies there, and each interior row has the same nets in its
-# channels, so the rows keep one pitch. The centre row carries the vcasn units
-# and one track more on each side, which keeps it centred.
+# every group lies there. The mirror units sit in the six centre columns, so the
+# tracks of na1 and nb1 stay short, and each row holds units of both mirrors and
+# of the diode, so every row has the same channels and the rows keep one pitch.
+# The centre row carries the vcasn units and one track more on each side, which
+# keeps it centred.
 set bias_units {
     N  MIN  {iptat  iptat  vss}
     A  MA   {na1    iptat  vss}
@@ -187,25 +189,25 @@ set bias_units {
 
 set bias_array {
     DDDDDDDDDDDDDDDDDD
-    DANNBNNANNBNNANNBD
-    DNBNNANNBNNANNBNND
-    DNNANNBNNANNBNNAND
-    DANNBNNANNBNNANNBD
-    DNBNNANNBNNANNBNND
-    DNNANNBNNANNBNNAND
-    DANNBNNANNBNNANNBD
-    DNBNNANNBNNANNBNND
-    DNNANNBNNANNBNNAND
-    DNANENBNEENBNENAND
-    DNANNBNNANNBNNANND
-    DNNBNNANNBNNANNBND
-    DBNNANNBNNANNBNNAD
-    DNANNBNNANNBNNANND
-    DNNBNNANNBNNANNBND
-    DBNNANNBNNANNBNNAD
-    DNANNBNNANNBNNANND
-    DNNBNNANNBNNANNBND
-    DBNNANNBNNANNBNNAD
+    DNNNNNABABABNNNNND
+    DNNNNNABANBANNNNND
+    DNNNNNBABNABNNNNND
+    DNNNNNABABABNNNNND
+    DNNNNNABANBANNNNND
+    DNNNNNBABNABNNNNND
+    DNNNNNABABABNNNNND
+    DNNNNNABANBANNNNND
+    DNNNNNBABNABNNNNND
+    DNNNNBAEEEEABNNNND
+    DNNNNNBANBABNNNNND
+    DNNNNNABNABANNNNND
+    DNNNNNBABABANNNNND
+    DNNNNNBANBABNNNNND
+    DNNNNNABNABANNNNND
+    DNNNNNBABABANNNNND
+    DNNNNNBANBABNNNNND
+    DNNNNNABNABANNNNND
+    DNNNNNBABABANNNNND
     DDDDDDDDDDDDDDDDDD
 }
 
@@ -232,6 +234,9 @@ lappend bias_rows \
     {nwell  MXP1 MPAC MPB MPE MPA MPC MPD MPCC MPDC MPEC MXP2}
 
 set bias_ports {vdd vss iptat pd pdb vcasn vbn vcn vcp}
+
+# The mirror drains are joined over the two centre columns of the array.
+set bias_straps {na1 -5.74 nb1 5.74}
 
 # ------------------------------------------------------------------------------
 # Drawing rules
@@ -355,15 +360,18 @@ proc cap_tabs {x y bbox} {
 # ------------------------------------------------------------------------------
 
 # Left-edge packing of the nets of one channel onto tracks. A net that has a
-# trunk runs to the right edge of the cell.
+# trunk runs to the right edge of the cell, and a strapped net reaches its strap.
 proc pack {terminals trunks} {
-    global rule
+    global rule straps
     set spans {}
     foreach net [lsort -unique [lmap t $terminals {lindex $t 0}]] {
         set xs [lmap t $terminals {
             if {[lindex $t 0] ne $net} continue
             lindex $t 2
         }]
+        if {[dict exists $straps $net]} {
+            lappend xs [dict get $straps $net]
+        }
         set low [tcl::mathfunc::min {*}$xs]
         set high [expr {$net in $trunks ? 1e12 : [tcl::mathfunc::max {*}$xs]}]
         lappend spans [list $net $low $high]
@@ -499,8 +507,11 @@ proc draw_row {row y} {
 # Cells
 # ------------------------------------------------------------------------------
 
-proc draw_cell {name devices rows ports} {
-    global rule cells trunks wires
+# Straps are Metal4 lines over the cell at a given x (um from the rows' centre
+# line) that join the tracks of one net from row to row, for nets whose tracks
+# must stay short.
+proc draw_cell {name devices rows ports {strapped {}}} {
+    global rule cells trunks wires straps
 
     # Device cells
     set cells {}
@@ -523,9 +534,11 @@ proc draw_cell {name devices rows ports} {
         }
         incr index
     }
+    set straps [dict map {net x} $strapped {um $x}]
     set trunks $ports
     dict for {net channels} $sides {
-        if {[llength [lsort -unique $channels]] > 1 && $net ni $trunks} {
+        if {[llength [lsort -unique $channels]] > 1 && $net ni $trunks &&
+            ![dict exists $straps $net]} {
             lappend trunks $net
         }
     }
@@ -567,6 +580,18 @@ proc draw_cell {name devices rows ports} {
         incr x [expr {$width + $rule(trunkspace)}]
     }
 
+    # Straps
+    dict for {net x} $straps {
+        set ys [lsort -unique -integer [lmap wire [dict get $wires $net] {lindex $wire 0}]]
+        foreach track $ys {
+            square via3 $x $track $rule(via)
+            dict lappend wires $net [list $track $x]
+        }
+        set half [expr {$rule(trunk) / 2}]
+        rect m4 [expr {$x - $half}] [expr {[lindex $ys 0] - $rule(via) / 2}] \
+            [expr {$x - $half + $rule(trunk)}] [expr {[lindex $ys end] + $rule(via) / 2}]
+    }
+
     # Tracks, out to the trunk where a net has one
     dict for {net list} $wires {
         foreach track [lsort -unique -integer [lmap wire $list {lindex $wire 0}]] {
@@ -589,5 +614,5 @@ proc draw_cell {name devices rows ports} {
 file mkdir build/layout
 draw_cell vicdac_tia  $tia_devices  $tia_rows  $tia_ports
 draw_cell vicdac_cmfb $cmfb_devices $cmfb_rows $cmfb_ports
-draw_cell vicdac_bias $bias_devices $bias_rows $bias_ports
+draw_cell vicdac_bias $bias_devices $bias_rows $bias_ports $bias_straps
 quit -noprompt

@@ -183,14 +183,18 @@ at slow_cold (2.16).
 
 ## 5 Layout
 
-The op-amp and the CMFB are drawn by one Magic script, `layout/vicdac_layout.tcl`,
-from the kit's device generators. Each cell is a stack of device rows, each
-inside its own substrate or nwell ring (the CMFB's capacitor row needs none),
-with a channel of Metal3 tracks below and above it. Sources and drains drop to
-the channel below on Metal2, gates and resistor tops rise to the channel above,
-and nets that leave a channel run on Metal4 trunks at the right edge, where the
-ports are labelled. The device list and the rows are tables at the top of the
-script.
+The op-amp, the CMFB and the bias are drawn by one Magic script,
+`layout/vicdac_layout.tcl`, from the kit's device generators. Each cell is a
+stack of device rows, each inside its own substrate or nwell ring (the CMFB's
+capacitor row needs none), with a channel of Metal3 tracks below and above it.
+Sources and drains drop to the channel below on Metal2, gates and resistor tops
+rise to the channel above, and nets that leave a channel run on Metal4 trunks
+at the right edge, where the ports are labelled. The device list and the rows
+are tables at the top of the script. The bias's unit array is a table of
+letters there, one letter a unit, from which the script numbers the units into
+the device list and the rows. The bias's mirror drains (na1, nb1) are joined
+from row to row by Metal4 straps over the centre of the array instead of
+trunks, which keeps their capacitance low.
 
 The matched devices are placed as follows.
 
@@ -206,6 +210,8 @@ The matched devices are placed as follows.
 | vicdac_cmfb | M1, M2 | common-centroid quad with dummies, each quadrant 40u/2u in 4 fingers |
 | vicdac_cmfb | RSP, RSN | four 15 um segments each, interleaved, one dummy at each end |
 | vicdac_cmfb | CSP, CSN | side by side |
+| vicdac_bias | MIN, MA, MB, MNE | one array of 16 x 19 separate 0.5u/10u units, symmetric about its centre, so that the centroids of the 200 MIN, 50 MA, 50 MB and 4 MNE units all lie there, inside a ring of 74 shorted dummy units. MA and MB are interleaved in the six centre columns, five or six of them in every row, with the MNE units in the centre row and MIN around them |
+| vicdac_bias | MPA, MPC, MPD, MPE | side by side in the nwell row, between their cascodes |
 
 The following commands build the GDS files in `build/layout/` (Magic leaves
 EXTBlock out of rppd, so `scripts/gds_extblock.py` adds it), redraw the
@@ -215,6 +221,7 @@ pictures in `doc/` and sign off each cell alone:
     make pictures
     signoff run signoff/tia.toml
     signoff run signoff/cmfb.toml
+    signoff run signoff/bias.toml
 
 Each configuration runs the kit's KLayout DRC, LVS against the xschem netlist,
 capacitance extraction, and one row from `benches/supply.sp`, which runs the
@@ -222,13 +229,23 @@ whole channel with the extracted cell and reads the cell's supply current at
 code 63. The row holds the cell to its current budget at the typical corner.
 The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
-must refuse it. The results of the CI run of commit eb2fd96 in a fresh clone
-are listed in the following table; the currents are from the extracted cells.
+must refuse it. The results of the op-amp and the CMFB come from the CI run of
+commit eb2fd96 in a fresh clone, and those of the bias from `signoff run
+signoff/bias.toml` on commit f7f944a. They are listed in the following table,
+with the currents from the extracted cells.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Budget |
 |---|---|---|---|---|---|
 | vicdac_tia | 143.2 x 216.4 um | clean | match | 259.1 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
+| vicdac_bias | 222.1 x 247.3 um | clean | match | 55.7 uA | 60 uA |
+
+The bias's extraction in that run gives 3.49 pF of wiring capacitance. Most of
+it lies on iptat (2.6 pF) and on the mirror drains na1 and nb1 (0.69 and
+0.67 pF), because every row of the array carries a Metal3 track of each of
+these nets across its full width. In that run the bias took 23 s in DRC, 7 s
+in LVS and 6 s in extraction, and `make layout` draws the three cells in 6.5 s,
+of which the bias takes about 3.3 s.
 
 ## 6 Sequencer layout
 
