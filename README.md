@@ -231,21 +231,22 @@ The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
 must refuse it. The results of the op-amp and the CMFB come from the CI run of
 commit eb2fd96 in a fresh clone, and those of the bias from `signoff run
-signoff/bias.toml` on commit f7f944a. They are listed in the following table,
+signoff/bias.toml` on commit afbadd2. They are listed in the following table,
 with the currents from the extracted cells.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Budget |
 |---|---|---|---|---|---|
 | vicdac_tia | 143.2 x 216.4 um | clean | match | 259.1 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
-| vicdac_bias | 222.1 x 247.3 um | clean | match | 55.7 uA | 60 uA |
+| vicdac_bias | 220.3 x 245.9 um | clean | match | 55.7 uA | 60 uA |
 
-The bias's extraction in that run gives 3.49 pF of wiring capacitance. Most of
-it lies on iptat (2.6 pF) and on the mirror drains na1 and nb1 (0.69 and
-0.67 pF), because every row of the array carries a Metal3 track of each of
-these nets across its full width. In that run the bias took 23 s in DRC, 7 s
-in LVS and 6 s in extraction, and `make layout` draws the three cells in 6.5 s,
-of which the bias takes about 3.3 s.
+The bias's extraction in that run gives 2.86 pF of wiring capacitance. Most of
+it lies on iptat (2.35 pF with its coupling), because every row of the array
+carries a Metal3 track of iptat for the gates and one for the diode drains
+across its full width. The mirror drains na1 and nb1 carry 0.20 pF each. In
+that run the bias took 30 s in DRC, 13 s in LVS and 12 s in extraction, and
+`make layout` draws the three cells in 7.5 s, of which the bias takes about
+4 s.
 
 ## 6 Sequencer layout
 
