@@ -3,9 +3,9 @@
 * supply.sp  Supply current of each drawn block, awake at code 63
 * ==============================================================================
 
-* The channel is wired here as in vicdac_core, with the op-amp, the CMFB, the
-* eight level shifters and the mute switches fed through the bench's own 0 V
-* sources, so each block's current can be read.
+* The channel is wired here as in vicdac_core, with every drawn block fed
+* through the bench's own 0 V sources, so each block's current can be read. The
+* bias is read on vdd alone, because iptat comes from the bench.
 * The cells that a configuration does not list come from their schematics.
 
 .include ../build/xschem/vicdac_ls.spice
@@ -30,7 +30,7 @@ Xls_code0  vdd_ls vddd_ls 0 code0 d0     db0     vicdac_ls
 Xls_pd     vdd_ls vddd_ls 0 pd    pd_h   pdb_h   vicdac_ls
 Xls_mute   vdd_ls vddd_ls 0 mute  mute_h muteb_h vicdac_ls
 
-Xbias  vdd 0 iptat pd_h pdb_h vcasn vbn vcn vcp hold vicdac_bias
+Xbias  vdd_bias 0 iptat pd_h pdb_h vcasn vbn vcn vcp hold vicdac_bias
 Xdac   vdd 0 iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 +      mute_h muteb_h sump sumn vicdac_dac
 Xtia   vdd_tia 0 sump sumn outp outn outp outn cmfb cm1 cm1 pd_h pdb_h
@@ -43,6 +43,7 @@ Vcmfb  vdd   vdd_cmfb  0
 Vls    vdd   vdd_ls    0
 Vlsd   vddd  vddd_ls   0
 Vmute  vdd   vdd_mute  0
+Vbias  vdd   vdd_bias  0
 
 .control
 * Operating point from a 0.5 ns transient, as in noise.sp.
@@ -56,6 +57,7 @@ else
   let i_cmfb_ua = abs(i(vcmfb))*1e6
   let i_ls_pa = (abs(i(vls)) + abs(i(vlsd)))*1e12
   let i_mute_pa = abs(i(vmute))*1e12
-  print i_tia_ua i_cmfb_ua i_ls_pa i_mute_pa
+  let i_bias_ua = abs(i(vbias))*1e6
+  print i_tia_ua i_cmfb_ua i_ls_pa i_mute_pa i_bias_ua
 end
 .endc

@@ -239,6 +239,98 @@ set mute_rows {
 set mute_ports {vdd vss outp outn vcm_ref mute pd pdb}
 
 # ------------------------------------------------------------------------------
+# Devices of vicdac_bias
+# ------------------------------------------------------------------------------
+
+set bias_devices {
+    MAS    nmos  2      0.5   1  {vbp    pdb    na1}
+    MBS    nmos  2      0.5   1  {vcp    pdb    nb1}
+    MNCC   nmos  10     0.5   1  {vbn    vcn    nc1}
+    MNC    nmos  10     1     1  {nc1    vbn    vss}
+    MND    nmos  1      2     1  {vcn    vcn    vss}
+    MXN1   nmos  2      0.5   1  {vbn    pd     vss}
+    MXN2   nmos  2      0.5   1  {vcn    pd     vss}
+    MXN3   nmos  2      0.5   1  {vcasn  hold   vss}
+    MPA    pmos  10     2     1  {pa1    vbp    vdd}
+    MPAC   pmos  5      0.5   1  {vbp    vcp    pa1}
+    MPB    pmos  2      2     1  {vcp    vcp    vdd}
+    MPC    pmos  20     2     2  {pc1    vbp    vdd}
+    MPCC   pmos  10     0.5   1  {vbn    vcp    pc1}
+    MPD    pmos  10     2     1  {pd1    vbp    vdd}
+    MPDC   pmos  5      0.5   1  {vcn    vcp    pd1}
+    MPE    pmos  5      2     1  {pe1    vbp    vdd}
+    MPEC   pmos  2.5    0.5   1  {vcasn  vcp    pe1}
+    MXP1   pmos  2      0.5   1  {vbp    pdb    vdd}
+    MXP2   pmos  2      0.5   1  {vcp    pdb    vdd}
+}
+
+# Unit array of 0.5u/10u NMOS, one row of letters for each row of units, from
+# bottom to top. The interior is symmetric about its centre, so the centroid of
+# every group lies there. The mirror units sit in the six centre columns, so the
+# tracks of na1 and nb1 stay short, and each row holds units of both mirrors and
+# of the diode, so every row has the same channels and the rows keep one pitch.
+# The centre row carries the vcasn units and one track more on each side, which
+# keeps it centred.
+set bias_units {
+    N  MIN  {iptat  iptat  vss}
+    A  MA   {na1    iptat  vss}
+    B  MB   {nb1    iptat  vss}
+    E  MNE  {vcasn  vcasn  vss}
+    D  DU   {vss    vss    vss}
+}
+
+set bias_array {
+    DDDDDDDDDDDDDDDDDD
+    DNNNNNABABABNNNNND
+    DNNNNNABANBANNNNND
+    DNNNNNBABNABNNNNND
+    DNNNNNABABABNNNNND
+    DNNNNNABANBANNNNND
+    DNNNNNBABNABNNNNND
+    DNNNNNABABABNNNNND
+    DNNNNNABANBANNNNND
+    DNNNNNBABNABNNNNND
+    DNNNNBAEEEEABNNNND
+    DNNNNNBANBABNNNNND
+    DNNNNNABNABANNNNND
+    DNNNNNBABABANNNNND
+    DNNNNNBANBABNNNNND
+    DNNNNNABNABANNNNND
+    DNNNNNBABABANNNNND
+    DNNNNNBANBABNNNNND
+    DNNNNNABNABANNNNND
+    DNNNNNBABABANNNNND
+    DDDDDDDDDDDDDDDDDD
+}
+
+# Each unit is its own instance, so each draws its own mismatch.
+foreach {letter prefix nets} $bias_units {
+    set unit($letter) [list $prefix $nets]
+    set count($letter) 0
+}
+set bias_rows {}
+foreach line $bias_array {
+    set row ptap
+    foreach letter [split $line ""] {
+        lassign $unit($letter) prefix nets
+        set name ${prefix}_$count($letter)
+        incr count($letter)
+        lappend bias_devices $name nmos 0.5 10 1 $nets
+        lappend row $name
+    }
+    lappend bias_rows $row
+}
+
+lappend bias_rows \
+    {ptap   MXN1 MXN2 MNCC MNC MAS MBS MND MXN3} \
+    {nwell  MXP1 MPAC MPB MPE MPA MPC MPD MPCC MPDC MPEC MXP2}
+
+set bias_ports {vdd vss iptat pd pdb vcasn vbn vcn vcp hold}
+
+# The mirror drains are joined over the two centre columns of the array.
+set bias_straps {na1 -5.74 nb1 5.74}
+
+# ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
 
@@ -372,15 +464,18 @@ proc cap_tabs {x y bbox} {
 # ------------------------------------------------------------------------------
 
 # Left-edge packing of the nets of one channel onto tracks. A net that has a
-# trunk runs to the right edge of the cell.
+# trunk runs to the right edge of the cell, and a strapped net reaches its strap.
 proc pack {terminals trunks} {
-    global rule
+    global rule straps
     set spans {}
     foreach net [lsort -unique [lmap t $terminals {lindex $t 0}]] {
         set xs [lmap t $terminals {
             if {[lindex $t 0] ne $net} continue
             lindex $t 2
         }]
+        if {[dict exists $straps $net]} {
+            lappend xs [dict get $straps $net]
+        }
         set low [tcl::mathfunc::min {*}$xs]
         set high [expr {$net in $trunks ? 1e12 : [tcl::mathfunc::max {*}$xs]}]
         lappend spans [list $net $low $high]
@@ -525,8 +620,11 @@ proc draw_row {row y} {
 # Cells
 # ------------------------------------------------------------------------------
 
-proc draw_cell {name devices rows ports} {
-    global rule cells trunks wires
+# Straps are Metal4 lines over the cell at a given x (um from the rows' centre
+# line) that join the tracks of one net from row to row, for nets whose tracks
+# must stay short.
+proc draw_cell {name devices rows ports {strapped {}}} {
+    global rule cells trunks wires straps
 
     # Device cells
     set cells {}
@@ -549,9 +647,11 @@ proc draw_cell {name devices rows ports} {
         }
         incr index
     }
+    set straps [dict map {net x} $strapped {um $x}]
     set trunks $ports
     dict for {net channels} $sides {
-        if {[llength [lsort -unique $channels]] > 1 && $net ni $trunks} {
+        if {[llength [lsort -unique $channels]] > 1 && $net ni $trunks &&
+            ![dict exists $straps $net]} {
             lappend trunks $net
         }
     }
@@ -593,6 +693,18 @@ proc draw_cell {name devices rows ports} {
         incr x [expr {$width + $rule(trunkspace)}]
     }
 
+    # Straps
+    dict for {net x} $straps {
+        set ys [lsort -unique -integer [lmap wire [dict get $wires $net] {lindex $wire 0}]]
+        foreach track $ys {
+            square via3 $x $track $rule(via)
+            dict lappend wires $net [list $track $x]
+        }
+        set half [expr {$rule(trunk) / 2}]
+        rect m4 [expr {$x - $half}] [expr {[lindex $ys 0] - $rule(via) / 2}] \
+            [expr {$x - $half + $rule(trunk)}] [expr {[lindex $ys end] + $rule(via) / 2}]
+    }
+
     # Tracks, out to the trunk where a net has one
     dict for {net list} $wires {
         foreach track [lsort -unique -integer [lmap wire $list {lindex $wire 0}]] {
@@ -617,4 +729,5 @@ draw_cell vicdac_tia  $tia_devices  $tia_rows  $tia_ports
 draw_cell vicdac_cmfb $cmfb_devices $cmfb_rows $cmfb_ports
 draw_cell vicdac_ls   $ls_devices   $ls_rows   $ls_ports
 draw_cell vicdac_mute $mute_devices $mute_rows $mute_ports
+draw_cell vicdac_bias $bias_devices $bias_rows $bias_ports $bias_straps
 quit -noprompt

@@ -183,16 +183,19 @@ at slow_cold (2.16).
 
 ## 5 Layout
 
-The op-amp, the CMFB, the level shifter and the mute switches are drawn by one
-Magic script, `layout/vicdac_layout.tcl`, from the kit's device generators.
-Each cell is a stack of device rows, each inside its own substrate or nwell
-ring (the CMFB's capacitor row needs none), with a channel of Metal3 tracks
-below and above it. An nwell ring is tied to vdd unless its row names another
-supply, as the level shifter's input inverter does with vddd. Sources and drains drop to
-the channel below on Metal2, gates and resistor tops rise to the channel above,
-and nets that leave a channel run on Metal4 trunks at the right edge, where the
-ports are labelled. The device list and the rows are tables at the top of the
-script.
+The analog cells are drawn by one Magic script, `layout/vicdac_layout.tcl`,
+from the kit's device generators. Each cell is a stack of device rows, each
+inside its own substrate or nwell ring (the CMFB's capacitor row needs none),
+with a channel of Metal3 tracks below and above it. An nwell ring is tied to
+vdd unless its row names another supply, as the level shifter's input inverter
+does with vddd. Sources and drains drop to the channel below on Metal2, gates
+and resistor tops rise to the channel above, and nets that leave a channel run
+on Metal4 trunks at the right edge, where the ports are labelled. The device
+list and the rows are tables at the top of the script. The bias's unit array is
+a table of letters there, one letter a unit, from which the script numbers the
+units into the device list and the rows. The bias's mirror drains (na1, nb1)
+are joined from row to row by Metal4 straps over the centre of the array
+instead of trunks, which keeps their capacitance low.
 
 The matched devices are placed as follows.
 
@@ -221,6 +224,8 @@ both outputs 23.9 um2 of source and drain diffusion. The wiring is not
 mirrored: the tracks run to trunks at the right edge, so those of the outp
 side are longer, and the extraction gives outp 37.2 fF of wiring capacitance
 against 33.6 fF on outn.
+| vicdac_bias | MIN, MA, MB, MNE | one array of 16 x 19 separate 0.5u/10u units, symmetric about its centre, so that the centroids of the 200 MIN, 50 MA, 50 MB and 4 MNE units all lie there, inside a ring of 74 shorted dummy units. MA and MB are interleaved in the six centre columns, five or six of them in every row, with the MNE units in the centre row and MIN around them |
+| vicdac_bias | MPA, MPC, MPD, MPE | side by side in the nwell row, between their cascodes |
 
 The following commands build the GDS files in `build/layout/` (Magic leaves
 EXTBlock out of rppd, so `scripts/gds_extblock.py` adds it), redraw the
@@ -232,6 +237,7 @@ pictures in `doc/` and sign off each cell alone:
     signoff run signoff/cmfb.toml
     signoff run signoff/ls.toml
     signoff run signoff/mute.toml
+    signoff run signoff/bias.toml
 
 Each configuration runs the kit's KLayout DRC, LVS against the xschem netlist,
 capacitance extraction, and one row from `benches/supply.sp`, which runs the
@@ -247,7 +253,8 @@ must refuse it. The results are listed in the following table; the currents
 are from the extracted cells. The op-amp's and the CMFB's come from the CI run
 of commit eb2fd96 in a fresh clone, the level shifter's and the mute
 switches' from `signoff run signoff/ls.toml` and `signoff run
-signoff/mute.toml` on commit eadcf07.
+signoff/mute.toml` on commit eadcf07, and the bias's from `signoff run
+signoff/bias.toml` on commit afbadd2.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Limit |
 |---|---|---|---|---|---|
@@ -258,6 +265,15 @@ signoff/mute.toml` on commit eadcf07.
 
 In the same runs Magic extracted 99.2 fF of wiring capacitance in the level
 shifter and 87.6 fF in the mute cell.
+| vicdac_bias | 220.3 x 245.9 um | clean | match | 55.7 uA | 60 uA |
+
+The bias's extraction in that run gives 2.86 pF of wiring capacitance. Most of
+it lies on iptat (2.35 pF with its coupling), because every row of the array
+carries a Metal3 track of iptat for the gates and one for the diode drains
+across its full width. The mirror drains na1 and nb1 carry 0.20 pF each. In
+that run the bias took 30 s in DRC, 13 s in LVS and 12 s in extraction, and
+`make layout` draws the three cells in 7.5 s, of which the bias takes about
+4 s.
 
 ## 6 Sequencer layout
 
