@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 CELLS      := vicdac_bias vicdac_dac vicdac_tia vicdac_cmfb vicdac_mute vicdac_ls
 NETLISTS   := $(CELLS:%=build/xschem/%.spice)
 
-DRAWN      := vicdac_tia vicdac_cmfb vicdac_ls vicdac_mute
+DRAWN      := vicdac_tia vicdac_cmfb vicdac_ls vicdac_mute vicdac_dac
 LAYOUTS    := $(DRAWN:%=build/layout/%.gds)
 PICTURES   := $(DRAWN:%=doc/%_layout.png)
 MAGIC_RC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -5,7 +5,8 @@
 
 * The channel is wired here as in vicdac_core, with the op-amp, the CMFB, the
 * eight level shifters and the mute switches fed through the bench's own 0 V
-* sources, so each block's current can be read.
+* sources, and the DAC's outputs joined to the summing nodes through two more,
+* so each block's current can be read.
 * The cells that a configuration does not list come from their schematics.
 
 .include ../build/xschem/vicdac_ls.spice
@@ -32,7 +33,7 @@ Xls_mute   vdd_ls vddd_ls 0 mute  mute_h muteb_h vicdac_ls
 
 Xbias  vdd 0 iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
 Xdac   vdd 0 iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
-+      mute_h muteb_h sump sumn vicdac_dac
++      mute_h muteb_h dacp dacn vicdac_dac
 Xtia   vdd_tia 0 sump sumn outp outn outp outn cmfb cm1 cm1 pd_h pdb_h
 +      vbn vcn vcp vicdac_tia
 Xcmfb  vdd_cmfb 0 outp outn vcm_ref cmfb pd_h pdb_h vbn vcn vicdac_cmfb
@@ -43,6 +44,8 @@ Vcmfb  vdd   vdd_cmfb  0
 Vls    vdd   vdd_ls    0
 Vlsd   vddd  vddd_ls   0
 Vmute  vdd   vdd_mute  0
+Vdacp  sump  dacp      0
+Vdacn  sumn  dacn      0
 
 .control
 * Operating point from a 0.5 ns transient, as in noise.sp.
@@ -56,6 +59,7 @@ else
   let i_cmfb_ua = abs(i(vcmfb))*1e6
   let i_ls_pa = (abs(i(vls)) + abs(i(vlsd)))*1e12
   let i_mute_fa = abs(i(vmute))*1e15
-  print i_tia_ua i_cmfb_ua i_ls_pa i_mute_fa
+  let i_dac_ua = (abs(i(vdacp)) + abs(i(vdacn)))*1e6
+  print i_tia_ua i_cmfb_ua i_ls_pa i_mute_fa i_dac_ua
 end
 .endc

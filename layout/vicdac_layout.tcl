@@ -208,6 +208,129 @@ set mute_rows {
 set mute_ports {vdd vss outp outn vcm_ref mute muteb pd pdb}
 
 # ------------------------------------------------------------------------------
+# Devices of vicdac_dac
+# ------------------------------------------------------------------------------
+
+# Unit array, top row first. Each digit is the bit whose unit sink and cascode
+# sit at that place, and D is a shorted dummy. Every bit is point-symmetric
+# about the centre, except that bit 0 and the dummy share the two places
+# nearest it. A ring of dummies is added round the grid.
+set dac_grid {
+    5 4 5 3 5 4 5 2
+    4 5 1 5 3 5 4 5
+    5 3 5 4 5 2 5 4
+    4 5 3 5 0 5 4 5
+    5 4 5 D 5 3 5 4
+    4 5 2 5 4 5 3 5
+    5 4 5 3 5 1 5 4
+    2 5 4 5 3 5 4 5
+}
+
+# Steering pairs and switch drivers. An N switch lists its source first, so
+# the two switches of a bit mirror about their common bit node.
+set dac_devices {
+    MSP5    nmos  1.4   5.6   1  {ioutp    gatep5   bit5}
+    MSN5    nmos  1.4   5.6   1  {bit5     gaten5   ioutn}
+    MSP4    nmos  0.7   5.6   1  {ioutp    gatep4   bit4}
+    MSN4    nmos  0.7   5.6   1  {bit4     gaten4   ioutn}
+    MSP3    nmos  0.35  5.6   1  {ioutp    gatep3   bit3}
+    MSN3    nmos  0.35  5.6   1  {bit3     gaten3   ioutn}
+    MSP2    nmos  0.3   10    1  {ioutp    gatep2   bit2}
+    MSN2    nmos  0.3   10    1  {bit2     gaten2   ioutn}
+    MSP1    nmos  0.3   10    1  {ioutp    gatep1   bit1}
+    MSN1    nmos  0.3   10    1  {bit1     gaten1   ioutn}
+    MSP0    nmos  0.3   10    1  {ioutp    gatep0   bit0}
+    MSN0    nmos  0.3   10    1  {bit0     gaten0   ioutn}
+    MDAP5   pmos  0.5   0.45  1  {gatep5   db5      vdd}
+    MDBP5   pmos  0.5   0.45  1  {gatep5   muteb    vdd}
+    MDCP5   nmos  0.5   0.45  1  {gatep5   db5      stackp5}
+    MDDP5   nmos  0.5   0.45  1  {stackp5  muteb    vss}
+    MDAN5   pmos  0.5   0.45  1  {gaten5   d5       vdd}
+    MDBN5   pmos  0.5   0.45  1  {gaten5   muteb    vdd}
+    MDCN5   nmos  0.5   0.45  1  {gaten5   d5       stackn5}
+    MDDN5   nmos  0.5   0.45  1  {stackn5  muteb    vss}
+    MDAP4   pmos  0.5   0.45  1  {gatep4   db4      vdd}
+    MDBP4   pmos  0.5   0.45  1  {gatep4   muteb    vdd}
+    MDCP4   nmos  0.5   0.45  1  {gatep4   db4      stackp4}
+    MDDP4   nmos  0.5   0.45  1  {stackp4  muteb    vss}
+    MDAN4   pmos  0.5   0.45  1  {gaten4   d4       vdd}
+    MDBN4   pmos  0.5   0.45  1  {gaten4   muteb    vdd}
+    MDCN4   nmos  0.5   0.45  1  {gaten4   d4       stackn4}
+    MDDN4   nmos  0.5   0.45  1  {stackn4  muteb    vss}
+    MDAP3   pmos  0.5   0.45  1  {gatep3   db3      vdd}
+    MDBP3   pmos  0.5   0.45  1  {gatep3   muteb    vdd}
+    MDCP3   nmos  0.5   0.45  1  {gatep3   db3      stackp3}
+    MDDP3   nmos  0.5   0.45  1  {stackp3  muteb    vss}
+    MDAN3   pmos  0.5   0.45  1  {gaten3   d3       vdd}
+    MDBN3   pmos  0.5   0.45  1  {gaten3   muteb    vdd}
+    MDCN3   nmos  0.5   0.45  1  {gaten3   d3       stackn3}
+    MDDN3   nmos  0.5   0.45  1  {stackn3  muteb    vss}
+    MDAP2   pmos  0.5   0.45  1  {gatep2   db2      vdd}
+    MDBP2   pmos  0.5   0.45  1  {gatep2   muteb    vdd}
+    MDCP2   nmos  0.5   0.45  1  {gatep2   db2      stackp2}
+    MDDP2   nmos  0.5   0.45  1  {stackp2  muteb    vss}
+    MDAN2   pmos  0.5   0.45  1  {gaten2   d2       vdd}
+    MDBN2   pmos  0.5   0.45  1  {gaten2   muteb    vdd}
+    MDCN2   nmos  0.5   0.45  1  {gaten2   d2       stackn2}
+    MDDN2   nmos  0.5   0.45  1  {stackn2  muteb    vss}
+    MDAP1   pmos  0.5   0.45  1  {gatep1   db1      vdd}
+    MDBP1   pmos  0.5   0.45  1  {gatep1   muteb    vdd}
+    MDCP1   nmos  0.5   0.45  1  {gatep1   db1      stackp1}
+    MDDP1   nmos  0.5   0.45  1  {stackp1  muteb    vss}
+    MDAN1   pmos  0.5   0.45  1  {gaten1   d1       vdd}
+    MDBN1   pmos  0.5   0.45  1  {gaten1   muteb    vdd}
+    MDCN1   nmos  0.5   0.45  1  {gaten1   d1       stackn1}
+    MDDN1   nmos  0.5   0.45  1  {stackn1  muteb    vss}
+    MDAP0   pmos  0.5   0.45  1  {gatep0   db0      vdd}
+    MDBP0   pmos  0.5   0.45  1  {gatep0   muteb    vdd}
+    MDCP0   nmos  0.5   0.45  1  {gatep0   db0      stackp0}
+    MDDP0   nmos  0.5   0.45  1  {stackp0  muteb    vss}
+    MDAN0   pmos  0.5   0.45  1  {gaten0   d0       vdd}
+    MDBN0   pmos  0.5   0.45  1  {gaten0   muteb    vdd}
+    MDCN0   nmos  0.5   0.45  1  {gaten0   d0       stackn0}
+    MDDN0   nmos  0.5   0.45  1  {stackn0  muteb    vss}
+}
+
+# Drivers below the switches, each bit's P side beside its N side
+set dac_rows [list \
+    [list nwell {*}[concat {*}[lmap bit {5 4 3 2 1 0} {list MDAP$bit MDBP$bit MDAN$bit MDBN$bit}]]] \
+    [list ptap  {*}[concat {*}[lmap bit {5 4 3 2 1 0} {list MDCP$bit MDDP$bit MDCN$bit MDDN$bit}]]] \
+    [list ptap  {*}[concat {*}[lmap bit {5 4 3 2 1 0} {list MSP$bit MSN$bit}]]]]
+
+# Unit array rows, bottom first. Each place holds a cascode with its unit sink
+# to the right, joined in the channel below.
+set grid [lmap line [split [string trim $dac_grid] \n] {string trim $line}]
+set ring [lrepeat [expr {[llength [lindex $grid 0]] + 2}] D]
+set dummies 0
+array unset units
+foreach line [lreverse [list $ring {*}[lmap line $grid {list D {*}$line D}] $ring]] {
+    set row ptap
+    foreach bit $line {
+        if {$bit eq "D"} {
+            incr dummies
+            set cascode MCD$dummies
+            set unit    MUD$dummies
+            lappend dac_devices \
+                $cascode nmos 0.5 1  1 {vss vss vss} \
+                $unit    nmos 0.5 10 1 {vss vss vss}
+        } else {
+            set index [expr {[incr units($bit)] - 1}]
+            set cascode MC${bit}_$index
+            set unit    MU${bit}_$index
+            set node    unit${bit}_$index
+            lappend dac_devices \
+                $cascode nmos 0.5 1  1 [list bit$bit vcasn $node] \
+                $unit    nmos 0.5 10 1 [list $node iptat vss]
+        }
+        lappend row $cascode $unit
+    }
+    lappend dac_rows $row
+}
+
+set dac_ports {vdd vss iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
+               mute muteb ioutp ioutn}
+
+# ------------------------------------------------------------------------------
 # Drawing rules
 # ------------------------------------------------------------------------------
 
@@ -341,8 +464,9 @@ proc cap_tabs {x y bbox} {
 # ------------------------------------------------------------------------------
 
 # Left-edge packing of the nets of one channel onto tracks. A net that has a
-# trunk runs to the right edge of the cell.
-proc pack {terminals trunks} {
+# trunk runs to the right edge of the cell, and a net in starts begins at the
+# place given there.
+proc pack {terminals trunks {starts {}}} {
     global rule
     set spans {}
     foreach net [lsort -unique [lmap t $terminals {lindex $t 0}]] {
@@ -350,7 +474,8 @@ proc pack {terminals trunks} {
             if {[lindex $t 0] ne $net} continue
             lindex $t 2
         }]
-        set low [tcl::mathfunc::min {*}$xs]
+        set low [expr {[dict exists $starts $net] ? [dict get $starts $net] :
+            [tcl::mathfunc::min {*}$xs]}]
         set high [expr {$net in $trunks ? 1e12 : [tcl::mathfunc::max {*}$xs]}]
         lappend spans [list $net $low $high]
     }
@@ -374,9 +499,15 @@ proc pack {terminals trunks} {
 }
 
 # Draws the drops of one channel and records its tracks for the trunks.
-proc wire_channel {terminals tracks side edge} {
+proc wire_channel {terminals tracks side edge {starts {}}} {
     global rule wires
     set sign [expr {$side eq "down" ? -1 : 1}]
+    dict for {net x} $starts {
+        if {[dict exists $tracks $net]} {
+            set track [expr {$edge + $sign * ($rule(offset) + [dict get $tracks $net] * $rule(pitch))}]
+            dict lappend wires $net [list $track $x]
+        }
+    }
     foreach terminal $terminals {
         lassign $terminal net - x y layer
         set track [expr {$edge + $sign * ($rule(offset) + [dict get $tracks $net] * $rule(pitch))}]
@@ -421,7 +552,7 @@ proc ring {tie x1 y1 x2 y2} {
 # Lays out one row and its two channels above the height y; returns the height
 # reached.
 proc draw_row {row y} {
-    global rule cells trunks wires
+    global rule cells trunks wires balanced least
     set tie [lindex $row 0]
     set names [lrange $row 1 end]
 
@@ -461,8 +592,16 @@ proc draw_row {row y} {
             [expr {$left + $rule(ring) / 2}] [expr {-$half + $rule(ring) / 2}] m2]
     }
 
+    # Balanced nets start their tracks together at the row's left end, after
+    # the tie, so that each runs the same length to the trunks.
+    set starts {}
+    foreach net $balanced {
+        dict set starts $net [expr {$left + $rule(ring)}]
+    }
+
     # Channel below, then the row, then the channel above
-    lassign [pack [dict get $terminals down] $trunks] below count
+    lassign [pack [dict get $terminals down] $trunks $starts] below count
+    set count [expr {max($count, [dict get $least down])}]
     set bottom [expr {$y + $rule(clear) + $count * $rule(pitch) + [um 0.5]}]
     set centre [expr {$bottom + $half}]
     foreach {name cellname origin lift bbox} $places {
@@ -479,14 +618,15 @@ proc draw_row {row y} {
     set shifted [lmap t [dict get $terminals down] {
         lset t 3 [expr {[lindex $t 3] + $centre}]
     }]
-    wire_channel $shifted $below down $bottom
+    wire_channel $shifted $below down $bottom $starts
 
-    lassign [pack [dict get $terminals up] $trunks] above count
+    lassign [pack [dict get $terminals up] $trunks $starts] above count
+    set count [expr {max($count, [dict get $least up])}]
     set top [expr {$bottom + $height}]
     set shifted [lmap t [dict get $terminals up] {
         lset t 3 [expr {[lindex $t 3] + $centre}]
     }]
-    wire_channel $shifted $above up $top
+    wire_channel $shifted $above up $top $starts
     return [expr {$top + [um 0.5] + $count * $rule(pitch) + $rule(clear)}]
 }
 
@@ -494,8 +634,14 @@ proc draw_row {row y} {
 # Cells
 # ------------------------------------------------------------------------------
 
-proc draw_cell {name devices rows ports} {
-    global rule cells trunks wires
+# Options: balanced names nets whose tracks must match in length, such as a
+# pair of differential outputs, and tracks the least number of tracks below and
+# above each row, which keeps the rows of an array at one pitch.
+proc draw_cell {name devices rows ports {options {}}} {
+    global rule cells trunks wires balanced least
+    set options [dict merge {balanced {} tracks {down 0 up 0}} $options]
+    set balanced [dict get $options balanced]
+    set least [dict get $options tracks]
 
     # Device cells
     set cells {}
@@ -586,4 +732,6 @@ draw_cell vicdac_tia  $tia_devices  $tia_rows  $tia_ports
 draw_cell vicdac_cmfb $cmfb_devices $cmfb_rows $cmfb_ports
 draw_cell vicdac_ls   $ls_devices   $ls_rows   $ls_ports
 draw_cell vicdac_mute $mute_devices $mute_rows $mute_ports
+draw_cell vicdac_dac  $dac_devices  $dac_rows  $dac_ports \
+    {balanced {ioutp ioutn} tracks {down 6 up 3}}
 quit -noprompt

@@ -4,8 +4,8 @@
 
 * code5..code0, pd and mute are vddd-level inputs. The loop-break pin pairs
 * (outp/fbp, outn/fbn, cm1o/cm1i, cmfbo/cmfbi) are joined by the level above,
-* or opened by the loop bench. The bias and the DAC carry estimated wire loads,
-* each in its own include; the drawn cells carry their extracted wiring instead.
+* or opened by the loop bench. The bias carries estimated wire loads in its own
+* include; the drawn cells carry their extracted wiring instead.
 
 .subckt vicdac_core vdd vss vddd iptat vcm_ref code5 code4 code3 code2 code1
 + code0 pd mute outp outn fbp fbn cm1o cm1i cmfbo cmfbi
@@ -44,6 +44,5 @@ Xmute  vdd vss outp outn vcm_ref mute_h muteb_h pd_h pdb_h vicdac_mute
 * ------------------------------------------------------------------------------
 
 .include wires/vicdac_bias.spice
-.include wires/vicdac_dac.spice
 
 .ends vicdac_core
