@@ -741,3 +741,15 @@ seq.vvp in its run folder, and names it in the deck.
   with gate_to_polycont 0.32 um in place of the kit's 0.22 um, which moves the
   gate contact 0.1 um out, and their source and drain Metal1 is lengthened by
   0.12 um away from the gate.
+
+3.2 DAC unit array
+------------------
+
+- The first drawing of the DAC gave the array row that holds the dummy place
+  one channel track fewer than the other rows, because only three bits have
+  units in it. Each channel is as deep as its tracks, so that row sat 0.7 um
+  closer to the row below it, and it and every row above it were 0.7 um lower
+  than one pitch would place them, which moved each bit's centroid. The rows
+  of the DAC now get at least six tracks below and three above, and all ten
+  array rows, the dummy rows of the ring included, keep a pitch of 11.95 um
+  (GDS of ``make layout`` on commit f0bbc43).

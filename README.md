@@ -183,10 +183,10 @@ at slow_cold (2.16).
 
 ## 5 Layout
 
-The op-amp, the CMFB, the level shifter and the mute switches are drawn by one
-Magic script, `layout/vicdac_layout.tcl`, from the kit's device generators.
-Each cell is a stack of device rows, each inside its own substrate or nwell
-ring (the CMFB's capacitor row needs none), with a channel of Metal3 tracks
+The op-amp, the CMFB, the level shifter, the mute switches and the DAC are
+drawn by one Magic script, `layout/vicdac_layout.tcl`, from the kit's device
+generators. Each cell is a stack of device rows, each inside its own substrate
+or nwell ring (the CMFB's capacitor row needs none), with a channel of Metal3 tracks
 below and above it. An nwell ring is tied to vdd unless its row names another
 supply, as the level shifter's input inverter does with vddd. Sources and drains drop to
 the channel below on Metal2, gates and resistor tops rise to the channel above,
@@ -213,6 +213,9 @@ The matched devices are placed as follows.
 | vicdac_ls | MIP | alone in its own nwell on vddd, apart from the vdd nwell |
 | vicdac_mute | MMP, MMN | at the centre of their rows, MMN as two halves of one 5 um finger each |
 | vicdac_mute | MPP, MPPM, MPN, MPNM and MNP, MNPM, MNN, MNNM | outp side left of the centre, outn side its mirror image on the right |
+| vicdac_dac | MU5..MU0 with MC5..MC0 | 8 x 8 common-centroid grid of places, each a cascode with its own unit sink to its right, ring of shorted dummy places round the grid |
+| vicdac_dac | MSP5..MSP0 and MSN5..MSN0 | one row below the array in bit order from bit 5, the two switches of a bit side by side, mirrored about their bit node |
+| vicdac_dac | MDAP5..MDDN0 | two rows below the switches in the same bit order, each bit's P driver beside its N driver |
 
 No level-shifter device needs a dummy, because each device of a pair has its
 partner's neighbours in mirror image. In the mute cell every switch terminal
@@ -221,6 +224,28 @@ both outputs 23.9 um2 of source and drain diffusion. The wiring is not
 mirrored: the tracks run to trunks at the right edge, so those of the outp
 side are longer, and the extraction gives outp 37.2 fF of wiring capacitance
 against 33.6 fF on outn.
+
+The DAC's unit array follows the grid below, written as a table of bit numbers
+at the top of the script (top row first, D for a dummy). Each bit's places are
+point-symmetric about the centre of the array, so its centroid lies there,
+except for bit 0, which shares the two places nearest the centre with the
+dummy. Every unit and every cascode is its own device. The array rows keep one
+pitch, because every channel of the cell holds at least six tracks below its
+row and three above it.
+
+    5 4 5 3 5 4 5 2
+    4 5 1 5 3 5 4 5
+    5 3 5 4 5 2 5 4
+    4 5 3 5 0 5 4 5
+    5 4 5 D 5 3 5 4
+    4 5 2 5 4 5 3 5
+    5 4 5 3 5 1 5 4
+    2 5 4 5 3 5 4 5
+
+The tracks of ioutp and ioutn start together at the left end of the switch
+row and lie side by side in its channel, with the vss track beside ioutn and
+bit 5's track beside ioutp. The extraction of `signoff run signoff/dac.toml`
+on commit f0bbc43 gives ioutp 35.7 fF and ioutn 34.8 fF of wiring capacitance.
 
 The following commands build the GDS files in `build/layout/` (Magic leaves
 EXTBlock out of rppd, so `scripts/gds_extblock.py` adds it), redraw the
@@ -232,6 +257,7 @@ pictures in `doc/` and sign off each cell alone:
     signoff run signoff/cmfb.toml
     signoff run signoff/ls.toml
     signoff run signoff/mute.toml
+    signoff run signoff/dac.toml
 
 Each configuration runs the kit's KLayout DRC, LVS against the xschem netlist,
 capacitance extraction, and one row from `benches/supply.sp`, which runs the
@@ -240,14 +266,17 @@ code 63. The row holds the cell to its current budget at the typical corner.
 The plan gives the level shifters and the mute switches no current, so their
 rows hold the static current of all eight shifters (vdd and vddd together)
 to 1 nA and the nwell current of the mute switches to 1 pA, both far below
-the channel's 0.5 uA power-down budget.
+the channel's 0.5 uA power-down budget. The DAC's row reads its full-scale
+current at code 63, the sum of both outputs, through 0 V sources between the
+DAC and the op-amp's summing nodes, against the DAC's 13 uA budget.
 The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
 must refuse it. The results are listed in the following table; the currents
 are from the extracted cells. The op-amp's and the CMFB's come from the CI run
 of commit eb2fd96 in a fresh clone, the level shifter's and the mute
 switches' from `signoff run signoff/ls.toml` and `signoff run
-signoff/mute.toml` on commit eadcf07.
+signoff/mute.toml` on commit eadcf07, and the DAC's from `signoff run
+signoff/dac.toml` on commit f0bbc43.
 
 | Cell | Size | DRC | LVS | Supply current at tt | Limit |
 |---|---|---|---|---|---|
@@ -255,9 +284,10 @@ signoff/mute.toml` on commit eadcf07.
 | vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
 | vicdac_ls | 35.8 x 40.7 um | clean | match | 7.44 pA (eight cells) | 1 nA |
 | vicdac_mute | 36.4 x 34.7 um | clean | match | 55.8 fA | 1 pA |
+| vicdac_dac | 178.5 x 187.7 um | clean | match | 12.48 uA (both outputs) | 13 uA |
 
 In the same runs Magic extracted 99.2 fF of wiring capacitance in the level
-shifter and 87.6 fF in the mute cell.
+shifter, 87.6 fF in the mute cell and 2168 fF in the DAC.
 
 ## 6 Sequencer layout
 
