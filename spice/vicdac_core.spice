@@ -4,8 +4,7 @@
 
 * code5..code0, pd and mute are vddd-level inputs. The loop-break pin pairs
 * (outp/fbp, outn/fbn, cm1o/cm1i, cmfbo/cmfbi) are joined by the level above,
-* or opened by the loop bench. The DAC carries estimated wire loads in its own
-* include; the drawn cells carry their extracted wiring instead.
+* or opened by the loop bench.
 
 .subckt vicdac_core vdd vss vddd iptat vcm_ref code5 code4 code3 code2 code1
 + code0 pd mute outp outn fbp fbn cm1o cm1i cmfbo cmfbi
@@ -38,11 +37,5 @@ Xtia   vdd vss sump sumn fbp fbn outp outn cmfbi cm1o cm1i pd_h pdb_h
 Xcmfb  vdd vss outp outn vcm_ref cmfbo pd_h pdb_h vbn vcn vicdac_cmfb
 
 Xmute  vdd vss outp outn vcm_ref mute_h pd_h pdb_h vicdac_mute
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-.include wires/vicdac_dac.spice
 
 .ends vicdac_core
