@@ -305,14 +305,14 @@ set bias_array {
 
 # Each unit is its own instance, so each draws its own mismatch.
 foreach {letter prefix nets} $bias_units {
-    set unit($letter) [list $prefix $nets]
+    set bias_unit($letter) [list $prefix $nets]
     set count($letter) 0
 }
 set bias_rows {}
 foreach line $bias_array {
     set row ptap
     foreach letter [split $line ""] {
-        lassign $unit($letter) prefix nets
+        lassign $bias_unit($letter) prefix nets
         set name ${prefix}_$count($letter)
         incr count($letter)
         lappend bias_devices $name nmos 0.5 10 1 $nets
