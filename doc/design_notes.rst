@@ -190,7 +190,8 @@ corner and far more with ten mismatch samples a corner. The transfer bench
 therefore steps the code in a transient and samples each code near the end of
 its step. The specification asks for a DC sweep, and 2.10 compares the
 staircase with DC operating points at tt. The step was 60 ns until 2.16 found
-the residue of the channel's settling in it; it is now 120 ns.
+the residue of the channel's settling in it; it is now 120 ns. 2.18 records
+the attempts to carry a single DC sweep across the latches.
 
 2.3 Control blocks and bench measures
 -------------------------------------
@@ -713,6 +714,80 @@ channel.log). The deck benches did not fail, because sign-off writes that
 path as a link with a lowercase name in each run folder. Every earlier run
 had lowercase paths. The model bench now makes the same kind of link,
 seq.vvp in its run folder, and names it in the deck.
+
+2.18 Continued DC sweep of the code
+-----------------------------------
+
+The transfer and offset benches were to become one .dc analysis each, in
+which a source swept in codes drives the code pins through B sources and
+every point starts Newton's method from the solution of the point before,
+so that one transient operating point serves the whole sweep. No form of it
+ran through all 64 codes, and both benches are unchanged. The runs below were
+made by hand on one thread at tt, with the extracted op-amp and CMFB, from
+the netlists and the header that ``signoff sim signoff/vicdac.toml transfer
+--corner tt --samples 0`` wrote on commit 79c43c9.
+
+The first point failed inside the .dc itself. ngspice tries Newton's method
+at the first point of a sweep before it falls back to a transient, and the
+transient then starts from Newton's last, diverged iterate instead of 0 V.
+With ``optran 0 0 0 0.5n 2u 0`` it stopped with "timestep too small" at the
+quad's npn13G2 (the signoff sim run above, with the deck changed). A plain
+``op`` before the .dc does not help, because each analysis restarts from the
+devices' junction defaults: the .dc failed at its first point after an
+``op`` had converged. With the node voltages of a transient operating point
+as nodesets, as ``scripts/small_signal.tcl`` sets them, the first points
+converged in a few Newton steps each (17 iterations for three points).
+
+The level-shifter latch is bistable over part of its input range, so a
+driven input does not give it a single DC state. With code0 driven up from
+0 V in steps of 2.3 mV, d0 stayed at 0 V and db0 at 3.3 V up to 0.7195 V on
+the pin, and one step later no Newton solution was found. Steps of 19 mV
+with 2000 iterations a point, or with node damping, stopped at the same
+place. The low state ends there at a fold, and the high state lies 3.3 V
+away.
+
+The fold was removed by a second path through each step: the channel's
+vddd pin is lifted to vdd first, so each input inverter keeps its output
+high, the rising bits' inputs then turn on both pull-downs of their latches
+and the falling bits' inputs go to 0 V, and the rising latches are released
+last, by taking their inputs or vddd back. Every state on that path is a
+single DC solution, but the release is steep. At bit 1 the latch node rose
+from 0.07 to 2.2 V within 19 mV of input. At bit 3 the output buffer rose
+from 0.38 to 2.62 V and the switch driver gaten3 fell from 3.3 V to 2 mV
+within 23 uV of input, which a sweep in steps of 1/65536 code crossed when
+it started from its own transient operating point just before. KLU in place
+of SPARSE stopped after the same iterations. The sweeps listed in the
+following table each stopped where Newton's method found no solution from
+the previous point.
+
+=================================================  =============  ======================
+Path through each step                             Points a code  Stopped at the step
+=================================================  =============  ======================
+Changing bits ramped together                      8 to 512       0 to 1, at the fold
+vddd lifted, rising bits held at vddd, vddd back   8, 16, 64      2 to 3, 5 to 6, 2 to 3
+vddd lifted, rising bits taken up to vdd           16, 64         1 to 2, within 0 to 4
+Same, 25 of 32 points from 0.40 to 0.52 vdd        32             7 to 8
+Same, release in one step                          8              7 to 8
+Same, every stage in one step                      4, 8           5 to 6, 5 to 6
+=================================================  =============  ======================
+
+The same path ran from code 0 to 4 with 128 and 256 points a code. Started
+at code 7 from its own transient operating point, the path with the 25
+points stopped at the release of bit 3 with 1024 points a code too. A .dc
+has one fixed step, so the steps that Newton's method crossed at one code
+failed at another, and a sweep fine enough for every release would take
+longer than the staircase. Letting
+ngspice fall back to a transient at the failed points (20 ns in 0.1 ns
+steps) did not help either: the transient started from the diverged
+iterate, hit a singular matrix at the quad and had not finished after
+300 s.
+
+One figure from these runs bears on the existing benches. A transient
+operating point at code 0 with 2 ns steps over 1 us took 18 to 22 s of CPU
+time (1464 Newton iterations) against 110 s with 0.5 ns steps over 2 us
+(8648), and Vc agreed within 10 nV. It was run at tt alone. Continuing the
+sweep through every release would need a solver with adaptive steps along
+the path, which ngspice's .dc does not have.
 
 3 Layout
 ========
