@@ -782,12 +782,24 @@ steps) did not help either: the transient started from the diverged
 iterate, hit a singular matrix at the quad and had not finished after
 300 s.
 
-One figure from these runs bears on the existing benches. A transient
-operating point at code 0 with 2 ns steps over 1 us took 18 to 22 s of CPU
-time (1464 Newton iterations) against 110 s with 0.5 ns steps over 2 us
-(8648), and Vc agreed within 10 nV. It was run at tt alone. Continuing the
-sweep through every release would need a solver with adaptive steps along
-the path, which ngspice's .dc does not have.
+One result from these runs bears on the existing benches. The transient
+operating point at code 0, with nominal devices, gave the following Vc and
+CPU times with 2 ns steps over 1 us and with the benches' 0.5 ns steps over
+2 us. The headers of slow_cold and fast_hot were written by hand from the tt
+header, with the locked corners' models, supplies and temperatures.
+
+==========  ====================  ====================  ==========
+Corner      2 ns, 1 us            0.5 ns, 2 us          Vc apart
+==========  ====================  ====================  ==========
+tt          -75.610102 mV, 20 s   -75.610101 mV, 111 s  2 nV
+slow_cold   -58.345852 mV, 23 s   -58.345850 mV, 119 s  2 nV
+fast_hot    -90.619805 mV, 21 s   -90.619804 mV, 118 s  1 nV
+==========  ====================  ====================  ==========
+
+Both benches could take the shorter transient at these three corners;
+slow_hot and the mismatch samples were not run. Continuing the sweep through
+every release would need a solver with adaptive steps along the path, which
+ngspice's .dc does not have.
 
 3 Layout
 ========
