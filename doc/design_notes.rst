@@ -796,7 +796,7 @@ slow_cold   -58.345852 mV, 23 s   -58.345850 mV, 119 s  2 nV
 fast_hot    -90.619805 mV, 21 s   -90.619804 mV, 118 s  1 nV
 ==========  ====================  ====================  ==========
 
-Both benches could take the shorter transient at these three corners;
+The offset bench could take the shorter transient at these three corners;
 slow_hot and the mismatch samples were not run. Continuing the sweep through
 every release would need a solver with adaptive steps along the path, which
 ngspice's .dc does not have.
