@@ -850,7 +850,7 @@ ngspice's .dc does not have.
   sit in the six centre columns, and na1 and nb1 are joined from row to row by
   Metal4 straps over those columns, so their tracks are short. Each net then
   carries 0.20 pF, and the same command gives 118.5 mV.
-3.2 DAC unit array
+3.3 DAC unit array
 ------------------
 
 - The first drawing of the DAC gave the array row that holds the dummy place

@@ -41,7 +41,7 @@ set tia_devices {
     MRN    nmos  10     2     1  {r1     vbn    vss}
     MSA    nmos  15.5   2     2  {outn   vcmfb  sna}
     MSB    nmos  15.5   2     2  {outp   vcmfb  snb}
-    MEN    nmos  0.3    8     1  {enw    vcmfb  vss}
+    MEN    nmos  0.5    2     1  {enw    vcmfb  vss}
     MXNA   nmos  4      0.5   1  {o1a    enb    vref1}
     MXNB   nmos  4      0.5   1  {o1b    enb    vref1}
     MFA    pmos  38     2     4  {fa     cm1i   vdd}
@@ -60,16 +60,8 @@ set tia_devices {
     MI1N   nmos  0.5    0.45  1  {en     enw    vss}
     MI2N   nmos  1      0.45  1  {enb    en     vss}
     MEK    nmos  0.3    16    1  {enw    vbn    vss}
-    MNZN1  nmos  1      0.45  1  {zon    enb    zmid}
-    MNZN2  nmos  1      0.45  1  {zmid   pdb    vss}
-    MZIN   nmos  0.5    0.45  1  {zoff   zon    vss}
     MI1P   pmos  1      0.45  1  {en     enw    vdd}
     MI2P   pmos  2      0.45  1  {enb    en     vdd}
-    MNZP1  pmos  1      0.45  1  {zon    enb    vdd}
-    MNZP2  pmos  1      0.45  1  {zon    pdb    vdd}
-    MZIP   pmos  1      0.45  1  {zoff   zon    vdd}
-    MZA    pmos  8      0.45  1  {outn   zoff   zra}
-    MZB    pmos  8      0.45  1  {outp   zoff   zrb}
     RTG1   rppd  0.5    40    1  {vcn    rtg1}
     RTG2   rppd  0.5    40    1  {rtg2   rtg1}
     RTG3   rppd  0.5    40    1  {rtg2   rtg3}
@@ -78,8 +70,8 @@ set tia_devices {
     CCB    cmim  48     48    1  {o1b    zb}
     CFP    cmim  34     34    1  {fbp    sump}
     CFN    cmim  34     34    1  {fbn    sumn}
-    RZA    rppd  1      24    1  {za     zra}
-    RZB    rppd  1      24    1  {zb     zrb}
+    RZA    rppd  1      24    1  {za     outn}
+    RZB    rppd  1      24    1  {zb     outp}
     DR1    rppd  1      2.35  1  {vss    vss}
     DR2    rppd  1      2.35  1  {vss    vss}
     RFP1   rppd  1      2.35  1  {sump   rfp1}
@@ -111,9 +103,9 @@ set tia_rows {
     {ptap   MDXA MDRA DQ3 M1B_2 M1A_2 DQ4 MDRB MDXB}
     {ptap   MDTA DQ1 M1A_1 M1B_1 DQ2 MDTB}
     {ptap   MTC MNCA MNA MNB MNCB MXNA MSA MSB MXNB MRC MRN MEN MT}
-    {ptap   MEK MI1N MI2N MTSA MNZN1 MNZN2 MZIN MTSB}
+    {ptap   MEK MI1N MI2N MTSA MTSB}
     {nwell  MOA MXSA MDIO MXE MFCA MFA MFB MFCB MREP MXSB MOB}
-    {nwell  MI1P MI2P MZA MNZP1 MNZP2 MZIP MZB}
+    {nwell  MI1P MI2P}
     {sub    RTG1 RTG2 RZA CCA CCB RZB RTG3 RTG4}
 }
 

@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 5560 340 0 0 {name=l102 sig_type=std_logic lab=za}
 T {3.4 pF for 60 degrees at fast_hot, extracted} 5690 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 5560 420 0 0 {name=RZA w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5560 390 0 0 {name=l103 sig_type=std_logic lab=za}
-C {devices/lab_pin.sym} 5560 450 0 0 {name=l104 sig_type=std_logic lab=zra}
+C {devices/lab_pin.sym} 5560 450 0 0 {name=l104 sig_type=std_logic lab=outn}
 T {6.3 kohm moves the zero into the left half plane} 5690 410 0 0 0.25 0.25 {}
 T {Second stage, side b} 6600 -130 0 0 0.4 0.4 {}
 L 4 6600 -100 7060 -100 {}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 6660 340 0 0 {name=l118 sig_type=std_logic lab=zb}
 T {3.4 pF for 60 degrees at fast_hot, extracted} 6790 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 6660 420 0 0 {name=RZB w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 6660 390 0 0 {name=l119 sig_type=std_logic lab=zb}
-C {devices/lab_pin.sym} 6660 450 0 0 {name=l120 sig_type=std_logic lab=zrb}
+C {devices/lab_pin.sym} 6660 450 0 0 {name=l120 sig_type=std_logic lab=outp}
 T {6.3 kohm moves the zero into the left half plane} 6790 410 0 0 0.25 0.25 {}
 T {Power-down and wake-up} 7700 -130 0 0 0.4 0.4 {}
 L 4 7700 -100 8160 -100 {}
@@ -234,7 +234,7 @@ C {devices/lab_pin.sym} 7740 -20 0 0 {name=l122 sig_type=std_logic lab=pdb}
 C {devices/lab_pin.sym} 7780 10 0 1 {name=l123 sig_type=std_logic lab=enw}
 C {devices/lab_pin.sym} 7780 -20 0 1 {name=l124 sig_type=std_logic lab=vdd}
 T {holds enw high in power-down} 7890 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7760 90 0 0 {name=MEN l=8u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7760 90 0 0 {name=MEN l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 7780 60 0 1 {name=l125 sig_type=std_logic lab=enw}
 C {devices/lab_pin.sym} 7740 90 0 0 {name=l126 sig_type=std_logic lab=vcmfb}
 C {devices/lab_pin.sym} 7780 120 0 1 {name=l127 sig_type=std_logic lab=vss}
@@ -374,56 +374,6 @@ C {devices/lab_pin.sym} 11040 530 0 0 {name=l202 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 11080 560 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 11080 530 0 1 {name=l204 sig_type=std_logic lab=vss}
 T {as MI2P} 11190 520 0 0 0.25 0.25 {}
-T {Miller branch switches} 12100 -130 0 0 0.4 0.4 {}
-L 4 12100 -100 12560 -100 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 12160 -20 0 0 {name=MZA l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 -50 0 1 {name=l205 sig_type=std_logic lab=zra}
-C {devices/lab_pin.sym} 12140 -20 0 0 {name=l206 sig_type=std_logic lab=zoff}
-C {devices/lab_pin.sym} 12180 10 0 1 {name=l207 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 12180 -20 0 1 {name=l208 sig_type=std_logic lab=vdd}
-T {opens RZA during the start-up, 0.4 kohm on} 12290 -30 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 12160 90 0 0 {name=MZB l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 60 0 1 {name=l209 sig_type=std_logic lab=zrb}
-C {devices/lab_pin.sym} 12140 90 0 0 {name=l210 sig_type=std_logic lab=zoff}
-C {devices/lab_pin.sym} 12180 120 0 1 {name=l211 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 12180 90 0 1 {name=l212 sig_type=std_logic lab=vdd}
-T {as MZA} 12290 80 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 12160 200 0 0 {name=MNZP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 170 0 1 {name=l213 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 12140 200 0 0 {name=l214 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 12180 230 0 1 {name=l215 sig_type=std_logic lab=zon}
-C {devices/lab_pin.sym} 12180 200 0 1 {name=l216 sig_type=std_logic lab=vdd}
-T {zon = NAND(enb, pdb)} 12290 190 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 12160 310 0 0 {name=MNZP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 280 0 1 {name=l217 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 12140 310 0 0 {name=l218 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 12180 340 0 1 {name=l219 sig_type=std_logic lab=zon}
-C {devices/lab_pin.sym} 12180 310 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {as MNZP1} 12290 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 12160 420 0 0 {name=MNZN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 390 0 1 {name=l221 sig_type=std_logic lab=zon}
-C {devices/lab_pin.sym} 12140 420 0 0 {name=l222 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 12180 450 0 1 {name=l223 sig_type=std_logic lab=zmid}
-C {devices/lab_pin.sym} 12180 420 0 1 {name=l224 sig_type=std_logic lab=vss}
-T {as MNZP1} 12290 410 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 12160 530 0 0 {name=MNZN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 500 0 1 {name=l225 sig_type=std_logic lab=zmid}
-C {devices/lab_pin.sym} 12140 530 0 0 {name=l226 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 12180 560 0 1 {name=l227 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 12180 530 0 1 {name=l228 sig_type=std_logic lab=vss}
-T {as MNZP1} 12290 520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 12160 640 0 0 {name=MZIP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 610 0 1 {name=l229 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 12140 640 0 0 {name=l230 sig_type=std_logic lab=zon}
-C {devices/lab_pin.sym} 12180 670 0 1 {name=l231 sig_type=std_logic lab=zoff}
-C {devices/lab_pin.sym} 12180 640 0 1 {name=l232 sig_type=std_logic lab=vdd}
-T {zoff low in power-down and once running} 12290 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 12160 750 0 0 {name=MZIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 12180 720 0 1 {name=l233 sig_type=std_logic lab=zoff}
-C {devices/lab_pin.sym} 12140 750 0 0 {name=l234 sig_type=std_logic lab=zon}
-C {devices/lab_pin.sym} 12180 780 0 1 {name=l235 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 12180 750 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {as MZIP} 12290 740 0 0 0.25 0.25 {}
 T {Tail cascode gate} 13200 -130 0 0 0.4 0.4 {}
 L 4 13200 -100 13660 -100 {}
 C {sg13g2_pr/rppd.sym} 13260 -20 0 0 {name=RTG1 w=0.5u l=40u model=rppd body=vss spiceprefix=X b=0 m=1}
