@@ -31,11 +31,11 @@ Xls_code0  vdd_ls vddd_ls 0 code0 d0     db0     vicdac_ls
 Xls_pd     vdd_ls vddd_ls 0 pd    pd_h   pdb_h   vicdac_ls
 Xls_mute   vdd_ls vddd_ls 0 mute  mute_h muteb_h vicdac_ls
 
-Xbias  vdd_bias 0 iptat pd_h pdb_h vcasn vbn vcn vcp hold vicdac_bias
+Xbias  vdd_bias 0 iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
 Xdac   vdd 0 iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 +      mute_h muteb_h dacp dacn vicdac_dac
 Xtia   vdd_tia 0 sump sumn outp outn outp outn cmfb cm1 cm1 pd_h pdb_h
-+      vbn vcn vcp hold vicdac_tia
++      vbn vcn vcp vicdac_tia
 Xcmfb  vdd_cmfb 0 outp outn vcm_ref cmfb pd_h pdb_h vbn vcn vicdac_cmfb
 Xmute  vdd_mute 0 outp outn vcm_ref mute_h pd_h pdb_h vicdac_mute
 

@@ -801,6 +801,150 @@ slow_hot and the mismatch samples were not run. Continuing the sweep through
 every release would need a solver with adaptive steps along the path, which
 ngspice's .dc does not have.
 
+2.19 Wake-up charge into vcm_ref
+--------------------------------
+
+Every wake-up moved the bench's vcm_ref (2.0 V through 1 kohm, 10 pF) by 79 mV
+at tt and 104 mV at fast_hot, and the output common mode by 113 and 138 mV
+(``signoff sim signoff/vicdac.toml function`` on commit 79c43c9, op-amp and
+CMFB extracted). A scratch deck of the core alone (pd released at 300 ns, mute
+at 700 ns, code 63 then 10 at 1.2 us, inner nodes saved) reproduced the
+figures in 1.6 us of simulated time and was used for every run below, by hand
+on netlists edited between runs. With the schematic netlists it gave 95 mV at
+tt and 128 mV at fast_hot. The inner nodes showed these causes, in order of
+time after pd release:
+
+- o1a and o1b were tied to the parked outputs until the drivers were released,
+  and the folding sinks, which come up with vbn, pulled them and the outputs
+  down before the folding sources were on (about -50 mV on vcm_ref).
+- The input pair's tail pulled its common source and the folding nodes down
+  before the folding sources were on, the 576 um2 pair entered triode, and its
+  gate capacitance dragged the summing nodes by up to 0.2 V, and through Rf and
+  Cf the parked outputs.
+- The drivers came on with vbn through a slow ramp of enb, some 50 ns before
+  vcmfb brought the sinks up, and pushed 50 to 75 uA into the park (+73 to
+  +93 mV).
+- The DAC's current (12.6 uA at 27 C) flowed from the parked outputs through
+  Rf from the moment vcasn rose until the output stage ran.
+- o1's movement reached the parked outputs through the Miller capacitors.
+
+The runs, each a change on top of the one before, gave the following shifts of
+vcm_ref (mV; schematic netlists unless marked).
+
+=============================================================  ======  ========  =========
+Change                                                         tt      fast_hot  slow_cold
+=============================================================  ======  ========  =========
+none                                                           95      128
+enable from vcmfb, sink switches, drivers and sinks together   87
+and o1 released at pd release                                  80
+and o1 held on vref1 until the enable, sharp enable            66      93
+and Miller branches opened until the enable (NMOS switch)      57      66
+and a weaker enable device (later enable)                      48      54
+and an rppd of 100 kohm on the tail cascode's gate             26      34
+and no clamp of cm1o in power-down                             21      31
+and the park released 15 ns after the DAC's unmute             21      31        oscillates
+and vcasn held until the enable                                19      15
+and a PMOS Miller switch                                       21      18        11
+and slow opening of the park and mute switches                 21      21        11
+same, every cell extracted, enable device 0.5u/2u              50      68        30
+Miller branches closed throughout, every cell extracted        44      63        27
+=============================================================  ======  ========  =========
+
+- The NMOS switch in series with Rz had 1 V of gate drive at 3.0 V and -40 C,
+  so its resistance moved the nulling zero and the differential loop
+  oscillated after unmute at slow_cold. A PMOS switch cured it.
+- Releasing o1 at pd release while the Miller branch was open left the
+  first-stage loop without its compensation, and o1 swung from 1.7 to 3.1 V
+  at fast_hot. o1 stays on vref1 until the enable.
+- With every cell extracted, enw discharged over 500 ns through the weak
+  enable device (0.3u/8u), because its wiring is far larger than the
+  schematic's, and o1 rang on vref1 with the Miller branch open. A 0.5u/2u
+  device cured the first; the Miller branch switches were then dropped, since
+  the extracted runs with them were worse than without.
+- Holding vcasn at vss until the enable (a pin of the bias driven by the
+  op-amp) kept the DAC's current off the park, but with every cell extracted
+  vcasn then settled 298.5 ns after pd release at slow_cold, against the bias
+  start-up row's 300 ns, and the start-up bench read 292 to 299 ns at the four
+  corners. vcasn is again cut by pd alone.
+- The supply bench of the mute cell found the awake channel with its output
+  stage off (enw high, vcmfb 0.43 V, output common mode 1.42 V), a second
+  operating point of the enable. A weak device gated by vbn now keeps enw low
+  whenever the bias is up (2.22).
+
+The remaining shift comes from the o1 movement through the Miller capacitors
+while o1 follows vref1 to its working level, and from the output stage's
+imbalance at the enable. The project row vref_shift (at most 10 mV) stays in
+signoff/pending with these attempts.
+
+2.20 CMFB loop margin
+---------------------
+
+The CMFB loop had 50.7 degrees at fast_hot with the op-amp and the CMFB
+extracted (CI run of commit 79c43c9), from two slow mirror nodes: c1 (MP1 and
+MP3, 6u/4u) and vcmfb (MN and 62 um2 of sink gates). Scratch runs of the loop
+bench at fast_hot on the extracted cells gave the following margins
+(differential, CMFB, first stage, in degrees).
+
+==========================================================  ==================
+Change                                                      fast_hot
+==========================================================  ==================
+none                                                        59.8, 50.7, 68.7
+MP1 to MP3 at 3u/1u                                         59.9, 75.3, 75.6
+and MN 0.8u/1u, sinks 7.75u/1u                              60.1, 96.8, 80.1
+and Cf at 38 um squares                                     62.7, 96.2, 80.0
+and Cc at 48 um squares in place of Cf                      65.3, 95.5, 86.4
+==========================================================  ==================
+
+The sinks and MN at L = 1 um gave an output common mode 41 mV above 2.0 V at
+slow_cold, because the channel-length modulation of the sinks at 2 V no
+longer matched MN at 1 V (1.6), and the loop bench refused the point. They are
+back at L = 2 um. MP1 to MP3 at 3u/1u with Cc at 48 um squares (3.4 pF) gave
+70.6, 77.8, 89.2 at tt, 73.9, 80.0, 95.3 at slow_cold, 73.7, 73.6, 93.9 at
+slow_hot and 64.7, 76.5, 82.4 at fast_hot (``signoff sim signoff/vicdac.toml
+loop`` on commit 610420f, op-amp and CMFB extracted). The CMFB current is
+unchanged (18.7 uA at tt).
+
+2.21 Wrong-way step of Vc
+-------------------------
+
+Vc first moved against its step by 8.4 LSB at unmute and 9.0 LSB at the code
+step from 63 to 10 at tt (scratch deck of 2.19, op-amp and CMFB extracted),
+and by 9.8 and 10.5 LSB at fast_hot. The excursion was taken to be the
+switches' channel charge. Three runs showed otherwise:
+
+- Cross-coupled dummy switches on each summing node, driven by the other
+  side's gate signal, at the switch's size and at half of it, gave 8.5 and
+  8.2 LSB, and 8.3 and 8.1 LSB.
+- Switch drivers ten times slower (L = 5 um) gave 8.0 and 8.9 LSB.
+- The summing nodes, saved at 1 ns, moved by 27 and -19 mV within 8 ns of the
+  code step, while o1 only began to move after 5 ns. The switch gates and bit
+  nodes settled within 2 ns.
+
+The DAC's current step charges the summing nodes before the op-amp responds,
+and the outputs follow them through Cf and Rf. In the closed loop this is a
+pair of zeros of the feedback network at the square root of gm_out gm1 / (Cc
+Cf), about 30 MHz with Rf, against a crossover of 15 MHz. Cf at 38 um squares
+raised the excursion to 9.5 LSB, and an rppd of 3 or 6 kohm in series with Cf
+lowered it to 7.6 and 6.8 LSB at the cost of 4 and 7 degrees of the
+differential loop's margin (schematic, fast_hot). At unmute the excursion is
+avoided by the order of 2.19: the DAC leaves mute 15 to 30 ns before the park
+opens, which gave 0.37 LSB at tt and 0.46 LSB at fast_hot on the schematic.
+The code step keeps its excursion, so the project row kick (at most 1 LSB)
+stays in signoff/pending.
+
+2.22 Operating point with the output stage off
+----------------------------------------------
+
+With enw pulled down only by the device gated by vcmfb, the awake channel had
+a second operating point: enw high, the output stage off, the outputs pulled
+down through Rf by the DAC and the quad's base current, vcmfb below the
+device's threshold. The supply bench of the mute cell landed on it (output
+common mode 1.42 V, ``signoff run signoff/mute.toml`` on commit 2c998ac), and
+the function bench on the same commit lost its output after the first unmute
+at every corner (error 98 to 101 %). A 0.3u/16u device gated by vbn now keeps
+enw low whenever the bias is up. It takes about 1 us alone, so the device
+gated by vcmfb still sets the start.
+
 3 Layout
 ========
 

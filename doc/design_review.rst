@@ -293,3 +293,162 @@ datasheet's curves were built, each from a run that contradicted another.
      - transfer bench at every corner with mismatch samples (inl,
        transfer_tt, inl_tt, full_scale_temp), CI run of commit eb2fd96:
        0.207 LSB worst over 40 samples
+
+5 Review of the channel with its start-up charge
+================================================
+
+The channel signed off on commit 79c43c9 was reviewed from its netlists and
+the waveforms of that CI run, with further cases run on it. The rows below
+give each finding, the fix and the run that covers it. The change of the
+start-up order is written down in doc/plan_changes.rst (change 3) and was
+reviewed there (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Every wake-up pushed charge into vcm_ref, which the I and Q channels
+       and the elements of an array share: the bench's vcm_ref moved by
+       79 mV at tt and 104 mV at fast_hot, and the output common mode by up
+       to 138 mV, because o1 was tied to the parked outputs, the input
+       pair's tail collapsed before the folding sources came up, the drivers
+       came on before the sinks, and the DAC's current flowed from the park
+       before the output stage ran.
+     - High
+     - Plan change 3: the output stage starts as a whole once vcmfb is up,
+       o1 is held on vref1 until then, the tail cascode's gate rises through
+       an RC, and the park opens after the DAC leaves mute (design notes
+       2.19).
+     - function bench at every corner: project rows vref_shift (at most
+       10 mV) and vcm_excursion (now at most 50 mV); both stand in
+       signoff/pending with their attempts
+   * - W2
+     - The CMFB loop had 50.7 degrees at fast_hot and 50.5 degrees at the
+       crossed corner ss_bcs_hot, from two slow mirror nodes (c1 and
+       vcmfb); the plan budgets 60 degrees on every loop.
+     - Medium
+     - CMFB loads MP1 to MP3 at 3u/1u and the Miller capacitors at 48 um
+       squares (design notes 2.20), within the CMFB's 20 uA.
+     - loop bench at every corner: project row loop_budget (at least 60
+       degrees)
+   * - W3
+     - Vc first moved the wrong way by 7 to 10 LSB at unmute and 9 to 11 LSB
+       at the code step from 63 to 10, which delays settling and made the
+       transfer staircase need 120 ns steps.
+     - Medium
+     - The park opens 15 to 30 ns after the DAC leaves mute, so the unmute's
+       step lands on parked outputs. The code step's excursion comes from
+       the feedback network's zeros, not from the switches' charge (design
+       notes 2.21), and is not repaired.
+     - function bench: project rows kick (at most 1 LSB, in
+       signoff/pending for the code step) and code_step (at most 150 ns)
+   * - W4
+     - cm_operating_points stood with five DC attempts.
+     - Low
+     - A sixth attempt by a slow transient ramp of each broken loop's
+       forced input (design notes 2.6).
+     - signoff/pending, cm_operating_points
+
+6 Review of plan change 3
+=========================
+
+Change 3 of doc/plan_changes.rst, as first written (with switches that
+opened the Miller branches during the start-up), was reviewed against the
+specification by a reviewer who had no part in it, by reading and hand
+calculation only. The findings and what was done with each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Closing the Miller branches at the start moves each capacitor's inner
+       plate from vref1's power-down level to its working level and draws
+       2 Cc times that step from vcm_ref; 0.1 V gives 0.58 pC.
+     - High
+     - The Miller branch switches were dropped; extracted runs with them
+       were worse than without (design notes 2.19). The same charge still
+       flows while o1 follows vref1 with the branches closed.
+     - vref_shift, in signoff/pending
+   * - Q2
+     - The kick row includes the code step, which the change leaves at 9 to
+       11 LSB.
+     - High
+     - No change to the row, which holds the channel to its step. The cause
+       is recorded (design notes 2.21).
+     - kick, in signoff/pending
+   * - Q3
+     - The park still supplies the output stage's imbalance and the CMFB's
+       offset through the hold, and at power-down entry the DAC can outlast
+       the output stage.
+     - Medium
+     - No change; the function bench's vcm_ref row includes the power-down
+       entries of the run.
+     - vref_shift at every corner
+   * - Q4
+     - The start watches vcmfb, which a short power-down might not reset, and
+       a stage whose vcmfb never trips would never start.
+     - Medium
+     - vcmfb stays clamped to vss in power-down, and a weak device gated by
+       vbn keeps enw low whenever the bias is up.
+     - function bench (150 ns power-down) at every corner
+   * - Q5
+     - With enw held only by the device gated by vcmfb, the awake channel has
+       a second operating point with the output stage off.
+     - Medium
+     - The weak device gated by vbn (design notes 2.22); the supply bench
+       had landed on that point.
+     - common-mode guard of every DC bench; supply bench of each cell
+   * - Q6
+     - The drivers' and the sinks' switches take their gates one inverter
+       apart.
+     - Low
+     - No change; the skew is one small inverter's delay.
+     - vref_shift
+   * - Q7
+     - While the DAC is unmuted and the outputs still parked, the first
+       stage is driven out of its linear range and overshoots at release.
+     - Medium
+     - No change; the function checkpoints and the wake-up row hold the
+       settling.
+     - function and wakeup benches at every corner
+   * - Q8
+     - Holding o1 on vref1 opens the first-stage loop through the hold.
+     - Low
+     - Kept: a free o1 rang with the branches open, and with them closed its
+       movement reaches the outputs.
+     - vref_shift
+   * - Q9
+     - cm1o's power-down level is set by leakage, not by a threshold.
+     - Low
+     - The plan's text was corrected.
+     - startup bench at every corner
+   * - Q10
+     - A count below about 13 releases the outputs before the stage runs.
+     - Low
+     - No change: a count of at least 30 is an operating condition of the
+       pin table (P1).
+     - wakeup at count 30
+   * - Q11
+     - The model has no term for the park's release delay, and ready leads
+       the release.
+     - Low
+     - No change to the model; its wake-up row measures the difference.
+     - model_wakeup at every corner
+   * - Q12
+     - The output common-mode row changed its limit.
+     - Low
+     - It is a project row, tightened from 150 to 50 mV; no locked limit
+       changed.
+     - vcm_excursion

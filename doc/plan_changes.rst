@@ -139,27 +139,23 @@ inner nodes saved found five causes, in order of time after pd is released:
 3.2 Change
 ----------
 
-The op-amp's output stage starts as a whole, once its bias and its two
-common-mode loops have settled against the parked outputs, and nothing that
-moves before then is coupled into the outputs.
+The op-amp's output stage starts as a whole, once its bias and the CMFB are up
+against the parked outputs.
 
-- Sinks MSA and MSB get series switches, and a node enw, clamped to vdd in
-  power-down and pulled down by a weak device gated by vcmfb, drives the
-  drivers' source switches and the sinks' switches together through two
-  inverters, so the output stage turns on in one edge once the CMFB is up.
+- Sinks MSA and MSB get series switches. A node enw, clamped to vdd in
+  power-down, is pulled down by a device gated by vcmfb once the CMFB is up,
+  and drives the drivers' source switches and the sinks' switches together
+  through two inverters, so the output stage turns on in one edge. A weak
+  device gated by vbn keeps enw low whenever the bias is up, so the awake
+  channel has no operating point with its output stage off, and the stage
+  starts even if vcmfb never reaches the first device's threshold.
 - Until then o1a and o1b are held on vref1, the first-stage replica that sets
-  their working level, in place of the outputs, and each Miller branch is
-  opened by a PMOS switch in series with Rz, closed in power-down and once the
-  output stage runs. o1 can then move during the start-up without reaching
-  the outputs, and at the release the Miller capacitors carry only the
-  difference between vref1 and its power-down value.
+  their working level, in place of the outputs, so the first stage's
+  start-up current no longer flows into the parked outputs.
 - The input pair's tail cascode takes its gate through an rppd of about
   100 kohm, so the tail current rises after the folding sources, and cm1o is no
-  longer clamped to vdd in power-down, where its diode holds it a threshold
-  below vdd.
-- The bias block holds vcasn at vss until the output stage runs (a new pin
-  hold of vicdac_bias, driven by the op-amp), so the DAC's current starts with
-  the output stage.
+  longer clamped to vdd in power-down. Its level there is then set by leakage,
+  a little below vdd.
 - vicdac_mute releases its short and its parking switches 15 to 30 ns after
   mute falls, through a slow inverter inside the cell, and opens them over
   about 10 ns, while it closes them at once when mute rises. The DAC leaves
@@ -184,8 +180,7 @@ code step (function.kick_lsb, at most 1 LSB at the run's temperature) and the
 settling of the code step from 63 to 10 into 0.8 mV (function.t_step_ns, at
 most 150 ns). The crossed configuration adds the function bench and the
 crossing of ff MOS with bcs passives at 3.6 V and -40 C. The loop bench judges
-every loop at 60 degrees (project row), the plan's budget. The Miller branch
-switches add about 0.4 kohm to Rz, which the loop row covers.
+every loop at 60 degrees (project row), the plan's budget.
 
 The wrong-way step of Vc at a code step (9 to 11 LSB from 63 to 10) is not
 changed by this plan. It comes from the feedback network, whose admittance

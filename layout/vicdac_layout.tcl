@@ -109,7 +109,7 @@ set tia_rows {
     {sub    RTG1 RTG2 RZA CCA CCB RZB RTG3 RTG4}
 }
 
-set tia_ports {vdd vss sump sumn fbp fbn outp outn vcmfb cm1o cm1i pd pdb vbn vcn vcp enb}
+set tia_ports {vdd vss sump sumn fbp fbn outp outn vcmfb cm1o cm1i pd pdb vbn vcn vcp}
 
 # ------------------------------------------------------------------------------
 # Devices of vicdac_cmfb
@@ -242,7 +242,7 @@ set bias_devices {
     MND    nmos  1      2     1  {vcn    vcn    vss}
     MXN1   nmos  2      0.5   1  {vbn    pd     vss}
     MXN2   nmos  2      0.5   1  {vcn    pd     vss}
-    MXN3   nmos  2      0.5   1  {vcasn  hold   vss}
+    MXN3   nmos  2      0.5   1  {vcasn  pd     vss}
     MPA    pmos  10     2     1  {pa1    vbp    vdd}
     MPAC   pmos  5      0.5   1  {vbp    vcp    pa1}
     MPB    pmos  2      2     1  {vcp    vcp    vdd}
@@ -317,7 +317,7 @@ lappend bias_rows \
     {ptap   MXN1 MXN2 MNCC MNC MAS MBS MND MXN3} \
     {nwell  MXP1 MPAC MPB MPE MPA MPC MPD MPCC MPDC MPEC MXP2}
 
-set bias_ports {vdd vss iptat pd pdb vcasn vbn vcn vcp hold}
+set bias_ports {vdd vss iptat pd pdb vcasn vbn vcn vcp}
 
 # The mirror drains are joined over the two centre columns of the array.
 set bias_straps {na1 -5.74 nb1 5.74}

@@ -26,13 +26,13 @@ Xls_mute   vdd vddd vss mute  mute_h  muteb_h  vicdac_ls
 * Analog blocks
 * ------------------------------------------------------------------------------
 
-Xbias  vdd vss iptat pd_h pdb_h vcasn vbn vcn vcp hold vicdac_bias
+Xbias  vdd vss iptat pd_h pdb_h vcasn vbn vcn vcp vicdac_bias
 
 Xdac   vdd vss iptat vcasn d5 d4 d3 d2 d1 d0 db5 db4 db3 db2 db1 db0
 +      mute_h muteb_h sump sumn vicdac_dac
 
 Xtia   vdd vss sump sumn fbp fbn outp outn cmfbi cm1o cm1i pd_h pdb_h
-+      vbn vcn vcp hold vicdac_tia
++      vbn vcn vcp vicdac_tia
 
 Xcmfb  vdd vss outp outn vcm_ref cmfbo pd_h pdb_h vbn vcn vicdac_cmfb
 

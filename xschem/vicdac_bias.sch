@@ -166,8 +166,7 @@ C {devices/lab_pin.sym} 4480 310 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {clamp} 4590 300 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4460 420 0 0 {name=MXN3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4480 390 0 1 {name=l89 sig_type=std_logic lab=vcasn}
-C {devices/lab_pin.sym} 4440 420 0 0 {name=l90 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 4440 420 0 0 {name=l90 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 4480 450 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4480 420 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {clamp, also cuts the DAC units} 4590 410 0 0 0.25 0.25 {}
-C {devices/ipin.sym} -660 400 0 0 {name=p10 lab=hold}

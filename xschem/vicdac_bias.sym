@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 100 0 100 220 {}
-L 4 100 220 -100 220 {}
-L 4 -100 220 -100 0 {}
+L 4 100 0 100 200 {}
+L 4 100 200 -100 200 {}
+L 4 -100 200 -100 0 {}
 L 7 -120 20 -100 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=vdd dir=inout}
 T {vdd} -95 14 0 0 0.2 0.2 {}
@@ -38,8 +38,5 @@ T {vcn} -95 154 0 0 0.2 0.2 {}
 L 7 -120 180 -100 180 {}
 B 5 -122.5 177.5 -117.5 182.5 {name=vcp dir=out}
 T {vcp} -95 174 0 0 0.2 0.2 {}
-L 7 -120 200 -100 200 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=hold dir=in}
-T {hold} -95 194 0 0 0.2 0.2 {}
-T {@symname} 0 225 0 0 0.25 0.25 {}
+T {@symname} 0 205 0 0 0.25 0.25 {}
 T {@name} 0 -25 0 0 0.25 0.25 {}

@@ -367,7 +367,7 @@ C {devices/lab_pin.sym} 11080 390 0 1 {name=l197 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 11040 420 0 0 {name=l198 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 11080 450 0 1 {name=l199 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 11080 420 0 1 {name=l200 sig_type=std_logic lab=vdd}
-T {drives MXSA, MXSB and the hold pin} 11190 410 0 0 0.25 0.25 {}
+T {drives MXSA, MXSB and MXNA, MXNB} 11190 410 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 11060 530 0 0 {name=MI2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 11080 500 0 1 {name=l201 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 11040 530 0 0 {name=l202 sig_type=std_logic lab=en}
@@ -392,7 +392,6 @@ C {sg13g2_pr/rppd.sym} 13260 310 0 0 {name=RTG4 w=0.5u l=40u model=rppd body=vss
 C {devices/lab_pin.sym} 13260 280 0 0 {name=l243 sig_type=std_logic lab=rtg3}
 C {devices/lab_pin.sym} 13260 340 0 0 {name=l244 sig_type=std_logic lab=vcnt}
 T {one of four, 100 kohm with MTC gate: 50 ns} 13390 300 0 0 0.25 0.25 {}
-C {devices/opin.sym} -660 580 0 0 {name=p17 lab=enb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 11060 640 0 0 {name=MEK l=16u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 11080 610 0 1 {name=l245 sig_type=std_logic lab=enw}
 C {devices/lab_pin.sym} 11040 640 0 0 {name=l246 sig_type=std_logic lab=vbn}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 0 100 0 {}
-L 4 100 0 100 360 {}
-L 4 100 360 -100 360 {}
-L 4 -100 360 -100 0 {}
+L 4 100 0 100 340 {}
+L 4 100 340 -100 340 {}
+L 4 -100 340 -100 0 {}
 L 7 -120 20 -100 20 {}
 B 5 -122.5 17.5 -117.5 22.5 {name=vdd dir=inout}
 T {vdd} -95 14 0 0 0.2 0.2 {}
@@ -59,8 +59,5 @@ T {vcn} -95 294 0 0 0.2 0.2 {}
 L 7 -120 320 -100 320 {}
 B 5 -122.5 317.5 -117.5 322.5 {name=vcp dir=in}
 T {vcp} -95 314 0 0 0.2 0.2 {}
-L 7 -120 340 -100 340 {}
-B 5 -122.5 337.5 -117.5 342.5 {name=enb dir=out}
-T {enb} -95 334 0 0 0.2 0.2 {}
-T {@symname} 0 365 0 0 0.25 0.25 {}
+T {@symname} 0 345 0 0 0.25 0.25 {}
 T {@name} 0 -25 0 0 0.25 0.25 {}
