@@ -59,7 +59,7 @@ set tia_devices {
     MTSB   nmos  8      0.45  1  {snb    en     vss}
     MI1N   nmos  0.5    0.45  1  {en     enw    vss}
     MI2N   nmos  1      0.45  1  {enb    en     vss}
-    MEK    nmos  0.3    16    1  {enw    vbn    vss}
+    MEK    nmos  0.5    4     1  {enw    vbn    vss}
     MI1P   pmos  1      0.45  1  {en     enw    vdd}
     MI2P   pmos  2      0.45  1  {enb    en     vdd}
     RTG1   rppd  0.5    40    1  {vcn    rtg1}

@@ -134,7 +134,7 @@ Isigp  xdut.sump  0  dc 0  ac 0
 Isign  xdut.sumn  0  dc 0  ac 0
 
 .control
-optran 0 0 0 2n 1u 0
+optran 0 0 0 2n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02

@@ -392,9 +392,9 @@ C {sg13g2_pr/rppd.sym} 13260 310 0 0 {name=RTG4 w=0.5u l=40u model=rppd body=vss
 C {devices/lab_pin.sym} 13260 280 0 0 {name=l243 sig_type=std_logic lab=rtg3}
 C {devices/lab_pin.sym} 13260 340 0 0 {name=l244 sig_type=std_logic lab=vcnt}
 T {one of four, 100 kohm with MTC gate: 50 ns} 13390 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11060 640 0 0 {name=MEK l=16u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 11060 640 0 0 {name=MEK l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 11080 610 0 1 {name=l245 sig_type=std_logic lab=enw}
 C {devices/lab_pin.sym} 11040 640 0 0 {name=l246 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 11080 670 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 11080 640 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {keeps enw low whenever the bias is up, about 1 us} 11190 630 0 0 0.25 0.25 {}
+T {keeps enw low whenever the bias is up, within about 300 ns} 11190 630 0 0 0.25 0.25 {}
