@@ -28,9 +28,9 @@ The blocks are listed in the following table.
 |---|---|
 | vicdac_bias | Iptat diode (the DAC gate line, biased through power-down), DAC cascode gate, op-amp rails, power-down cuts |
 | vicdac_dac | 63 separate unit sinks of Iu with cascodes, one steering pair a bit, mute drivers that turn both switches on |
-| vicdac_tia | Fully differential folded-cascode op-amp with its own first-stage common-mode loop, Miller-compensated class-A second stage, Rf = 9 Ru and Cf |
+| vicdac_tia | Fully differential folded-cascode op-amp with its own first-stage common-mode loop, Miller-compensated class-A second stage whose drivers and sinks start together once the CMFB is up, Rf = 9 Ru and Cf |
 | vicdac_cmfb | rppd sense resistors with cap_cmim bypass and an NMOS pair against vcm_ref, driving the second-stage sinks |
-| vicdac_mute | Switch across outp and outn, and two pairs of switches that park both outputs on vcm_ref, one pair driven by pd and one by mute |
+| vicdac_mute | Switch across outp and outn, and two pairs of switches that park both outputs on vcm_ref, one pair driven by pd and one by mute through a release delay of 15 to 30 ns |
 | vicdac_ls | 1.2 V to 3.3 V level shifter with its input stage on vddd, one a digital input |
 | vicdac_seq | Wake-up sequencer in SystemVerilog (`rtl/`), clock-gated by sg13g2_lgcp_1 |
 
@@ -48,10 +48,12 @@ The pins of `vicdac` are listed in the following table.
 | en, clk, rst_n | in | 1.2 V CMOS | enable, 100 MHz clock, asynchronous reset |
 | count7..count0 | in | 1.2 V CMOS | mute hold in clock cycles, at least 30 (see below), 30 in every bench |
 | outp, outn | out | 2.0 V common mode | Vc to the quad bases |
-| ready | out | 1.2 V CMOS | high once mute is released |
+| ready | out | 1.2 V CMOS | high once mute is released; the outputs follow 15 to 30 ns later |
 
 The outputs stay parked on vcm_ref from the enable edge until the end of the
-mute hold, so the op-amp and the CMFB start against parked outputs. The hold
+mute hold, so the op-amp and the CMFB start against parked outputs. The
+op-amp's drivers and sinks are held off until the CMFB is up, and then start
+together, and the park opens 15 to 30 ns after the DAC has left mute. The hold
 must therefore cover the bias start-up (300 ns at most), which needs a count of
 at least 30 at 100 MHz; the sequencer does not enforce it. ready falls with en
 at once. An en low pulse shorter than two clock periods may be missed by the
@@ -96,10 +98,11 @@ thread:
 
     make transfer-dc
 
-The shortest bench of each block at six crossed corners that the
-specification's ranges allow (slow and cold at 3.6 V, fast and hot at 3.0 V,
-passives against transistors, and the skewed MOS corners) is run by the
-following command, outside CI; `doc/design_notes.rst` 2.11 records its result.
+The shortest bench of each block, and the function bench, at seven crossed
+corners that the specification's ranges allow (slow and cold at 3.6 V, fast
+and hot at 3.0 V, passives against transistors, fast and cold with best-case
+passives, and the skewed MOS corners) is run by the following command, outside
+CI; `doc/design_notes.rst` 2.11 and 2.16 record its earlier results.
 
     make crossed
 
