@@ -801,6 +801,12 @@ slow_hot and the mismatch samples were not run. Continuing the sweep through
 every release would need a solver with adaptive steps along the path, which
 ngspice's .dc does not have.
 
+The offset and supply benches now take their operating point from 2 ns steps
+over 1 us. The small-signal benches take their seed from 2 ns steps over 2 us,
+because after the start-up repair of 2.19 a seed of 1 us at slow_cold and
+slow_hot still held the output stage off, and the Newton iteration from it
+diverged (2.22).
+
 2.19 Wake-up charge into vcm_ref
 --------------------------------
 
@@ -942,8 +948,15 @@ device's threshold. The supply bench of the mute cell landed on it (output
 common mode 1.42 V, ``signoff run signoff/mute.toml`` on commit 2c998ac), and
 the function bench on the same commit lost its output after the first unmute
 at every corner (error 98 to 101 %). A 0.3u/16u device gated by vbn now keeps
-enw low whenever the bias is up. It takes about 1 us alone, so the device
-gated by vcmfb still sets the start.
+enw low whenever the bias is up. At 0.3u/16u it took about 1 us alone, and
+the loop bench's seed transient (2 ns steps over 1 us, from 0 V with the
+channel awake) still ended with the output stage off at slow_cold and
+slow_hot, so the Newton iteration of small_signal.tcl diverged there and
+ngspice fell back to a transient that did not finish (scratch runs of
+``signoff sim signoff/vicdac.toml loop`` on commit d5f8718, with the seed over
+2 us too). At 0.5u/4u, with the seed over 2 us, the loop bench gave 73.6 and
+73.4 degrees at slow_cold and slow_hot (commit c09842c); the device gated by
+vcmfb still sets the start at the wake-up.
 
 3 Layout
 ========
