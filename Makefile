@@ -136,6 +136,16 @@ transfer-dc: netlists
 crossed: build
 	signoff run corners/crossed.toml -j 2
 
+# ------------------------------------------------------------------------------
+# Broken common-mode loops
+# ------------------------------------------------------------------------------
+
+# Slow ramp of each broken common-mode loop's input at tt, slow_cold and
+# fast_hot, with the crossings of the identity counted. Outside CI, on two cores.
+.PHONY: cm-ramp
+cm-ramp: build
+	signoff sim corners/cmramp.toml cmramp --at loop=1,2 -j 2 --out build/cmramp
+
 .PHONY: clean
 clean:
 	rm -rf build

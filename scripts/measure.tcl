@@ -497,6 +497,79 @@ proc measure::second_order_fit {times values} {
 }
 
 # ------------------------------------------------------------------------------
+# Broken-loop ramps
+# ------------------------------------------------------------------------------
+
+# Index of the up sweep's start, the turn at the top and the down sweep's end:
+# the lowest forced input before the highest one, the highest one, and the
+# lowest one after it. Each sweep must be monotonic.
+proc measure::sweeps {forced} {
+    set count [llength $forced]
+    if {$count < 3} {
+        error "a ramp needs three or more samples, not $count"
+    }
+    set top 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $forced $i] > [lindex $forced $top]} {
+            set top $i
+        }
+    }
+    set start 0
+    for {set i 1} {$i <= $top} {incr i} {
+        if {[lindex $forced $i] < [lindex $forced $start]} {
+            set start $i
+        }
+    }
+    set end $top
+    for {set i $top} {$i < $count} {incr i} {
+        if {[lindex $forced $i] < [lindex $forced $end]} {
+            set end $i
+        }
+    }
+    if {$start == $top || $end == $top} {
+        error "the forced input does not rise and then fall"
+    }
+    for {set i $start} {$i < $top} {incr i} {
+        if {[lindex $forced [expr {$i + 1}]] < [lindex $forced $i] - 1e-6} {
+            error "the forced input falls at sample [expr {$i + 1}] of the up sweep"
+        }
+    }
+    for {set i $top} {$i < $end} {incr i} {
+        if {[lindex $forced [expr {$i + 1}]] > [lindex $forced $i] + 1e-6} {
+            error "the forced input rises at sample [expr {$i + 1}] of the down sweep"
+        }
+    }
+    return [list $start $top $end]
+}
+
+# Forced input and column COMMON at every sign change of returned - forced
+# from sample FIRST to LAST, both interpolated. A sample exactly on the identity
+# takes the sign before it.
+proc measure::identity_crossings {forced returned common first last} {
+    set crossings {}
+    set sign 0
+    for {set i $first} {$i <= $last} {incr i} {
+        set x [lindex $forced $i]
+        set difference [expr {[lindex $returned $i] - $x}]
+        if {$difference == 0.0} {
+            continue
+        }
+        set now [expr {$difference > 0 ? 1 : -1}]
+        if {$sign != 0 && $now != $sign} {
+            set fraction [expr {$last_difference / ($last_difference - $difference)}]
+            set y [lindex $common $i]
+            lappend crossings [list [expr {$last_x + $fraction * ($x - $last_x)}] \
+                [expr {$last_y + $fraction * ($y - $last_y)}]]
+        }
+        set sign $now
+        set last_x $x
+        set last_y [lindex $common $i]
+        set last_difference $difference
+    }
+    return $crossings
+}
+
+# ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
 
@@ -753,8 +826,36 @@ proc measure::command_kick {path celsius args} {
     say kick_lsb [expr {$worst / $lsb}]
 }
 
+# cmramp FILE FORCED RETURNED COMMON: crossings of column RETURNED with column
+# FORCED on the up and the down sweep of a broken loop's ramp, the forced input
+# and the output common mode (column COMMON) at each, and the range covered
+proc measure::command_cmramp {path forced_name returned_name common_name} {
+    set table [read_table $path]
+    set forced [column $table $forced_name]
+    set returned [column $table $returned_name]
+    set common [column $table $common_name]
+    lassign [sweeps $forced] start top end
+    say forced_low_v [lindex $forced $start]
+    say forced_high_v [lindex $forced $top]
+    say forced_end_v [lindex $forced $end]
+    foreach sweep {up down} first [list $start $top] last [list $top $end] {
+        set crossings [identity_crossings $forced $returned $common $first $last]
+        say ${sweep}_crossings [llength $crossings]
+        set k 0
+        foreach crossing $crossings {
+            incr k
+            say ${sweep}_cross${k}_v [lindex $crossing 0]
+            say ${sweep}_cross${k}_vcm_v [lindex $crossing 1]
+        }
+        set found($sweep) [lmap crossing $crossings {lindex $crossing 0}]
+    }
+    if {[llength $found(up)] == 1 && [llength $found(down)] == 1} {
+        say hysteresis_mv [expr {([lindex $found(up) 0] - [lindex $found(down) 0]) * 1e3}]
+    }
+}
+
 proc measure::main {arguments} {
-    set commands {staircase codes weight loop signalstep settle decay endpoints startup function kick}
+    set commands {staircase codes weight loop signalstep settle decay endpoints startup function kick cmramp}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

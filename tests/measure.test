@@ -709,6 +709,89 @@ test kick-6 {a garbled or empty window fails} -body {
         [lindex [run_command kick $path 27] 0]
 } -result {1 1 1 1}
 
+# ------------------------------------------------------------------------------
+# Broken-loop ramps
+# ------------------------------------------------------------------------------
+
+# Forced input from 1.0 V down to 0.7 V, up to 1.3 V and down to 0.7 V in 1 mV
+# steps. The returned output is 1.0 V - 50 (forced - 1.0 V) clipped to the rails,
+# lifted by LIFT on the way up and lowered by LIFT on the way down, so it crosses
+# the identity at 1.0 V +- LIFT/51. The common mode is 1.0 V above the forced input.
+proc ramp_file {name lift {map {}}} {
+    set text "time forced returned vcm\n"
+    set row 0
+    set points {}
+    for {set mv 1000} {$mv > 700} {incr mv -1} {lappend points $mv 1}
+    for {set mv 700} {$mv < 1300} {incr mv} {lappend points $mv 1}
+    for {set mv 1300} {$mv >= 700} {incr mv -1} {lappend points $mv -1}
+    set previous 1000
+    foreach {mv direction} $points {
+        set forced [expr {$mv * 1e-3}]
+        if {$map ne {}} {
+            set returned [expr $map]
+        } else {
+            set rising [expr {$mv > $previous ? 1 : ($mv < $previous ? -1 : $direction)}]
+            set returned [expr {min(3.3, max(0.0, 1.0 - 50.0 * ($forced - 1.0) + $rising * $lift))}]
+        }
+        set previous $mv
+        append text "[expr {$row * 1e-7}] $forced $returned [expr {$forced + 1.0}]\n"
+        incr row
+    }
+    return [write_file $name $text]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return none
+    }
+    return $value
+}
+
+test cmramp-1 {a lifted map crosses once each way, with its hysteresis} -body {
+    lassign [run_command cmramp [ramp_file lifted.dat 0.0255] forced returned vcm] status output
+    list $status [figure $output up_crossings] [figure $output down_crossings] \
+        [near [figure $output up_cross1_v] 1.0005 1e-9] \
+        [near [figure $output down_cross1_v] 0.9995 1e-9] \
+        [near [figure $output up_cross1_vcm_v] 2.0005 1e-9] \
+        [near [figure $output hysteresis_mv] 1.0 1e-6] \
+        [near [figure $output forced_low_v] 0.7 1e-9] \
+        [near [figure $output forced_high_v] 1.3 1e-9]
+} -result {0 1 1 ok ok ok ok ok ok}
+
+test cmramp-2 {a map lowered on the way up gives a negative hysteresis} -body {
+    lassign [run_command cmramp [ramp_file lowered.dat -0.0255] forced returned vcm] status output
+    list $status [near [figure $output hysteresis_mv] -1.0 1e-6]
+} -result {0 ok}
+
+test cmramp-3 {a bistable map crosses three times each way} -body {
+    set map {$forced - 5.0 * ($forced - 0.9005) * ($forced - 1.0005) * ($forced - 1.1005)}
+    lassign [run_command cmramp [ramp_file bistable.dat 0 $map] forced returned vcm] status output
+    list $status [figure $output up_crossings] [figure $output down_crossings] \
+        [near [figure $output up_cross2_v] 1.0005 1e-6] \
+        [near [figure $output down_cross1_v] 1.1005 1e-6] \
+        [figure $output hysteresis_mv]
+} -result {0 3 3 ok ok none}
+
+test cmramp-4 {a map that stays above the identity has no crossing} -body {
+    lassign [run_command cmramp [ramp_file above.dat 0 {$forced + 0.1}] forced returned vcm] status output
+    list $status [figure $output up_crossings] [figure $output down_crossings]
+} -result {0 0 0}
+
+test cmramp-5 {a ramp that never comes down fails} -body {
+    set path [write_file rising.dat "time forced returned vcm\n0 0.9 2 2\n1 1.0 1 2\n2 1.1 0 2\n"]
+    lassign [run_command cmramp $path forced returned vcm] status output
+    list $status [string match {*does not rise and then fall*} $output]
+} -result {1 1}
+
+test cmramp-6 {a missing column, a garbled value or a missing file fails} -body {
+    set path [ramp_file plain.dat 0]
+    set garbled [write_file garbled_ramp.dat "time forced returned vcm\n0 1.0 1.0x 2\n"]
+    list [lindex [run_command cmramp $path forced cmfbo vcm] 0] \
+        [lindex [run_command cmramp $garbled forced returned vcm] 0] \
+        [lindex [run_command cmramp [file join [temporaryDirectory] absent.dat] forced returned vcm] 0] \
+        [lindex [run_command cmramp $path forced returned] 0]
+} -result {1 1 1 1}
+
 foreach leftover [glob -nocomplain -directory $scratch *] {
     file delete $leftover
 }
