@@ -5,51 +5,75 @@
 
 * loop = 1 opens the CMFB loop (cmfbo/cmfbi), loop = 2 the first-stage loop
 * (cm1o/cm1i). The other loop stays closed. The open loop's input tracks its
-* returned output until trelease, which starts the ramp from the closed loop's
-* own operating point, and is then held and ramped: down to -span, up to
-* +span and down to -span again, slowly within +-window and fast outside it.
+* returned output until trelease, so the ramp starts from the closed loop's own
+* operating point. It is then held and ramped at a fixed rate: down by span,
+* up by twice span and down again.
+
+.param code = 63
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
-.include include/static_inputs.spice
+.include include/code_inputs.spice
 
 .param loop     = 1
-.param window   = 15m
-.param span     = 60m
-.param slow     = 1e3
-.param fast     = 5e3
+.param span     = 12m
+.param rate     = 100
+.param tunmute  = 5u
 .param trelease = 30u
 
-.param ts = {window/slow}
-.param tf = {(span - window)/fast}
-.param t1 = {trelease + 10n}
-.param t2 = {t1 + ts}
-.param t3 = {t2 + tf}
-.param t4 = {t3 + tf}
-.param t5 = {t4 + 2*ts}
-.param t6 = {t5 + tf}
-.param t7 = {t6 + tf}
-.param t8 = {t7 + 2*ts}
-.param t9 = {t8 + tf}
+.param tleg = {span/rate}
+.param t1   = {trelease + 10n}
+.param t2   = {t1 + tleg}
+.param t3   = {t2 + 2*tleg}
+.param t4   = {t3 + 2*tleg}
 
 .param cmfb_open    = {loop == 1 ? 1 : 0}
 .param cmfb_closed  = {1 - cmfb_open}
 .param first_open   = {loop == 2 ? 1 : 0}
 .param first_closed = {1 - first_open}
 
-.tran 10n {t9} 0 100n
+* The first-stage loop is halted at a higher output common mode, because
+* near 1.8 V, with the CMFB at the bottom of its range, the channel with that
+* loop broken oscillates at about 5 MHz (design notes 2.6).
+.param vcm_min = {loop == 1 ? 1.5 : 1.9}
+
+* Direction in which the forced input lowers the output common mode
+.param halt_up   = {cmfb_open}
+.param halt_down = {first_open}
+
+.tran 10n {t4} 0 100n
 
 Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +      outp outn outp outn cm1o cm1i cmfbo cmfbi vicdac_core
 
 * ------------------------------------------------------------------------------
+* Power-down and mute
+* ------------------------------------------------------------------------------
+
+* The channel is awake from the start, and mute holds the outputs on vcm_ref
+* until tunmute. Without the park the outputs fell to 1.3 V at slow_cold while
+* the output stage waited for its enable, and the quad stalled the transient.
+Epd     pd_drive    0  vddd  0  0
+Vmute   mute_drive  0  PWL(0 {vddd} {tunmute} {vddd} {tunmute + 1n} 0)
+Rpd     pd_drive    pd    2k
+Rmute   mute_drive  mute  2k
+
+* ------------------------------------------------------------------------------
 * Ramp and hold
 * ------------------------------------------------------------------------------
 
-Vrelease release 0  PWL(0 1 {trelease} 1 {t1} 0)
-Vramp    ramp    0  PWL(0 0 {t1} 0 {t2} {-window} {t3} {-span} {t4} {-window}
-+                       {t5} {window} {t6} {span} {t7} {window} {t8} {-window}
-+                       {t9} {-span})
+Vrelease  release    0  PWL(0 1 {trelease} 1 {t1} 0)
+Vdirect   direction  0  PWL(0 0 {trelease} 0 {t1} -1 {t2} -1 {t2 + 10n} 1 {t3} 1
++                            {t3 + 10n} -1 {t4} -1)
+
+* The ramp is integrated on Cramp. It stops where the output common mode
+* falls towards vcm_min, because below about 1.5 V the quad's lower pair
+* saturates and ngspice stops with "timestep too small" at the quad.
+Bvcm      vcm   0     V = (v(outp) + v(outn))/2
+Cramp     ramp  0     1n
+Bramp     0     ramp  I = {rate}*1n*v(direction)*(1 - ({halt_up}*u(v(direction))
++                         + {halt_down}*u(-v(direction)))
++                         *min(max(({vcm_min} + 0.05 - v(vcm))/0.05, 0), 1))
 
 * The hold capacitor follows the returned output with 1 ns until release, so
 * the ramp starts from the closed loop's operating point.
@@ -68,18 +92,19 @@ Bforced      forced    0  V = {cmfb_open}*v(cmfbi) + {first_open}*v(cm1i)
 Breturned    returned  0  V = {cmfb_open}*v(cmfbo) + {first_open}*v(cm1o)
 
 * Output common mode and enable at the release: 2.0 V and low when awake
-.meas tran release_vcm_v find par('(v(outp) + v(outn))/2') at={trelease}
+.meas tran release_vcm_v find v(vcm) at={trelease}
 .meas tran release_enw_v find v(xdut.xtia.enw) at={trelease}
 
 .control
-save forced returned outp outn xdut.xtia.enw
+save forced returned vcm vcemax xdut.xtia.enw
 optran 0 0 0 0.5n 2u 0
 run
-let vcm = (v(outp) + v(outn))/2
+let vcm = v(vcm)
+let vcemax = v(vcemax)
 let forced = v(forced)
 let returned = v(returned)
 let enw = v(xdut.xtia.enw)
 set wr_singlescale
 set wr_vecnames
-wrdata cmramp.dat forced returned vcm enw
+wrdata cmramp.dat forced returned vcm enw vcemax
 .endc

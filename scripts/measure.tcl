@@ -500,46 +500,32 @@ proc measure::second_order_fit {times values} {
 # Broken-loop ramps
 # ------------------------------------------------------------------------------
 
-# Index of the up sweep's start, the turn at the top and the down sweep's end:
-# the lowest forced input before the highest one, the highest one, and the
-# lowest one after it. Each sweep must be monotonic.
+# The ramp runs in three legs from the closed loop's operating point: out to
+# one side, across to the other and back. Returns the indices of the two
+# turns and of the last sample. A sample that moves by less than 1 uV keeps
+# the direction before it.
 proc measure::sweeps {forced} {
     set count [llength $forced]
     if {$count < 3} {
         error "a ramp needs three or more samples, not $count"
     }
-    set top 0
+    set turns {}
+    set direction 0
     for {set i 1} {$i < $count} {incr i} {
-        if {[lindex $forced $i] > [lindex $forced $top]} {
-            set top $i
+        set step [expr {[lindex $forced $i] - [lindex $forced [expr {$i - 1}]]}]
+        if {abs($step) < 1e-6} {
+            continue
         }
-    }
-    set start 0
-    for {set i 1} {$i <= $top} {incr i} {
-        if {[lindex $forced $i] < [lindex $forced $start]} {
-            set start $i
+        set now [expr {$step > 0 ? 1 : -1}]
+        if {$direction != 0 && $now != $direction} {
+            lappend turns [expr {$i - 1}]
         }
+        set direction $now
     }
-    set end $top
-    for {set i $top} {$i < $count} {incr i} {
-        if {[lindex $forced $i] < [lindex $forced $end]} {
-            set end $i
-        }
+    if {[llength $turns] != 2} {
+        error "the forced input turns [llength $turns] times, not twice"
     }
-    if {$start == $top || $end == $top} {
-        error "the forced input does not rise and then fall"
-    }
-    for {set i $start} {$i < $top} {incr i} {
-        if {[lindex $forced [expr {$i + 1}]] < [lindex $forced $i] - 1e-6} {
-            error "the forced input falls at sample [expr {$i + 1}] of the up sweep"
-        }
-    }
-    for {set i $top} {$i < $end} {incr i} {
-        if {[lindex $forced [expr {$i + 1}]] > [lindex $forced $i] + 1e-6} {
-            error "the forced input rises at sample [expr {$i + 1}] of the down sweep"
-        }
-    }
-    return [list $start $top $end]
+    return [list {*}$turns [expr {$count - 1}]]
 }
 
 # Forced input and column COMMON at every sign change of returned - forced
@@ -826,19 +812,32 @@ proc measure::command_kick {path celsius args} {
     say kick_lsb [expr {$worst / $lsb}]
 }
 
-# cmramp FILE FORCED RETURNED COMMON: crossings of column RETURNED with column
-# FORCED on the up and the down sweep of a broken loop's ramp, the forced input
-# and the output common mode (column COMMON) at each, and the range covered
-proc measure::command_cmramp {path forced_name returned_name common_name} {
+# cmramp FILE FORCED RETURNED COMMON START: crossings of column RETURNED with
+# column FORCED on the up and the down sweep of a broken loop's ramp, the forced
+# input and the output common mode (column COMMON) at each, and the range
+# covered. Samples before START (s), where the loop is still closed, are left out.
+proc measure::command_cmramp {path forced_name returned_name common_name start_time} {
+    if {![string is double -strict $start_time]} {
+        error "start '$start_time' is not a time in seconds"
+    }
     set table [read_table $path]
-    set forced [column $table $forced_name]
-    set returned [column $table $returned_name]
-    set common [column $table $common_name]
-    lassign [sweeps $forced] start top end
-    say forced_low_v [lindex $forced $start]
-    say forced_high_v [lindex $forced $top]
-    say forced_end_v [lindex $forced $end]
-    foreach sweep {up down} first [list $start $top] last [list $top $end] {
+    set forced {}
+    set returned {}
+    set common {}
+    foreach time [column $table time] x [column $table $forced_name] \
+        y [column $table $returned_name] z [column $table $common_name] {
+        if {$time >= $start_time} {
+            lappend forced $x
+            lappend returned $y
+            lappend common $z
+        }
+    }
+    lassign [sweeps $forced] first_turn second_turn end
+    set ends [lmap i [list $first_turn $second_turn $end] {lindex $forced $i}]
+    say forced_low_v [tcl::mathfunc::min {*}$ends]
+    say forced_high_v [tcl::mathfunc::max {*}$ends]
+    foreach first [list $first_turn $second_turn] last [list $second_turn $end] {
+        set sweep [expr {[lindex $forced $last] > [lindex $forced $first] ? "up" : "down"}]
         set crossings [identity_crossings $forced $returned $common $first $last]
         say ${sweep}_crossings [llength $crossings]
         set k 0

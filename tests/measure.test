@@ -748,7 +748,7 @@ proc figure {output name} {
 }
 
 test cmramp-1 {a lifted map crosses once each way, with its hysteresis} -body {
-    lassign [run_command cmramp [ramp_file lifted.dat 0.0255] forced returned vcm] status output
+    lassign [run_command cmramp [ramp_file lifted.dat 0.0255] forced returned vcm 0] status output
     list $status [figure $output up_crossings] [figure $output down_crossings] \
         [near [figure $output up_cross1_v] 1.0005 1e-9] \
         [near [figure $output down_cross1_v] 0.9995 1e-9] \
@@ -759,13 +759,13 @@ test cmramp-1 {a lifted map crosses once each way, with its hysteresis} -body {
 } -result {0 1 1 ok ok ok ok ok ok}
 
 test cmramp-2 {a map lowered on the way up gives a negative hysteresis} -body {
-    lassign [run_command cmramp [ramp_file lowered.dat -0.0255] forced returned vcm] status output
+    lassign [run_command cmramp [ramp_file lowered.dat -0.0255] forced returned vcm 0] status output
     list $status [near [figure $output hysteresis_mv] -1.0 1e-6]
 } -result {0 ok}
 
 test cmramp-3 {a bistable map crosses three times each way} -body {
     set map {$forced - 5.0 * ($forced - 0.9005) * ($forced - 1.0005) * ($forced - 1.1005)}
-    lassign [run_command cmramp [ramp_file bistable.dat 0 $map] forced returned vcm] status output
+    lassign [run_command cmramp [ramp_file bistable.dat 0 $map] forced returned vcm 0] status output
     list $status [figure $output up_crossings] [figure $output down_crossings] \
         [near [figure $output up_cross2_v] 1.0005 1e-6] \
         [near [figure $output down_cross1_v] 1.1005 1e-6] \
@@ -773,24 +773,35 @@ test cmramp-3 {a bistable map crosses three times each way} -body {
 } -result {0 3 3 ok ok none}
 
 test cmramp-4 {a map that stays above the identity has no crossing} -body {
-    lassign [run_command cmramp [ramp_file above.dat 0 {$forced + 0.1}] forced returned vcm] status output
+    lassign [run_command cmramp [ramp_file above.dat 0 {$forced + 0.1}] forced returned vcm 0] status output
     list $status [figure $output up_crossings] [figure $output down_crossings]
 } -result {0 0 0}
 
 test cmramp-5 {a ramp that never comes down fails} -body {
     set path [write_file rising.dat "time forced returned vcm\n0 0.9 2 2\n1 1.0 1 2\n2 1.1 0 2\n"]
-    lassign [run_command cmramp $path forced returned vcm] status output
-    list $status [string match {*does not rise and then fall*} $output]
+    lassign [run_command cmramp $path forced returned vcm 0] status output
+    list $status [string match {*turns 0 times, not twice*} $output]
 } -result {1 1}
 
 test cmramp-6 {a missing column, a garbled value or a missing file fails} -body {
     set path [ramp_file plain.dat 0]
     set garbled [write_file garbled_ramp.dat "time forced returned vcm\n0 1.0 1.0x 2\n"]
-    list [lindex [run_command cmramp $path forced cmfbo vcm] 0] \
-        [lindex [run_command cmramp $garbled forced returned vcm] 0] \
-        [lindex [run_command cmramp [file join [temporaryDirectory] absent.dat] forced returned vcm] 0] \
-        [lindex [run_command cmramp $path forced returned] 0]
-} -result {1 1 1 1}
+    list [lindex [run_command cmramp $path forced cmfbo vcm 0] 0] \
+        [lindex [run_command cmramp $garbled forced returned vcm 0] 0] \
+        [lindex [run_command cmramp [file join [temporaryDirectory] absent.dat] forced returned vcm 0] 0] \
+        [lindex [run_command cmramp $path forced returned vcm] 0] \
+        [lindex [run_command cmramp $path forced returned vcm 1us] 0]
+} -result {1 1 1 1 1}
+
+test cmramp-8 {the sweeps may start upwards, and a halt keeps its direction} -body {
+    measure::sweeps {1.0 1.1 1.2 1.2 1.1 1.0 0.9 0.9 1.0 1.1}
+} -result {3 7 9}
+
+test cmramp-7 {samples before the start are left out} -body {
+    set path [write_file closed.dat "time forced returned vcm\n0 0.5 0.5 2\n1e-6 1.0 1.0 2\n2e-6 0.99 1.5 2\n3e-6 1.01 0.5 2\n4e-6 0.99 1.5 2\n"]
+    list [lindex [run_command cmramp $path forced returned vcm 0] 0] \
+        [figure [lindex [run_command cmramp $path forced returned vcm 1e-6] 1] up_crossings]
+} -result {1 1}
 
 foreach leftover [glob -nocomplain -directory $scratch *] {
     file delete $leftover
