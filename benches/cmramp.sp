@@ -6,8 +6,9 @@
 * loop = 1 opens the CMFB loop (cmfbo/cmfbi), loop = 2 the first-stage loop
 * (cm1o/cm1i). The other loop stays closed. The open loop's input tracks its
 * returned output until trelease, so the ramp starts from the closed loop's own
-* operating point. It is then held and ramped at a fixed rate: down by span,
-* up by twice span and down again.
+* operating point. It is then held and ramped at a fixed rate: by span to the
+* side on which the output common mode rises (down for the CMFB loop, up for
+* the first stage), by twice span across the closed loop's value and back.
 
 .param code = 63
 
@@ -40,6 +41,7 @@
 * Direction in which the forced input lowers the output common mode
 .param halt_up   = {cmfb_open}
 .param halt_down = {first_open}
+.param first_leg = {first_open - cmfb_open}
 
 .tran 10n {t4} 0 100n
 
@@ -63,8 +65,9 @@ Rmute   mute_drive  mute  2k
 * ------------------------------------------------------------------------------
 
 Vrelease  release    0  PWL(0 1 {trelease} 1 {t1} 0)
-Vdirect   direction  0  PWL(0 0 {trelease} 0 {t1} -1 {t2} -1 {t2 + 10n} 1 {t3} 1
-+                            {t3 + 10n} -1 {t4} -1)
+Vdirect   direction  0  PWL(0 0 {trelease} 0 {t1} {first_leg} {t2} {first_leg}
++                            {t2 + 10n} {-first_leg} {t3} {-first_leg}
++                            {t3 + 10n} {first_leg} {t4} {first_leg})
 
 * The ramp is integrated on Cramp. It stops where the output common mode
 * falls towards vcm_min, because below about 1.5 V the quad's lower pair
