@@ -110,4 +110,7 @@ let enw = v(xdut.xtia.enw)
 set wr_singlescale
 set wr_vecnames
 wrdata cmramp.dat forced returned vcm enw vcemax
+
+* Batch mode would run the .tran line once more after this section.
+quit
 .endc

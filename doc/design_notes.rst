@@ -278,10 +278,76 @@ tried at tt in scratch runs. No form of it ran through:
   section at the first aborted analysis, so the downward sweeps were not
   reached.
 
-The forced input sets a loop whose DC gain is several hundred, so a few
-millivolts move the outputs to a rail, where the quad load leaves its working
-range. The check stands open in signoff/pending; the loop bench's positive
-return ratios at DC are what covers the fault today.
+- A sixth form ramps the forced input slowly in a transient
+  (``benches/cmramp.sp``, ``make cm-ramp``). The channel starts with its
+  outputs parked by mute until 5 us, and the loop's input follows its returned
+  output until 30 us, so the ramp starts from the closed loop's own operating
+  point. The input is then held and integrated at 0.1 mV/us: 12 mV to the
+  side on which the output common mode rises, 24 mV across the closed loop's
+  value and 24 mV back. The ramp halts while the output common mode is within
+  50 mV of 1.5 V (CMFB loop) or 1.9 V (first-stage loop), because below about
+  1.5 V the quad's lower pair saturates and the transient stops at the quad.
+  The runs were made by hand with ngspice on one thread from the netlists of
+  ``signoff sim`` (extracted cells, deck of commit e7ff620, and of 59398c2
+  for the first-stage run that starts upwards), and the crossings were
+  counted with
+  ``tclsh scripts/measure.tcl cmramp cmramp.dat forced returned vcm 30e-6``.
+
+The CMFB loop ran through at tt, slow_cold and fast_hot, with the results in
+the following table. Voltages are those of the forced input cmfbi, and the
+range is given against the closed loop's value.
+
+=========  ===========  ===========  ===========  =============  ==============  =============
+Corner     Closed loop  Up crossing  Down         Forced range   Returned cmfbo  Output common
+                                     crossing                                    mode
+=========  ===========  ===========  ===========  =============  ==============  =============
+tt         1.00152 V    1.00212 V    1.00096 V    -18.9/+5.1 mV  0.40-1.16 V     1.50-3.02 V
+slow_cold  1.00330 V    1.00404 V    1.00258 V    -19.9/+4.1 mV  0.53-1.13 V     1.49-2.82 V
+fast_hot   1.00360 V    1.00410 V    1.00316 V    -16.7/+7.3 mV  0.27-1.20 V     1.50-3.07 V
+=========  ===========  ===========  ===========  =============  ==============  =============
+
+Each sweep crosses the identity exactly once at every corner. The two
+crossings lie 0.9 to 1.5 mV apart, and their midpoint is within 0.03 mV of
+the closed loop's value. The split is the ramp's lag behind the output common
+mode and not a hysteresis. At 1 mV/us (a scratch run at tt of an earlier form
+of the deck) the up crossing lay 4.6 mV above the closed loop's value, against
+0.6 mV at 0.1 mV/us. The returned output reached both of its rails within the
+range. The quad, not the loop, limits the range above the closed loop's value,
+where the outputs fall. The earlier form without the halt stopped 24 mV above
+it, with the output common mode at 1.0 V and "timestep too small" at the
+quad's npn13G2. The output-stage enable stayed below 25 uV throughout. At
+slow_cold the channel had to start with its outputs parked. Started awake
+from the transient operating point, its outputs fell to 1.3 V while the output
+stage waited for its enable (enw at 1.37 V), and the run stopped at the quad
+0.7 us later.
+
+The first-stage loop did not run through at tt, so the other corners were not
+run for it. Below the closed loop's value of 2.2403 V, cm1o reaches its upper
+rail of 2.54 V within 4 mV, and the output common mode falls to 1.82 V with
+vcmfb at the bottom of its range (0.57 V). There the channel with this loop
+broken oscillates at about 5 MHz (cm1o from 2.39 to 2.59 V, output common mode
+from 1.66 to 1.94 V, enw within 35 mV of 0 V) with the forced input held
+constant. At 0.1 mV/us it set in 1.5 mV below the closed loop's value, and
+again with the ramp halted 0.9 mV below it, and each run stopped about 2 us
+later with "timestep too small" at the quad's npn13G2. At 1 mV/us one run
+stopped in the same way on its way back up, 0.4 mV above the closed loop's
+value, and another passed down to 126 mV below it, where the output common
+mode had fallen to 0.76 V and the quad stopped the run. The broken system is
+therefore not stable there, and the ramp cannot trace the static map below
+the equilibrium. A run that starts upwards took the forced input 12.0 mV
+above the closed loop's value, where cm1o sat on its lower rail of 2.03 V
+with the output common mode at 3.15 V, and then down. Above the equilibrium
+the returned output stayed on that rail, with no crossing. The down sweep
+crossed the identity once, 2.7 mV below the closed loop's value, late by the
+outputs' slow return from near vdd. The ramp then halted 2.8 mV below it, and
+the run ended in the same oscillation at 308 us, so no up sweep through the
+equilibrium was completed.
+
+The ramp thus shows one operating point of the CMFB loop at tt, slow_cold and
+fast_hot. The slow_hot corner was not run. For the first-stage loop the ramp, like the
+DC forms before it, gives no complete map. The item stands open in
+signoff/pending, and for that loop the loop bench's positive return ratios at
+DC are what covers the fault today.
 
 2.7 CMFB current
 ----------------
