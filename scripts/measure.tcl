@@ -497,6 +497,65 @@ proc measure::second_order_fit {times values} {
 }
 
 # ------------------------------------------------------------------------------
+# Broken-loop ramps
+# ------------------------------------------------------------------------------
+
+# The ramp runs in three legs from the closed loop's operating point: out to
+# one side, across to the other and back. Returns the indices of the two
+# turns and of the last sample. A sample that moves by less than 1 uV keeps
+# the direction before it.
+proc measure::sweeps {forced} {
+    set count [llength $forced]
+    if {$count < 3} {
+        error "a ramp needs three or more samples, not $count"
+    }
+    set turns {}
+    set direction 0
+    for {set i 1} {$i < $count} {incr i} {
+        set step [expr {[lindex $forced $i] - [lindex $forced [expr {$i - 1}]]}]
+        if {abs($step) < 1e-6} {
+            continue
+        }
+        set now [expr {$step > 0 ? 1 : -1}]
+        if {$direction != 0 && $now != $direction} {
+            lappend turns [expr {$i - 1}]
+        }
+        set direction $now
+    }
+    if {[llength $turns] != 2} {
+        error "the forced input turns [llength $turns] times, not twice"
+    }
+    return [list {*}$turns [expr {$count - 1}]]
+}
+
+# Forced input and column COMMON at every sign change of returned - forced
+# from sample FIRST to LAST, both interpolated. A sample exactly on the identity
+# takes the sign before it.
+proc measure::identity_crossings {forced returned common first last} {
+    set crossings {}
+    set sign 0
+    for {set i $first} {$i <= $last} {incr i} {
+        set x [lindex $forced $i]
+        set difference [expr {[lindex $returned $i] - $x}]
+        if {$difference == 0.0} {
+            continue
+        }
+        set now [expr {$difference > 0 ? 1 : -1}]
+        if {$sign != 0 && $now != $sign} {
+            set fraction [expr {$last_difference / ($last_difference - $difference)}]
+            set y [lindex $common $i]
+            lappend crossings [list [expr {$last_x + $fraction * ($x - $last_x)}] \
+                [expr {$last_y + $fraction * ($y - $last_y)}]]
+        }
+        set sign $now
+        set last_x $x
+        set last_y [lindex $common $i]
+        set last_difference $difference
+    }
+    return $crossings
+}
+
+# ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
 
@@ -753,8 +812,49 @@ proc measure::command_kick {path celsius args} {
     say kick_lsb [expr {$worst / $lsb}]
 }
 
+# cmramp FILE FORCED RETURNED COMMON START: crossings of column RETURNED with
+# column FORCED on the up and the down sweep of a broken loop's ramp, the forced
+# input and the output common mode (column COMMON) at each, and the range
+# covered. Samples before START (s), where the loop is still closed, are left out.
+proc measure::command_cmramp {path forced_name returned_name common_name start_time} {
+    if {![string is double -strict $start_time]} {
+        error "start '$start_time' is not a time in seconds"
+    }
+    set table [read_table $path]
+    set forced {}
+    set returned {}
+    set common {}
+    foreach time [column $table time] x [column $table $forced_name] \
+        y [column $table $returned_name] z [column $table $common_name] {
+        if {$time >= $start_time} {
+            lappend forced $x
+            lappend returned $y
+            lappend common $z
+        }
+    }
+    lassign [sweeps $forced] first_turn second_turn end
+    set ends [lmap i [list $first_turn $second_turn $end] {lindex $forced $i}]
+    say forced_low_v [tcl::mathfunc::min {*}$ends]
+    say forced_high_v [tcl::mathfunc::max {*}$ends]
+    foreach first [list $first_turn $second_turn] last [list $second_turn $end] {
+        set sweep [expr {[lindex $forced $last] > [lindex $forced $first] ? "up" : "down"}]
+        set crossings [identity_crossings $forced $returned $common $first $last]
+        say ${sweep}_crossings [llength $crossings]
+        set k 0
+        foreach crossing $crossings {
+            incr k
+            say ${sweep}_cross${k}_v [lindex $crossing 0]
+            say ${sweep}_cross${k}_vcm_v [lindex $crossing 1]
+        }
+        set found($sweep) [lmap crossing $crossings {lindex $crossing 0}]
+    }
+    if {[llength $found(up)] == 1 && [llength $found(down)] == 1} {
+        say hysteresis_mv [expr {([lindex $found(up) 0] - [lindex $found(down) 0]) * 1e3}]
+    }
+}
+
 proc measure::main {arguments} {
-    set commands {staircase codes weight loop signalstep settle decay endpoints startup function kick}
+    set commands {staircase codes weight loop signalstep settle decay endpoints startup function kick cmramp}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."
