@@ -351,9 +351,13 @@ reviewed there (section 6).
    * - W4
      - cm_operating_points stood with five DC attempts.
      - Low
-     - A sixth attempt by a slow transient ramp of each broken loop's
-       forced input (design notes 2.6).
-     - signoff/pending, cm_operating_points
+     - A sixth attempt by a slow transient ramp (0.1 mV/us) of each broken
+       loop's forced input, from the closed loop's operating point (design
+       notes 2.6): the CMFB loop crossed the identity exactly once each way at
+       tt, slow_cold and fast_hot; the broken first-stage loop oscillated at
+       about 5 MHz below its equilibrium, and no run completed its map.
+     - ``make cm-ramp`` (outside CI); signoff/pending, cm_operating_points,
+       for the first-stage loop
 
 6 Review of plan change 3
 =========================
