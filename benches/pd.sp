@@ -5,8 +5,10 @@
 
 * The sequencer is the synthesised netlist on vddd, held in power-down by en low
 * while the 100 MHz clock keeps running into its clock gate. The PTAT reference
-* is fed from the bench and is not counted. The DAC's bit nodes take about 0.5 us to discharge after pd, so the average
-* is taken from 600 to 900 ns.
+* is fed from the bench and is not counted. From 0 V, o1a, o1b and vref1 are
+* held together in power-down and charge through vref1's pmos diode, with the
+* Miller capacitors as their load, so that current falls only as C n VT / t
+* (about 0.4 uA at 750 ns). The average is taken from 2.7 to 3.0 us.
 
 .include ../spice/vicdac.spice
 .include ../spice/vicdac_core.spice
@@ -29,11 +31,11 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn vvdd#branch vvddd#branch
-tran 0.5n 900n 0 1n uic
+tran 0.5n 3u 0 1n uic
 let i_vdd = -i(vvdd)
 let i_vddd = -i(vvddd)
-meas tran i_vdd_a  avg i_vdd  from=600n to=900n
-meas tran i_vddd_a avg i_vddd from=600n to=900n
+meas tran i_vdd_a  avg i_vdd  from=2.7u to=3u
+meas tran i_vddd_a avg i_vddd from=2.7u to=3u
 let i_vdd_ua  = abs(i_vdd_a)*1e6
 let i_vddd_ua = abs(i_vddd_a)*1e6
 let i_pd_ua = i_vdd_ua + i_vddd_ua

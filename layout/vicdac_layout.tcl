@@ -61,6 +61,7 @@ set tia_devices {
     MI2N   nmos  1      0.45  1  {enb    en     vss}
     MEK    nmos  0.5    4     1  {enw    vbn    vss}
     MI1P   pmos  1      0.45  1  {en     enw    vdd}
+    MXC    pmos  2      0.5   1  {cm1o   pdb    vdd}
     MI2P   pmos  2      0.45  1  {enb    en     vdd}
     RTG1   rppd  0.5    40    1  {vcn    rtg1}
     RTG2   rppd  0.5    40    1  {rtg2   rtg1}
@@ -105,7 +106,7 @@ set tia_rows {
     {ptap   MTC MNCA MNA MNB MNCB MXNA MSA MSB MXNB MRC MRN MEN MT}
     {ptap   MEK MI1N MI2N MTSA MTSB}
     {nwell  MOA MXSA MDIO MXE MFCA MFA MFB MFCB MREP MXSB MOB}
-    {nwell  MI1P MI2P}
+    {nwell  MI1P MI2P MXC}
     {sub    RTG1 RTG2 RZA CCA CCB RZB RTG3 RTG4}
 }
 
@@ -214,10 +215,10 @@ set mute_devices {
     MRC    nmos  2      2     1  {vss      slow     vss}
     MBN    nmos  0.5    0.45  1  {mutebn_d slow     vss}
     MCN    nmos  2      0.45  1  {muteb_d  mutebn_d vss}
-    MDN    nmos  0.3    4     1  {mute_d   muteb_d  vss}
-    MRP    pmos  0.3    10    1  {slow     mute     vdd}
+    MDN    nmos  0.3    1     1  {mute_d   muteb_d  vss}
+    MRP    pmos  0.3    4     1  {slow     mute     vdd}
     MBP    pmos  1      0.45  1  {mutebn_d slow     vdd}
-    MCP    pmos  0.3    4     1  {muteb_d  mutebn_d vdd}
+    MCP    pmos  0.3    1     1  {muteb_d  mutebn_d vdd}
     MDP    pmos  4      0.45  1  {mute_d   muteb_d  vdd}
 }
 

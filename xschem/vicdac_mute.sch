@@ -157,7 +157,7 @@ T {Release delay} 2800 -420 0 0 0.3 0.3 {}
 T {The switches open 15 to 30 ns after mute falls, so the DAC leaves mute
 on parked outputs, and close at once when mute rises.} 2800 -390 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2860 -260 0 0 {name=MRP
-l=10u
+l=4u
 w=0.3u
 ng=1
 m=1
@@ -168,7 +168,7 @@ C {lab_pin.sym} 2880 -230 2 0 {name=l50 sig_type=std_logic lab=slow}
 C {lab_pin.sym} 2840 -260 0 0 {name=l51 sig_type=std_logic lab=mute}
 C {lab_pin.sym} 2880 -290 2 0 {name=l52 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2880 -260 2 0 {name=l53 sig_type=std_logic lab=vdd}
-T {weak pull-up sets the release delay} 2980 -270 0 0 0.2 0.2 {layer=8}
+T {weak pull-up sets the release delay, 10 to 20 ns} 2980 -270 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2860 -120 0 0 {name=MRN
 l=0.45u
 w=1u
@@ -222,7 +222,7 @@ C {lab_pin.sym} 3380 -150 2 0 {name=l68 sig_type=std_logic lab=mutebn_d}
 C {lab_pin.sym} 3380 -120 2 0 {name=l69 sig_type=std_logic lab=vss}
 T {as MBP} 3480 -130 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3860 -260 0 0 {name=MCP
-l=4u
+l=1u
 w=0.3u
 ng=1
 m=1
@@ -233,7 +233,7 @@ C {lab_pin.sym} 3880 -230 2 0 {name=l70 sig_type=std_logic lab=muteb_d}
 C {lab_pin.sym} 3840 -260 0 0 {name=l71 sig_type=std_logic lab=mutebn_d}
 C {lab_pin.sym} 3880 -290 2 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3880 -260 2 0 {name=l73 sig_type=std_logic lab=vdd}
-T {weak, opens the PMOS switches over 10 ns} 3980 -270 0 0 0.2 0.2 {layer=8}
+T {weak, opens the PMOS switches over 5 to 15 ns} 3980 -270 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3860 -120 0 0 {name=MCN
 l=0.45u
 w=2u
@@ -261,7 +261,7 @@ C {lab_pin.sym} 4380 -290 2 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4380 -260 2 0 {name=l81 sig_type=std_logic lab=vdd}
 T {strong, closes the NMOS switches at once} 4480 -270 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4360 -120 0 0 {name=MDN
-l=4u
+l=1u
 w=0.3u
 ng=1
 m=1
@@ -272,4 +272,4 @@ C {lab_pin.sym} 4380 -90 2 0 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4340 -120 0 0 {name=l83 sig_type=std_logic lab=muteb_d}
 C {lab_pin.sym} 4380 -150 2 0 {name=l84 sig_type=std_logic lab=mute_d}
 C {lab_pin.sym} 4380 -120 2 0 {name=l85 sig_type=std_logic lab=vss}
-T {weak, opens them over 10 ns} 4480 -130 0 0 0.2 0.2 {layer=8}
+T {weak, opens them over 5 to 15 ns} 4480 -130 0 0 0.2 0.2 {layer=8}

@@ -398,3 +398,9 @@ C {devices/lab_pin.sym} 11040 640 0 0 {name=l246 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 11080 670 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 11080 640 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {keeps enw low whenever the bias is up, within about 300 ns} 11190 630 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 11060 750 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 11080 720 0 1 {name=l249 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 11040 750 0 0 {name=l250 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 11080 780 0 1 {name=l251 sig_type=std_logic lab=cm1o}
+C {devices/lab_pin.sym} 11080 750 0 1 {name=l252 sig_type=std_logic lab=vdd}
+T {clamps cm1o to vdd in power-down, so MFA and MFB stay off} 11190 740 0 0 0.25 0.25 {}
