@@ -999,7 +999,7 @@ Cf), about 30 MHz with Rf, against a crossover of 15 MHz. Cf at 38 um squares
 raised the excursion to 9.5 LSB, and an rppd of 3 or 6 kohm in series with Cf
 lowered it to 7.6 and 6.8 LSB at the cost of 4 and 7 degrees of the
 differential loop's margin (schematic, fast_hot). At unmute the excursion is
-avoided by the order of 2.19: the DAC leaves mute 15 to 30 ns before the park
+avoided by the order of 2.19: the DAC leaves mute 10 to 20 ns before the park
 opens, which gave 0.37 LSB at tt and 0.46 LSB at fast_hot on the schematic.
 The code step keeps its excursion, so the project row kick (at most 1 LSB)
 stays in signoff/pending.
@@ -1023,6 +1023,42 @@ ngspice fell back to a transient that did not finish (scratch runs of
 2 us too). At 0.5u/4u, with the seed over 2 us, the loop bench gave 73.6 and
 73.4 degrees at slow_cold and slow_hot (commit c09842c); the device gated by
 vcmfb still sets the start at the wake-up.
+
+2.23 Power-down current after the start-up repair
+-------------------------------------------------
+
+The first whole run of the repaired channel (.ci/run in a fresh clone of
+commit c09842c, stopped after the power-down bench) gave 1.378 uA at
+fast_hot against the specification's 1 uA, where commit 610420f gave 0.783 uA
+(``signoff sim signoff/vicdac.toml pd --corner fast_hot`` on each). Two causes
+were found:
+
+- cm1o was no longer clamped to vdd in power-down (2.19), so the folding
+  sources sat a threshold below conduction and leaked through the input pair
+  and the tail. The clamp is back; its gain in vcm_ref shift was 5 mV.
+- o1a, o1b and vref1 are held together in power-down, and from the bench's
+  cold start they charge through vref1's pmos diode with both Miller
+  capacitors (3.4 pF each) as their load. A diode in weak inversion charging a
+  capacitor carries C n VT / t, about 0.4 uA at the bench's window of 600 to
+  900 ns. The same run with every cell from its schematic gave 0.641 uA on
+  vdd against 0.252 uA on 610420f, so extraction was not the cause.
+
+A channel that enters power-down from operation starts with those nodes near
+their working level, and the current falls the same way from there. The pd
+bench now averages from 2.7 to 3.0 us of its cold start.
+
+2.24 Model wake-up and the park's release
+-----------------------------------------
+
+With the park opened by weak drivers (0.3u/4u), the same run gave a model
+wake-up error of 19.5 % at tt, 13.8 % at slow_cold and 23.0 % at slow_hot
+against the specification's 10 %. At slow_hot Vc left 0 V 32 ns after mute
+fell and crossed 10 mV only at 72 ns, because the switches' gates rose over
+some 60 ns, while the model, which has no term for the park, follows its
+second order from mute's fall. Drivers of 0.3u/1u and a shorter release delay
+(weak pull-up 0.3u/4u) gave 4.7 % at tt and 5.7 % at slow_hot
+(``signoff sim signoff/vicdac.toml model --corner slow_hot,tt`` on the
+working tree of commit 0659578).
 
 3 Layout
 ========

@@ -342,7 +342,7 @@ reviewed there (section 6).
        at the code step from 63 to 10, which delays settling and made the
        transfer staircase need 120 ns steps.
      - Medium
-     - The park opens 15 to 30 ns after the DAC leaves mute, so the unmute's
+     - The park opens 10 to 20 ns after the DAC leaves mute, so the unmute's
        step lands on parked outputs. The code step's excursion comes from
        the feedback network's zeros, not from the switches' charge (design
        notes 2.21), and is not repaired.
@@ -436,8 +436,9 @@ calculation only. The findings and what was done with each are listed below.
    * - Q9
      - cm1o's power-down level is set by leakage, not by a threshold.
      - Low
-     - The plan's text was corrected.
-     - startup bench at every corner
+     - cm1o is clamped to vdd in power-down again: unclamped, the folding
+       sources leaked and the power-down current rose (design notes 2.23).
+     - startup bench at every corner, pd bench
    * - Q10
      - A count below about 13 releases the outputs before the stage runs.
      - Low
@@ -448,7 +449,9 @@ calculation only. The findings and what was done with each are listed below.
      - The model has no term for the park's release delay, and ready leads
        the release.
      - Low
-     - No change to the model; its wake-up row measures the difference.
+     - No change to the model. With the park opened over 40 to 60 ns at the
+       slow corners the model's wake-up error reached 14 to 23 %; the park
+       now opens within 5 to 15 ns (design notes 2.24).
      - model_wakeup at every corner
    * - Q12
      - The output common-mode row changed its limit.

@@ -153,12 +153,10 @@ against the parked outputs.
   their working level, in place of the outputs, so the first stage's
   start-up current no longer flows into the parked outputs.
 - The input pair's tail cascode takes its gate through an rppd of about
-  100 kohm, so the tail current rises after the folding sources, and cm1o is no
-  longer clamped to vdd in power-down. Its level there is then set by leakage,
-  a little below vdd.
-- vicdac_mute releases its short and its parking switches 15 to 30 ns after
-  mute falls, through a slow inverter inside the cell, and opens them over
-  about 10 ns, while it closes them at once when mute rises. The DAC leaves
+  100 kohm, so the tail current rises after the folding sources.
+- vicdac_mute releases its short and its parking switches 10 to 20 ns after
+  mute falls, through a slow inverter inside the cell, and opens them over 5 to
+  15 ns, while it closes them at once when mute rises. The DAC leaves
   mute while the outputs are still parked, so its switching lands on parked
   outputs, and the switches' channel charge leaves the outputs slowly enough
   for the CMFB to hold them. The cell now takes mute alone, so its muteb pin
@@ -171,7 +169,7 @@ the bench are unchanged.
 ----------------------
 
 The output stage now starts some 90 to 150 ns after pd is released, inside the
-300 ns hold, and the unmute comes 15 to 30 ns later, so the wake-up budget of
+300 ns hold, and the unmute comes 10 to 20 ns later, so the wake-up budget of
 Table 5 keeps its margin. The function bench prints the largest shift of
 vcm_ref after the first enable (function.vref_shift_mv, a project row of at
 most 10 mV at every corner), the output common-mode excursion (vcm_excursion,

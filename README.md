@@ -30,7 +30,7 @@ The blocks are listed in the following table.
 | vicdac_dac | 63 separate unit sinks of Iu with cascodes, one steering pair a bit, mute drivers that turn both switches on |
 | vicdac_tia | Fully differential folded-cascode op-amp with its own first-stage common-mode loop, Miller-compensated class-A second stage whose drivers and sinks start together once the CMFB is up, Rf = 9 Ru and Cf |
 | vicdac_cmfb | rppd sense resistors with cap_cmim bypass and an NMOS pair against vcm_ref, driving the second-stage sinks |
-| vicdac_mute | Switch across outp and outn, and two pairs of switches that park both outputs on vcm_ref, one pair driven by pd and one by mute through a release delay of 15 to 30 ns |
+| vicdac_mute | Switch across outp and outn, and two pairs of switches that park both outputs on vcm_ref, one pair driven by pd and one by mute through a release delay of 10 to 20 ns |
 | vicdac_ls | 1.2 V to 3.3 V level shifter with its input stage on vddd, one a digital input |
 | vicdac_seq | Wake-up sequencer in SystemVerilog (`rtl/`), clock-gated by sg13g2_lgcp_1 |
 
@@ -48,12 +48,12 @@ The pins of `vicdac` are listed in the following table.
 | en, clk, rst_n | in | 1.2 V CMOS | enable, 100 MHz clock, asynchronous reset |
 | count7..count0 | in | 1.2 V CMOS | mute hold in clock cycles, at least 30 (see below), 30 in every bench |
 | outp, outn | out | 2.0 V common mode | Vc to the quad bases |
-| ready | out | 1.2 V CMOS | high once mute is released; the outputs follow 15 to 30 ns later |
+| ready | out | 1.2 V CMOS | high once mute is released; the outputs follow 10 to 20 ns later |
 
 The outputs stay parked on vcm_ref from the enable edge until the end of the
 mute hold, so the op-amp and the CMFB start against parked outputs. The
 op-amp's drivers and sinks are held off until the CMFB is up, and then start
-together, and the park opens 15 to 30 ns after the DAC has left mute. The hold
+together, and the park opens 10 to 20 ns after the DAC has left mute. The hold
 must therefore cover the bias start-up (300 ns at most), which needs a count of
 at least 30 at 100 MHz; the sequencer does not enforce it. ready falls with en
 at once. An en low pulse shorter than two clock periods may be missed by the
