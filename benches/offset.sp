@@ -16,11 +16,10 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
-* The operating point comes from a 1 us transient from 0 V with 2 ns steps,
+* The operating point comes from a 2 us transient from 0 V with 0.5 ns steps,
 * because source stepping and ngspice's default transient fallback (100 ns
-* steps) both fail on this circuit at the slow and fast corners. Vc from it
-* agrees within 2 nV with that of 0.5 ns steps over 2 us (design notes 2.18).
-optran 0 0 0 2n 1u 0
+* steps) both fail on this circuit at the slow and fast corners.
+optran 0 0 0 0.5n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 let vc31 = v(outp) - v(outn)

@@ -867,11 +867,14 @@ slow_hot and the mismatch samples were not run. Continuing the sweep through
 every release would need a solver with adaptive steps along the path, which
 ngspice's .dc does not have.
 
-The offset and supply benches now take their operating point from 2 ns steps
-over 1 us. The small-signal benches take their seed from 2 ns steps over 2 us,
+The small-signal benches now take their seed from 2 ns steps over 2 us,
 because after the start-up repair of 2.19 a seed of 1 us at slow_cold and
 slow_hot still held the output stage off, and the Newton iteration from it
-diverged (2.22).
+diverged (2.22). The supply bench of the level shifter, whose operating
+point has no Newton iteration after it, stopped with "timestep too small" in
+a transient of 2 ns steps over 1 us on the repaired channel (.ci/run in a
+fresh clone of commit 0659578), so the offset and supply benches keep 0.5 ns
+steps over 2 us.
 
 2.19 Wake-up charge into vcm_ref
 --------------------------------
