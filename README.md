@@ -198,8 +198,8 @@ list and the rows are tables at the top of the script. The bias's unit array is
 a table of letters there, one letter a unit, from which the script numbers the
 units into the device list and the rows. The bias's mirror drains (na1, nb1)
 are joined from row to row by Metal4 straps over the centre of the array
-instead of trunks, which keeps their capacitance low.
-The DAC's unit array is a grid of bit numbers in the script in the same way.
+instead of trunks, which keeps their capacitance low. The DAC's unit array is
+a grid of bit numbers in the script in the same way.
 
 The matched devices are placed as follows.
 
@@ -220,6 +220,8 @@ The matched devices are placed as follows.
 | vicdac_ls | MIP | alone in its own nwell on vddd, apart from the vdd nwell |
 | vicdac_mute | MMP, MMN | at the centre of their rows, MMN as two halves of one 5 um finger each |
 | vicdac_mute | MPP, MPPM, MPN, MPNM and MNP, MNPM, MNN, MNNM | outp side left of the centre, outn side its mirror image on the right |
+| vicdac_bias | MIN, MA, MB, MNE | one array of 16 x 19 separate 0.5u/10u units, symmetric about its centre, so that the centroids of the 200 MIN, 50 MA, 50 MB and 4 MNE units all lie there, inside a ring of 74 shorted dummy units. MA and MB are interleaved in the six centre columns, five or six of them in every row, with the MNE units in the centre row and MIN around them |
+| vicdac_bias | MPA, MPC, MPD, MPE | side by side in the nwell row, between their cascodes |
 | vicdac_dac | MU5..MU0 with MC5..MC0 | 8 x 8 common-centroid grid of places, each a cascode with its own unit sink to its right, ring of shorted dummy places round the grid |
 | vicdac_dac | MSP5..MSP0 and MSN5..MSN0 | one row below the array in bit order from bit 5, the two switches of a bit side by side, mirrored about their bit node |
 | vicdac_dac | MDAP5..MDDN0 | two rows below the switches in the same bit order, each bit's P driver beside its N driver |
@@ -229,10 +231,9 @@ partner's neighbours in mirror image. In the mute cell every switch terminal
 on outp has a mirror-image counterpart on outn, and the extracted netlist gives
 both outputs 23.9 um2 of source and drain diffusion. The wiring is not
 mirrored: the tracks run to trunks at the right edge, so those of the outp
-side are longer, and the extraction gives outp 37.2 fF of wiring capacitance
-against 33.6 fF on outn.
-| vicdac_bias | MIN, MA, MB, MNE | one array of 16 x 19 separate 0.5u/10u units, symmetric about its centre, so that the centroids of the 200 MIN, 50 MA, 50 MB and 4 MNE units all lie there, inside a ring of 74 shorted dummy units. MA and MB are interleaved in the six centre columns, five or six of them in every row, with the MNE units in the centre row and MIN around them |
-| vicdac_bias | MPA, MPC, MPD, MPE | side by side in the nwell row, between their cascodes |
+side are longer, and the extraction of `signoff run signoff/mute.toml` on
+commit eadcf07, before the release delay was added, gave outp 37.2 fF of
+wiring capacitance against 33.6 fF on outn.
 
 The DAC's unit array follows the grid below, written as a table of bit numbers
 at the top of the script (top row first, D for a dummy). Each bit's places are
@@ -275,39 +276,32 @@ whole channel with the extracted cell and reads the cell's supply current at
 code 63. The row holds the cell to its current budget at the typical corner.
 The plan gives the level shifters and the mute switches no current, so their
 rows hold the static current of all eight shifters (vdd and vddd together)
-to 1 nA and the nwell current of the mute switches to 1 pA, both far below
-the channel's 0.5 uA power-down budget. The DAC's row reads its full-scale
+to 1 nA and the supply current of the mute cell (its release-delay inverters
+and the nwell of its switches) to 100 pA, both far below the channel's 0.5 uA
+power-down budget. The DAC's row reads its full-scale
 current at code 63, the sum of both outputs, through 0 V sources between the
 DAC and the op-amp's summing nodes, against the DAC's 13 uA budget.
 The op-amp's configuration also plants `tests/faults/pair_gates.patch`, which
 puts the gates of one input-pair quadrant on the other summing node, and LVS
-must refuse it. The results are listed in the following table; the currents
-are from the extracted cells. The op-amp's and the CMFB's come from the CI run
-of commit eb2fd96 in a fresh clone, the level shifter's and the mute
-switches' from `signoff run signoff/ls.toml` and `signoff run
-signoff/mute.toml` on commit eadcf07, the bias's from `signoff run
-signoff/bias.toml` on commit afbadd2, and the DAC's from `signoff run
-signoff/dac.toml` on commit f0bbc43.
+must refuse it. The results of the CI run of commit 8d94658 in a fresh clone
+are listed in the following table; the currents are from the extracted cells,
+and the sizes are the cells' bounding boxes.
 
-| Cell | Size | DRC | LVS | Supply current at tt | Limit |
-|---|---|---|---|---|---|
-| vicdac_tia | 143.2 x 216.4 um | clean | match | 259.1 uA | 330 uA |
-| vicdac_cmfb | 58.6 x 125.8 um | clean | match | 18.3 uA | 20 uA |
-| vicdac_ls | 35.8 x 40.7 um | clean | match | 7.44 pA (eight cells) | 1 nA |
-| vicdac_mute | 36.4 x 34.7 um | clean | match | 55.8 fA | 1 pA |
-| vicdac_dac | 178.5 x 187.7 um | clean | match | 12.48 uA (both outputs) | 13 uA |
+| Cell | Size | DRC | LVS | Wiring capacitance | Supply current at tt | Limit |
+|---|---|---|---|---|---|---|
+| vicdac_tia | 147.7 x 256.8 um | clean | match | 1812 fF | 259.1 uA | 330 uA |
+| vicdac_cmfb | 58.6 x 122.8 um | clean | match | 278 fF | 18.7 uA | 20 uA |
+| vicdac_ls | 35.8 x 40.7 um | clean | match | 99 fF | LS_PA pA (eight cells) | 1 nA |
+| vicdac_mute | 39.1 x 62.3 um | clean | match | 160 fF | 1.06 pA | 100 pA |
+| vicdac_bias | 220.3 x 245.9 um | clean | match | 2865 fF | 55.7 uA | 60 uA |
+| vicdac_dac | 178.5 x 187.7 um | clean | match | 2168 fF | 12.48 uA (both outputs) | 13 uA |
 
-In the same runs Magic extracted 99.2 fF of wiring capacitance in the level
-shifter, 87.6 fF in the mute cell and 2168 fF in the DAC.
-| vicdac_bias | 220.3 x 245.9 um | clean | match | 55.7 uA | 60 uA |
-
-The bias's extraction in that run gives 2.86 pF of wiring capacitance. Most of
-it lies on iptat (2.35 pF with its coupling), because every row of the array
-carries a Metal3 track of iptat for the gates and one for the diode drains
-across its full width. The mirror drains na1 and nb1 carry 0.20 pF each. In
-that run the bias took 30 s in DRC, 13 s in LVS and 12 s in extraction, and
-`make layout` draws the three cells in 7.5 s, of which the bias takes about
-4 s.
+Most of the bias's wiring capacitance lies on iptat (2.35 pF with its
+coupling), because every row of the array carries a Metal3 track of iptat for
+the gates and one for the diode drains across its full width. The mirror
+drains na1 and nb1 carry 0.20 pF each. The rails that run between the blocks
+across the channel, and the level shifters' outputs to the DAC and the
+switches, are not drawn, so their wiring is not in any extracted netlist.
 
 ## 6 Sequencer layout
 
