@@ -79,9 +79,10 @@ Load                            npn13G2 quad     Nx = 4, 1 mA a pair, 20 ohm and
 ============================
 
 Each row below is judged by ``signoff run signoff/vicdac.toml`` at the corners
-of the following table. The op-amp and the CMFB are simulated from their
-extracted layouts (capacitance only), the other blocks from their schematics
-with estimated junction areas and wire loads.
+of the following table. Every analog block is simulated from its extracted
+layout (capacitance only), and the sequencer from its RTL through d_cosim or,
+in the power and power-down rows, as its synthesised cells at transistor
+level.
 
 ========== ======= ===== ====== ======================================
 Corner     Process vdd   Temp   Passives and HBT
@@ -93,9 +94,8 @@ fast_hot   ff      3.6 V 85 C   best-case speed
 ========== ======= ===== ====== ======================================
 
 The figures of this section and of sections 6 to 8 come from the CI run of
-commit eb2fd96 (``.ci/run`` in a fresh clone, SIGNOFF PASS on every
-configuration), and the tables are written by ``scripts/datasheet_tables.tcl``
-from its results. Limits are the specification's. A row with mismatch samples
+commit 8d94658 (``.ci/run`` in a fresh clone), and the tables are written by
+``scripts/datasheet_tables.tcl`` from its results. Limits are the specification's. A row with mismatch samples
 gives its worst sample at each corner. The logic rows come from Icarus and
 the OpenROAD flow, which run once, and stand in the tt column, as do the rows
 that the specification names at one corner. The full-scale row at -40 and
@@ -308,26 +308,23 @@ figure that covers 85 C.
 9 Layout
 ========
 
-The op-amp and the CMFB are drawn in Magic from the kit's device generators by
-``layout/vicdac_layout.tcl``. The input pair of each is a common-centroid quad
-with dummies, Rf and the CMFB sense resistors are interleaved segment by
-segment with dummy segments at both ends, and the Miller and feedback
-capacitors are placed as symmetric pairs. In the CI run of commit eb2fd96
-named in section 4, both cells are clean in the kit's KLayout DRC and match
-their schematics in LVS (signoff/tia.toml and signoff/cmfb.toml).
+Every analog cell is drawn in Magic from the kit's device generators by
+``layout/vicdac_layout.tcl``. The op-amp's and the CMFB's input pairs are
+common-centroid quads with dummies, Rf and the CMFB sense resistors are
+interleaved segment by segment with dummy segments at both ends, and the
+Miller and feedback capacitors are placed as symmetric pairs. The bias's 304
+unit transistors and the DAC's 63 units with their cascodes each form one
+common-centroid array inside a ring of shorted dummies, and the mute cell's
+outp and outn switches are mirror images. In the CI run of commit 8d94658
+named in section 4, every cell is clean in the kit's KLayout DRC and matches
+its schematic in LVS, each in its own configuration (signoff/tia.toml,
+cmfb.toml, ls.toml, mute.toml, bias.toml and dac.toml).
 
-The cells' sizes are 143.2 x 216.4 um (vicdac_tia) and 58.6 x 125.8 um
-(vicdac_cmfb). Their supply currents in the channel, from each cell's own
-sign-off configuration in the same run, are listed in the following table.
+The cells' supply currents in the channel, from each cell's own configuration
+in the same run, are listed in the following table. The level shifters and the
+mute cell have no current in the plan, so their limits admit leakage alone.
 
 .. table cells begin
-
-=========== ==================== ======
-Cell        Supply current at tt Budget
-=========== ==================== ======
-vicdac_tia  259.1 uA             330 uA
-vicdac_cmfb 18.31 uA             20 uA
-=========== ==================== ======
 
 .. table cells end
 
@@ -338,6 +335,22 @@ vicdac_cmfb 18.31 uA             20 uA
 .. figure:: vicdac_cmfb_layout.png
 
    vicdac_cmfb.
+
+.. figure:: vicdac_bias_layout.png
+
+   vicdac_bias.
+
+.. figure:: vicdac_dac_layout.png
+
+   vicdac_dac.
+
+.. figure:: vicdac_ls_layout.png
+
+   vicdac_ls.
+
+.. figure:: vicdac_mute_layout.png
+
+   vicdac_mute.
 
 10 Notes
 ========
@@ -361,15 +374,20 @@ vicdac_cmfb 18.31 uA             20 uA
   point gives small-signal results that depend on the transient's time step.
 - Six crossings that the four corners leave out (ss and ff MOS with wcs or
   bcs passives and HBT at 3.0 and 3.6 V, sf and fs MOS cold) were run with
-  corners/crossed.toml on commit 6a5bbac, outside CI, and every row it holds
-  was met. The closest figure is the CMFB loop's phase margin, 50.5 degrees
-  at ss MOS with bcs passives and HBT, 3.0 V, 85 C (design notes 2.16).
-- A code step that carries (code 7 to 8, for example) kicks Vc by a few LSB
-  through the steering switches' channel charge, and the closed loop's
-  ringing then decays with about 20 ns. Sampled 112.5 ns after each step of
+  corners/crossed.toml on commit 6a5bbac, outside CI, with the op-amp and the
+  CMFB then drawn, and every row it held was met. The configuration now also
+  holds the function bench and a seventh crossing; it was not run on the
+  present circuit.
+- A code step first drives Vc the wrong way (9 to 10 LSB from code 63 to 10),
+  because the DAC's current step charges the summing nodes before the op-amp
+  responds and the outputs follow them through Cf and Rf (design notes 2.21),
+  and the closed loop's ringing then decays with about 20 ns. Sampled 112.5 ns after each step of
   the staircase, every code lay within 0.001 LSB of its value at 119 ns at
   fast_hot (scratch run, design notes 2.16); the channel has no row for the
   settling of a code step.
 - The bench reference vcm_ref (2.0 V through 1 kohm) moves while the parked
   outputs carry the op-amp's start-up current into it, which makes up most of
-  the output common-mode excursion row.
+  the output common-mode excursion. The op-amp's output stage starts as a
+  whole once the CMFB is up, which brought the shift down from 79 to 104 mV
+  to the figures of section 4; the project rows of 10 mV on vcm_ref and 50 mV
+  on the output common mode are open (signoff/pending).

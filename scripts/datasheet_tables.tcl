@@ -280,9 +280,13 @@ dict set tables flow [rst_table {Figure Value} $body]
 # Each drawn cell's own configuration runs beside vicdac's, in a folder of its
 # name.
 set body {}
-foreach {config row label budget} {
-    tia  tia_current  vicdac_tia  330
-    cmfb cmfb_current vicdac_cmfb 20
+foreach {config row label unit budget} {
+    tia  tia_current  vicdac_tia  uA 330
+    cmfb cmfb_current vicdac_cmfb uA 20
+    ls   ls_current   vicdac_ls   pA 1000
+    mute mute_current vicdac_mute pA 100
+    bias bias_current vicdac_bias uA 60
+    dac  dac_current  vicdac_dac  uA 13
 } {
     set path [file join [file dirname $run] $config spec values.csv]
     set found {}
@@ -295,9 +299,9 @@ foreach {config row label budget} {
     if {![string is double -strict $found]} {
         fail "$path holds no $row at tt"
     }
-    lappend body [list $label "[number $found] uA" "$budget uA"]
+    lappend body [list $label "[number $found] $unit" "$budget $unit"]
 }
-dict set tables cells [rst_table {Cell {Supply current at tt} Budget} $body]
+dict set tables cells [rst_table {Cell {Supply current at tt} Limit} $body]
 
 # ------------------------------------------------------------------------------
 # Write
