@@ -139,9 +139,11 @@ Model full-scale error                   <= 2    %       0.719  -         -     
 The channel is enabled by en and clocked at 100 MHz. The sequencer passes en
 through two flip-flops and releases pd on the first clock edge that sees the
 synchronised en high. The bias and the op-amp then start while mute holds the
-outputs shorted and parked on vcm_ref, for count clock cycles. At the end of
-the hold mute is released and ready is raised on the same edge, and Vc settles
-through the closed loop. When en falls, mute is asserted and ready is dropped
+outputs shorted and parked on vcm_ref, for count clock cycles. The op-amp's
+drivers and sinks are held off until the CMFB is up and then start together.
+At the end of the hold mute is released and ready is raised on the same edge.
+The DAC leaves mute at once, the mute cell opens the short and the park 10 to
+20 ns later, and Vc settles through the closed loop. When en falls, mute is asserted and ready is dropped
 at once, ahead of the synchroniser, and pd follows on the next clock edges, so
 the outputs are shorted before the bias collapses. In power-down the clock is
 stopped ahead of the gate cell, no branch draws from vdd or vddd, and the
@@ -156,7 +158,8 @@ Step                                        Time                Source
 en to pd released (synchroniser)            10 to 20 ns         sequencer RTL
 pd released to every bias branch within 1 % see section 4       bias_startup row
 mute hold                                   count x 10 ns       sequencer RTL
-unmute to Vc within 0.8 mV of final         117 ns, slow_hot    wakeup_time less the hold
+mute released to park opened                10 to 20 ns         mute cell, design notes
+unmute to Vc within 0.8 mV of final         see section 4       wakeup_time less 315 ns
 en to Vc within 0.8 mV of final             see section 4       wakeup_time row
 en falling to mute and ready                combinational       sequencer RTL
 en falling to pd                            10 to 20 ns         sequencer RTL
