@@ -3,7 +3,7 @@
 * transfer.sp  Vc at every code from a slow code staircase
 * ==============================================================================
 
-* The code counts up from 0 to 63, one step every 120 ns from 600 ns, with
+* The code counts up from 0 to 63, one step every 120 ns from 1.2 us, with
 * 100 ps edges through 2 kohm. At a carry the switches' channel charge kicks
 * Vc by a few LSB, and the closed loop's ringing decays with 1/(zeta wn), about
 * 20 ns at the slow corners. Each code is sampled 112.5 ns into its step,
@@ -14,14 +14,16 @@
 * measure.tcl staircase turns the waveform into inl_lsb and fs_error_pct.
 * The run starts from 0 V on every node (uic) and settles at code 0 first,
 * because no operating-point search converges on the whole channel with the
-* quad load at every corner. At 3.6 V and -40 C the output common mode takes
-* up to 440 ns to return from that power-up, so the staircase starts at 600 ns.
+* quad load at every corner. Awake from 0 V, the op-amp's output stage starts
+* only once its enable keeper has pulled enw down, and at slow_cold the output
+* common mode was still up to 75 mV high at 600 ns, so the staircase starts at
+* 1.2 us.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
 
 .param step = 120n
-.param start = 600n
+.param start = 1.2u
 * The run ends 20 ns after the last code's step; the common-mode check spans
 * the staircase.
 .csparam tstart = {start}
