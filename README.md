@@ -123,66 +123,70 @@ Debian's gnuplot-nox when it is missing, and rewrites the tables:
 
 ## 4 Results
 
-The figures below come from one CI run of commit eb2fd96 through `.ci/run` in
-a fresh clone (3307 s on 8 cores, 79 passed, 0 failed), in which `signoff run`
-ended SIGNOFF PASS on all three configurations. The op-amp and the CMFB were simulated from their extracted
-layouts (capacitance only) and the other cells from their xschem netlists.
-Each figure is the worst over the corners listed; the limits are the
-specification's. `doc/datasheet.rst` gives every row at every corner.
+The figures below come from one run of `.ci/run` on commit 8d94658 in a fresh
+clone on 8 cores, in which every analog cell was simulated from its extracted
+layout (capacitance only). The six cells' own configurations ended SIGNOFF
+PASS. In signoff/vicdac.toml every locked row was met except INL: 12 of its 40
+staircases (all ten samples at slow_cold, one at slow_hot and one at fast_hot)
+were refused by the staircase's own common-mode guard, the output common mode
+lying 21 to 75 mV from 2.0 V in the check window. A channel started awake from
+0 V now starts its output stage only once the enable keeper has acted, which
+at slow_cold was later than the window's start at 600 ns; the staircase starts
+at 1.2 us from commit 3d5a6ac on, and the whole run was not repeated in this
+session. Each figure is the worst over the corners listed; the limits are the
+specification's, except those of the project rows. `doc/datasheet.rst` gives
+every row at every corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.2 nV/rtHz | slow_hot, of all four | met |
-| Wake-up, enable to 0.8 mV of final | 1000 ns | 432 ns | slow_hot, of all four | met |
-| Phase margin, worst of the three loops | 50 deg | 50.7 deg (CMFB loop) | fast_hot, of all four | met |
-| Bias start-up, within 1 % | 300 ns | 233 ns | slow_cold, of all four | met |
+| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.1 nV/rtHz | slow_hot, of all four | met |
+| Wake-up, enable to 0.8 mV of final | 1000 ns | 454 ns | slow_hot, of all four | met |
+| Phase margin, worst of the three loops | 50 deg | 64.5 deg (differential loop) | fast_hot, of all four | met |
+| Bias start-up, within 1 % | 300 ns | 241 ns | slow_cold, of all four | met |
 | Weight drift, -40 and 85 C against 27 C | 5 % | 1.77 % | slow_cold, of all four | met |
-| INL, 10 mismatch samples a corner | 0.5 LSB | 0.207 LSB | slow_cold, of all four | met |
-| Supply power, 3.3 V, 27 C | 3.2 mW | 1.14 mW | tt | met |
-| Power-down current, vdd and vddd | 1 uA | 0.775 uA | fast_hot | met |
-| Model wake-up against the transistors | 10 % | 3.49 % | slow_cold, of all four | met |
-| Full-scale error against 2 x 2.944 VT | 2 % | 0.72 % | tt | met |
+| INL, 10 mismatch samples a corner | 0.5 LSB | 0.389 LSB over 28 samples | slow_hot | not measured at 12 samples |
+| Supply power, 3.3 V, 27 C | 3.2 mW | 1.15 mW | tt | met |
+| Power-down current, vdd and vddd | 1 uA | 0.880 uA | fast_hot | met |
+| Model wake-up against the transistors | 10 % | 6.09 % | slow_cold, of all four | met |
+| Full-scale error against 2 x 2.944 VT | 2 % | 0.71 % | tt | met |
 | Function, worst checkpoint | 5 % of full scale | 1.37 % | slow_cold, of all four | met |
 | Sequencer bench, failed checks | 0 | 0 | Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | Icarus, RTL and gates | met |
 | Route violations | 0 | 0 | OpenROAD flow | met |
 | Worst slack, slow and fast, 5 % derate | 0 ns | 0.304 and 0.098 ns | OpenROAD flow | met |
-| Quad Vce over the function run (project row) | 1.5 V | 1.235 V | fast_hot, of all four | met |
-| Output common-mode excursion after enable (project row) | 150 mV | 138.5 mV | fast_hot, of all four | met |
-| INL of the staircase, nominal (project row) | 0.5 LSB | 0.012 LSB | tt | met |
+| Loop budget, worst of the three loops (project row) | 60 deg | 64.5 deg | fast_hot, of all four | met |
+| Quad Vce over the function run (project row) | 1.5 V | 1.226 V | fast_hot, of all four | met |
+| Output common-mode excursion after enable (project row) | 50 mV | 94.2 mV | slow_hot, of all four | open |
+| Shift of vcm_ref after enable (project row) | 10 mV | 66.3 mV | fast_hot, of all four | open |
+| Wrong-way excursion at unmute and code step (project row) | 1 LSB | 9.94 LSB (code step) | slow_cold, of all four | open |
+| Code step 63 to 10 into 0.8 mV (project row) | 150 ns | 157 ns | slow_hot, of all four | open |
+| INL of the staircase, nominal (project row) | 0.5 LSB | 0.135 LSB | tt | met |
 | Model full-scale error (project row) | 2 % | 0.72 % | tt | met |
-| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 76.4 uV | slow_hot, of all four | met |
-| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.91 mV | tt | met |
-| Full-scale error at -40 and 85 C (stretch) | 2 % | 1.22 % | -40 C, typical process | met |
+| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 73.9 uV | slow_hot, of all four | met |
+| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.80 mV | tt | met |
+| Full-scale error at -40 and 85 C (stretch) | 2 % | 1.26 % | -40 C, typical process | met |
 
-The four planted faults were caught in the same run: Rf drawn as 8 Ru moved
-the full-scale error to 11.8 % and the model's full-scale error to 11.8 %,
-bit 4 wired to 15 units moved the nominal INL to 0.77 LSB, and the hold
-counter loaded with count - 1 failed 9 checks of the sequencer bench. The
-crossed gates of one input-pair quadrant failed LVS in `signoff/tia.toml`. The
-power-down current counts the synthesised sequencer as sg13g2 cells at
-transistor level on vddd, with the 100 MHz clock running. During the function
-run the bench's vcm_ref (2.0 V through 1 kohm) moved while the parked outputs
-carried the op-amp's start-up current into it, which makes up most of the
-output common-mode excursion.
+The power-down current counts the synthesised sequencer as sg13g2 cells at
+transistor level on vddd, with the 100 MHz clock running, averaged from 2.7 to
+3.0 us of a cold start (`doc/design_notes.rst` 2.23). The open project rows
+stand in `signoff/pending`. Every wake-up still moves the bench's vcm_ref
+(2.0 V through 1 kohm, 10 pF), by up to 66 mV against 79 to 104 mV before the
+start-up repair of plan change 3, and the code step from 63 to 10 still first
+moves Vc the wrong way by 9 to 10 LSB (`doc/design_notes.rst` 2.19 and 2.21).
 
 The loop and noise benches take their operating point from a Newton iteration
 seeded by a transient (`scripts/small_signal.tcl`), because ngspice's
 transient operating point gave small-signal results that moved with the
-transient's time step (`doc/design_notes.rst` 2.12 and 2.13). With the
-seeded operating point the extracted and the schematic channel agree at
-slow_hot within 1 % in the differential loop gain at 1 mHz and 1 MHz (scratch
-runs). The CMFB loop's margin at fast_hot, 50.7 degrees, is the row's closest
-figure.
+transient's time step (`doc/design_notes.rst` 2.12 and 2.13).
 
-The INL comes from a code staircase in a transient, not from a DC sweep (see
-`doc/design_notes.rst`, 2.2). `make transfer-dc` on commit 84b89df found DC
-operating points at 63 of the 64 codes at tt and failed at code 60, where
-neither source stepping nor the transient fallback converged; over the other
-codes the endpoint INL is 0.0003 LSB against 0.012 LSB from the staircase
-(2.10). The staircase steps every 120 ns: with 60 ns steps it read the closed
-loop's ringing after each code step as INL, up to 0.27 LSB on a nominal run
-at slow_cold (2.16).
+The INL comes from a code staircase in a transient, not from a DC sweep: one
+continued DC sweep over the code does not run through, because the level
+shifters' latches fold (`doc/design_notes.rst` 2.18), and an operating point
+of its own at each code takes 15 to 30 s. `make transfer-dc` on commit 84b89df
+found DC operating points at 63 of the 64 codes at tt; over those codes the
+endpoint INL is 0.0003 LSB against 0.012 LSB from the staircase of that
+commit (2.10). The staircase steps every 120 ns, because the closed loop's
+ringing after each code step read as INL with 60 ns steps (2.16).
 
 ## 5 Layout
 
