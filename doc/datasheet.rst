@@ -79,7 +79,7 @@ Load                            npn13G2 quad     Nx = 4, 1 mA a pair, 20 ohm and
 ============================
 
 Each row below is judged by ``signoff run signoff/vicdac.toml`` at the corners
-of the following table. Every analog block is simulated from its extracted
+of the following table. Every analog block is now simulated from its extracted
 layout (capacitance only), and the sequencer from its RTL through d_cosim or,
 in the power and power-down rows, as its synthesised cells at transistor
 level.
@@ -93,9 +93,11 @@ slow_hot   ss      3.0 V 85 C   worst-case speed
 fast_hot   ff      3.6 V 85 C   best-case speed
 ========== ======= ===== ====== ======================================
 
-The figures of this section and of sections 6 to 8 come from the CI run of
-commit 8d94658 (``.ci/run`` in a fresh clone), and the tables are written by
-``scripts/datasheet_tables.tcl`` from its results. Limits are the specification's. A row with mismatch samples
+The tables of this section and of sections 6 to 8 were written by
+``scripts/datasheet_tables.tcl`` from the CI run of commit eb2fd96, in which
+only the op-amp and the CMFB were drawn. The run of commit 8d94658, with every
+cell drawn, could not rewrite them, because 12 of its INL staircases gave no
+value; its figures are in the README's section 4. Limits are the specification's. A row with mismatch samples
 gives its worst sample at each corner. The logic rows come from Icarus and
 the OpenROAD flow, which run once, and stand in the tt column, as do the rows
 that the specification names at one corner. The full-scale row at -40 and
@@ -319,15 +321,26 @@ Miller and feedback capacitors are placed as symmetric pairs. The bias's 304
 unit transistors and the DAC's 63 units with their cascodes each form one
 common-centroid array inside a ring of shorted dummies, and the mute cell's
 outp and outn switches are mirror images. In the CI run of commit 8d94658
-named in section 4, every cell is clean in the kit's KLayout DRC and matches
+of commit 8d94658, every cell is clean in the kit's KLayout DRC and matches
 its schematic in LVS, each in its own configuration (signoff/tia.toml,
 cmfb.toml, ls.toml, mute.toml, bias.toml and dac.toml).
 
 The cells' supply currents in the channel, from each cell's own configuration
-in the same run, are listed in the following table. The level shifters and the
+in that run, are listed in the following table. The level shifters and the
 mute cell have no current in the plan, so their limits admit leakage alone.
 
 .. table cells begin
+
+=========== ==================== =======
+Cell        Supply current at tt Limit
+=========== ==================== =======
+vicdac_tia  259.1 uA             330 uA
+vicdac_cmfb 18.73 uA             20 uA
+vicdac_ls   7.436 pA             1000 pA
+vicdac_mute 1.070 pA             100 pA
+vicdac_bias 55.68 uA             60 uA
+vicdac_dac  12.48 uA             13 uA
+=========== ==================== =======
 
 .. table cells end
 

@@ -295,8 +295,8 @@ and the sizes are the cells' bounding boxes.
 |---|---|---|---|---|---|---|
 | vicdac_tia | 147.7 x 256.8 um | clean | match | 1812 fF | 259.1 uA | 330 uA |
 | vicdac_cmfb | 58.6 x 122.8 um | clean | match | 278 fF | 18.7 uA | 20 uA |
-| vicdac_ls | 35.8 x 40.7 um | clean | match | 99 fF | LS_PA pA (eight cells) | 1 nA |
-| vicdac_mute | 39.1 x 62.3 um | clean | match | 160 fF | 1.06 pA | 100 pA |
+| vicdac_ls | 35.8 x 40.7 um | clean | match | 99 fF | 7.44 pA (eight cells) | 1 nA |
+| vicdac_mute | 39.1 x 62.3 um | clean | match | 160 fF | 1.07 pA | 100 pA |
 | vicdac_bias | 220.3 x 245.9 um | clean | match | 2865 fF | 55.7 uA | 60 uA |
 | vicdac_dac | 178.5 x 187.7 um | clean | match | 2168 fF | 12.48 uA (both outputs) | 13 uA |
 
