@@ -1063,6 +1063,19 @@ second order from mute's fall. Drivers of 0.3u/1u and a shorter release delay
 (``signoff sim signoff/vicdac.toml model --corner slow_hot,tt`` on the
 working tree of commit 0659578).
 
+2.25 Start of the transfer staircase
+------------------------------------
+
+The run of .ci/run on commit 8d94658 gave no INL at 12 of its 40 staircases:
+every sample at slow_cold and one each at slow_hot and fast_hot were refused
+by the deck's own guard, with the output common mode 21 to 75 mV from 2.0 V
+inside the staircase's window. The staircase runs the channel awake from 0 V,
+and since plan change 3 its output stage starts only once the enable keeper
+(2.22) has pulled enw down, which at slow_cold takes longer than the 600 ns
+before the first code. The staircase now starts at 1.2 us. A check of the
+slow_cold samples on commit 3d5a6ac is recorded in the README; the whole
+configuration was not run again on it.
+
 3 Layout
 ========
 
