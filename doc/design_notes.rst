@@ -1072,9 +1072,10 @@ by the deck's own guard, with the output common mode 21 to 75 mV from 2.0 V
 inside the staircase's window. The staircase runs the channel awake from 0 V,
 and since plan change 3 its output stage starts only once the enable keeper
 (2.22) has pulled enw down, which at slow_cold takes longer than the 600 ns
-before the first code. The staircase now starts at 1.2 us. A check of the
-slow_cold samples on commit 3d5a6ac is recorded in the README; the whole
-configuration was not run again on it.
+before the first code. The staircase now starts at 1.2 us. On commit
+3d5a6ac, ``signoff sim signoff/vicdac.toml transfer --corner slow_cold
+--samples 2`` gave 0.229 and 0.338 LSB for the first two samples, both inside
+the guard; the whole configuration was not run again on it.
 
 3 Layout
 ========

@@ -132,8 +132,10 @@ were refused by the staircase's own common-mode guard, the output common mode
 lying 21 to 75 mV from 2.0 V in the check window. A channel started awake from
 0 V now starts its output stage only once the enable keeper has acted, which
 at slow_cold was later than the window's start at 600 ns; the staircase starts
-at 1.2 us from commit 3d5a6ac on, and the whole run was not repeated in this
-session. Each figure is the worst over the corners listed; the limits are the
+at 1.2 us from commit 3d5a6ac on, where the first two samples at slow_cold
+gave 0.229 and 0.338 LSB (`signoff sim signoff/vicdac.toml transfer --corner
+slow_cold --samples 2`); the whole run was not repeated in this session. The
+run took 5264 s (92 passed, 1 failed). Each figure is the worst over the corners listed; the limits are the
 specification's, except those of the project rows. `doc/datasheet.rst` gives
 every row at every corner.
 
