@@ -252,6 +252,12 @@ C {devices/lab_pin.sym} 7740 310 0 0 {name=l134 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 7780 340 0 1 {name=l135 sig_type=std_logic lab=vref1}
 C {devices/lab_pin.sym} 7780 310 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {holds o1b on vref1 until the output stage runs} 7890 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7760 420 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 7780 390 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 7740 420 0 0 {name=l138 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 7780 450 0 1 {name=l139 sig_type=std_logic lab=cm1o}
+C {devices/lab_pin.sym} 7780 420 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {clamp} 7890 410 0 0 0.25 0.25 {}
 T {Feedback, p side} 8800 -130 0 0 0.4 0.4 {}
 L 4 8800 -100 9260 -100 {}
 C {sg13g2_pr/rppd.sym} 8860 -20 0 0 {name=RFP1 w=1u l=2.35u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -398,9 +404,3 @@ C {devices/lab_pin.sym} 11040 640 0 0 {name=l246 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 11080 670 0 1 {name=l247 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 11080 640 0 1 {name=l248 sig_type=std_logic lab=vss}
 T {keeps enw low whenever the bias is up, within about 300 ns} 11190 630 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11060 750 0 0 {name=MXC l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 11080 720 0 1 {name=l249 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 11040 750 0 0 {name=l250 sig_type=std_logic lab=pdb}
-C {devices/lab_pin.sym} 11080 780 0 1 {name=l251 sig_type=std_logic lab=cm1o}
-C {devices/lab_pin.sym} 11080 750 0 1 {name=l252 sig_type=std_logic lab=vdd}
-T {clamps cm1o to vdd in power-down, so MFA and MFB stay off} 11190 740 0 0 0.25 0.25 {}
