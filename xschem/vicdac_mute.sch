@@ -154,7 +154,7 @@ C {lab_pin.sym} 2280 -90 2 0 {name=l48 sig_type=std_logic lab=vcm_ref}
 C {lab_pin.sym} 2280 -120 2 0 {name=l49 sig_type=std_logic lab=vss}
 T {same as MPNM} 2380 -130 0 0 0.2 0.2 {layer=8}
 T {Release delay} 2800 -420 0 0 0.3 0.3 {}
-T {The switches open 15 to 30 ns after mute falls, so the DAC leaves mute
+T {The switches open 10 to 20 ns after mute falls, so the DAC leaves mute
 on parked outputs, and close at once when mute rises.} 2800 -390 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2860 -260 0 0 {name=MRP
 l=4u
