@@ -93,41 +93,6 @@ datasheet:
 	tclsh scripts/datasheet_tables.tcl $(RUN) doc/datasheet.rst
 
 # ------------------------------------------------------------------------------
-# DC transfer at the typical corner
-# ------------------------------------------------------------------------------
-
-KIT_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-KIT_OSDI   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
-DC_DIR     := build/transfer_dc
-
-# Vc from its own operating point at each of the 64 codes, typical models with
-# no mismatch, on one thread (about 16 minutes). A transient fallback in the
-# log fails the run, because only source stepping gives a DC answer here.
-.PHONY: transfer-dc
-transfer-dc: netlists
-	rm -rf $(DC_DIR)
-	mkdir -p $(DC_DIR)
-	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
-	    $(foreach model,psp103 psp103_nqs r3_cmc mosvar,'osdi $(KIT_OSDI)/$(model).osdi') \
-	    > $(DC_DIR)/.spiceinit
-	printf '%s\n' '* VICDAC DC transfer at tt, 3.3 V, 27 C' \
-	    '.lib $(KIT_MODELS)/cornerMOSlv.lib mos_tt' \
-	    '.lib $(KIT_MODELS)/cornerMOShv.lib mos_tt' \
-	    '.lib $(KIT_MODELS)/cornerRES.lib res_typ' \
-	    '.lib $(KIT_MODELS)/cornerCAP.lib cap_typ' \
-	    '.lib $(KIT_MODELS)/cornerHBT.lib hbt_typ' \
-	    '.lib $(KIT_MODELS)/cornerDIO.lib dio_tt' \
-	    '.option method=gear gminsteps=0' '.temp 27' \
-	    $(foreach cell,$(CELLS),'.include ../xschem/$(cell).spice') \
-	    '.include ../../benches/transfer_dc.sp' '.end' > $(DC_DIR)/run.sp
-	cd $(DC_DIR) && /usr/bin/time -f 'wall time %e s' -o time.log ngspice -b run.sp > run.log 2>&1 \
-	    || { tail -n 20 run.log; exit 1; }
-	@! grep -n -i -e 'transient op' -e '^error' $(DC_DIR)/run.log
-	@cat $(DC_DIR)/time.log
-	tclsh scripts/measure.tcl codes $(DC_DIR)/transfer_dc.dat 27 > $(DC_DIR)/codes.log
-	@cat $(DC_DIR)/codes.log
-
-# ------------------------------------------------------------------------------
 # Crossed corners
 # ------------------------------------------------------------------------------
 

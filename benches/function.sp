@@ -19,6 +19,7 @@
 .include ../spice/vicdac_seq.spice
 .include include/channel.spice
 .include include/sequencer_inputs.spice
+.include include/clock_model.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus

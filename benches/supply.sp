@@ -49,8 +49,9 @@ Vdacp  sump  dacp      0
 Vdacn  sumn  dacn      0
 
 .control
-* Operating point from a 0.5 ns transient, as in offset.sp.
-optran 0 0 0 0.5n 2u 0
+* Operating point from a 2 us transient from 0 V with 5 ns steps, the seed of
+* transfer.sp; the currents are read at its last point.
+optran 0 0 0 2n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02

@@ -1,47 +1,29 @@
 * VICDAC transfer over all 64 codes
 * ==============================================================================
-* transfer.sp  Vc at every code from a slow code staircase
+* transfer.sp  Vc at every code from one continued DC sweep
 * ==============================================================================
 
-* The code counts up from 0 to 63, one step every 120 ns from 1.2 us, with
-* 100 ps edges through 2 kohm. At a carry the switches' channel charge kicks
-* Vc by a few LSB, and the closed loop's ringing decays with 1/(zeta wn), about
-* 20 ns at the slow corners. Each code is sampled 112.5 ns into its step,
-* where it lay within 0.001 LSB of a sample at 119 ns at fast_hot; with 60 ns
-* steps the residue of that ringing read up to 0.27 LSB of INL, nominal.
-* A DC sweep would have to find a new operating point across every
-* level-shifter latch flip, which takes 15 to 30 s a code on this circuit.
-* measure.tcl staircase turns the waveform into inl_lsb and fs_error_pct.
-* The run starts from 0 V on every node (uic) and settles at code 0 first,
-* because no operating-point search converges on the whole channel with the
-* quad load at every corner. Awake from 0 V, the op-amp's output stage starts
-* only once its enable keeper has pulled enw down, and at slow_cold the output
-* common mode was still up to 75 mV high at 600 ns, so the staircase starts at
-* 1.2 us.
+* Run by scripts/seeded.tcl: a first run takes a transient operating point at
+* code 0 and writes every node voltage, and a second run starts Newton's
+* method from those voltages and sweeps the code from 0 to 63 in one .dc, each
+* point from the solution of the point before (code_sweep.spice). Every block
+* of the channel is in the path, the level shifters included. The deck writes
+* the released point of each code, code and vc, and measure.tcl codes turns
+* the table into inl_lsb and fs_error_pct. A point that Newton's method does
+* not reach from the point before makes ngspice fall back to a transient, and
+* seeded.tcl fails the run then.
 
 .include ../spice/vicdac_core.spice
 .include include/channel.spice
 
-.param step = 120n
-.param start = 1.2u
-* The run ends 20 ns after the last code's step; the common-mode check spans
-* the staircase.
-.csparam tstart = {start}
-.csparam tend = {start + 64*step}
-.csparam tstop = {start + 64*step + 20n}
+.param first_code = 0
+.param last_code = 63
+.csparam sweep_start = {4*first_code}
+.csparam sweep_stop = {4*last_code + 3}
+.csparam sweep_first = {first_code}
+.csparam codes = {last_code - first_code + 1}
 
-Vcode5  code5_drive  0  PULSE(0 {vddd} {start + 32*step} 100p 100p {32*step - 100p} {64*step})
-Vcode4  code4_drive  0  PULSE(0 {vddd} {start + 16*step} 100p 100p {16*step - 100p} {32*step})
-Vcode3  code3_drive  0  PULSE(0 {vddd} {start + 8*step}  100p 100p {8*step - 100p}  {16*step})
-Vcode2  code2_drive  0  PULSE(0 {vddd} {start + 4*step}  100p 100p {4*step - 100p}  {8*step})
-Vcode1  code1_drive  0  PULSE(0 {vddd} {start + 2*step}  100p 100p {2*step - 100p}  {4*step})
-Vcode0  code0_drive  0  PULSE(0 {vddd} {start + step}    100p 100p {step - 100p}    {2*step})
-Rcode5  code5_drive  code5  2k
-Rcode4  code4_drive  code4  2k
-Rcode3  code3_drive  code3  2k
-Rcode2  code2_drive  code2  2k
-Rcode1  code1_drive  code1  2k
-Rcode0  code0_drive  code0  2k
+.include include/code_sweep.spice
 
 Epd     pd_drive     0  vddd  0  0
 Emute   mute_drive   0  vddd  0  0
@@ -52,18 +34,75 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
-save outp outn
-tran 0.5n $&tstop 0 2n uic
+* The seed comes from a 2 us transient from 0 V with 5 ns steps, which was
+* enough for Newton's method at the first point at every corner (2 ns steps
+* over 2 us took 50 s against 29 s at tt); seeded.tcl replaces this line in
+* the second run.
+optran 0 0 0 5n 2u 0
+save outp outn vdd code pin xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
++    xdut.db5 xdut.db4 xdut.db3 xdut.db2 xdut.db1 xdut.db0
+dc Vsweep $&sweep_start $&sweep_stop 1
+
+* Each released point must hold the code it belongs to, with the pins off,
+* the level-shifter outputs within 0.1 V of their rails in all, and the output common
+* mode within 20 mV of 2.0 V.
 let vc = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
-meas tran vcm_low min vcm from=$&tstart to=$&tend
-meas tran vcm_high max vcm from=$&tstart to=$&tend
-let cm_outside = (vcm_low lt 1.98) + (vcm_high gt 2.02)
-if cm_outside gt 0
-  echo "Error: output common mode runs from $&vcm_low to $&vcm_high V, more than 20 mV from 2.0 V"
+let sweep_code = v(code)
+let sweep_pin = v(pin)
+let rail_high = v(vdd)
+let d0 = v(xdut.d0)
+let db0 = v(xdut.db0)
+let d1 = v(xdut.d1)
+let db1 = v(xdut.db1)
+let d2 = v(xdut.d2)
+let db2 = v(xdut.db2)
+let d3 = v(xdut.d3)
+let db3 = v(xdut.db3)
+let d4 = v(xdut.d4)
+let db4 = v(xdut.db4)
+let d5 = v(xdut.d5)
+let db5 = v(xdut.db5)
+let points = length(vc)
+let expected = sweep_stop - sweep_start + 1
+if abs(points - expected) gt 0.5
+  echo "Error: the sweep ended after $&points of $&expected points"
 else
-  set wr_singlescale
-  set wr_vecnames
-  wrdata transfer.dat vc
+  echo "code vc" > transfer.dat
+  let k = 0
+  while k lt codes
+    let i = 4*k + 3
+    let c = sweep_code[$&i]
+    let high = rail_high[$&i]
+    let b0 = floor(c/1) - 2*floor(c/2)
+    let b1 = floor(c/2) - 2*floor(c/4)
+    let b2 = floor(c/4) - 2*floor(c/8)
+    let b3 = floor(c/8) - 2*floor(c/16)
+    let b4 = floor(c/16) - 2*floor(c/32)
+    let b5 = floor(c/32) - 2*floor(c/64)
+    let rail = 0
+    let rail = rail + abs(d0[$&i] - b0*high) + abs(db0[$&i] - (1 - b0)*high)
+    let rail = rail + abs(d1[$&i] - b1*high) + abs(db1[$&i] - (1 - b1)*high)
+    let rail = rail + abs(d2[$&i] - b2*high) + abs(db2[$&i] - (1 - b2)*high)
+    let rail = rail + abs(d3[$&i] - b3*high) + abs(db3[$&i] - (1 - b3)*high)
+    let rail = rail + abs(d4[$&i] - b4*high) + abs(db4[$&i] - (1 - b4)*high)
+    let rail = rail + abs(d5[$&i] - b5*high) + abs(db5[$&i] - (1 - b5)*high)
+    let cm = vcm[$&i]
+    let vci = vc[$&i]
+    if abs(c - sweep_first - k) gt 0.5
+      echo "Error: sweep point $&i holds code $&c"
+    end
+    if abs(sweep_pin[$&i]) gt 0
+      echo "Error: the pins are on at code $&c"
+    end
+    if rail gt 0.1
+      echo "Error: the level-shifter outputs lie $&rail V in all from their rails at code $&c"
+    end
+    if abs(cm - 2.0) gt 0.02
+      echo "Error: output common mode $&cm V lies more than 20 mV from 2.0 V at code $&c"
+    end
+    echo "$&c $&vci" >> transfer.dat
+    let k = k + 1
+  end
 end
 .endc

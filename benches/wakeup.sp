@@ -15,6 +15,7 @@
 .include ../spice/vicdac_seq.spice
 .include include/channel.spice
 .include include/sequencer_inputs.spice
+.include include/clock_model.spice
 
 .param code = 63
 .include include/code_inputs.spice

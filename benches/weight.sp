@@ -6,7 +6,10 @@
 * The weight is the first quad pair's differential collector current over its
 * tail. Two temperature sweeps start from 27 C and walk in 1 C steps, so each
 * point starts from its neighbour's solution. measure.tcl weight gives the worse
-* drift of -40 and 85 C against 27 C.
+* drift of -40 and 85 C against 27 C. scripts/seeded.tcl runs the deck: a
+* transient at 27 C gives every node voltage, and the sweeps of a second run
+* start Newton's method from them as nodesets, so that no sweep's first point
+* needs a transient operating point of its own.
 * The weight against the quad's tail current (0.5 to 2 mA a pair) at -40, 27
 * and 85 C is written for the datasheet and judged by no row.
 
@@ -18,10 +21,11 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
-* Source stepping first, then a transient from 0 V with 1 ns steps: the
-* default transient fallback (100 ns steps) fails on this circuit at the
-* slow and fast corners.
-optran 1 0 1 1n 2u 0
+* The seed comes from a 2 us transient from 0 V with 5 ns steps at 27 C,
+* where every sweep starts, as in transfer.sp; seeded.tcl replaces the optran
+* line in the second run.
+option temp=27
+optran 0 0 0 5n 2u 0
 save outp outn v.xquad.vic1#branch v.xquad.vic2#branch
 set wr_singlescale
 set wr_vecnames

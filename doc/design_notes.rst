@@ -1077,6 +1077,118 @@ before the first code. The staircase now starts at 1.2 us. On commit
 --samples 2`` gave 0.229 and 0.338 LSB for the first two samples, both inside
 the guard; the whole configuration was not run again on it.
 
+2.26 Continued DC sweep with pinned code paths
+----------------------------------------------
+
+The transfer and offset benches now read Vc from one continued .dc sweep
+(benches/transfer.sp, benches/include/code_sweep.spice), run by
+scripts/seeded.tcl: a transient from 0 V at the first code gives every node
+voltage, and a second run starts Newton's method from them as nodesets and
+sweeps the code. Three facts of ngspice decided the form; each was found by
+hand runs on one thread from the netlists and header of ``signoff sim
+signoff/vicdac.toml transfer`` on this commit's parent.
+
+- With ``optran 0 0 0 ...`` in a deck every later ``op`` skips Newton's
+  method and takes a whole transient operating point (2172 iterations and
+  30 s each at tt), which is what the offset bench paid twice a sample. With
+  ``optran 1 0 0 ...`` an ``op`` after a converged one still diverged, because
+  each analysis restarts the devices from their junction defaults; only
+  nodesets in a second run carry a solution over, as in 2.13.
+- Pins that hold each bit's path (level-shifter nodes, outputs and the DAC's
+  switch gates) with 1 S towards their levels carry the latches across
+  without a fold. Ramping the pins in equal steps from the old to the new
+  code needed 8 points a code (about 65 Newton iterations a code, 19 s for
+  17 codes at tt); 3 to 6 points failed at the first code. Raising the
+  rising nodes first and dropping the falling ones after (make before break)
+  kept one switch of each DAC pair on, and 3 points a code (make, break,
+  release) ran all 64 codes at tt in 1467 iterations and 24 s.
+- At slow_cold and slow_hot that sweep fell back to transient operating points
+  from the first step on, even at a point identical to the one before. A
+  10 kohm or 100 kohm resistor across the bench quad's ideal tail source made
+  the second point converge but not the later ones, and the HBT's typical
+  model at slow_cold did not help either. Bisection put the next failures at
+  the break points, where the falling switch gates drop from vdd to 0 V in
+  one step. With the falling nodes taken halfway first (4 points a code) the
+  sweep ran all 64 codes with the bench unchanged at tt (1659 iterations,
+  28 s), fast_hot (1596, 28 s), slow_hot (1659, 29 s), slow_cold (1957, 41 s)
+  and the first mismatch samples of slow_cold and slow_hot.
+
+At every released point the pins carry no current (each pinned node sits at
+its rail), so the point is the channel's own solution; the pinned and the
+released points of the 3-point form differed by 0.1 nV in Vc. The deck checks
+at each released point that the pins are off, that the level-shifter outputs
+lie at their rails for the code and that the output common mode is within
+20 mV of 2.0 V.
+
+Against the staircase it replaces (tt, mismatch sample 1, extracted cells,
+commit e1829e3's netlists), the sweep gave an INL of 0.102 LSB where the
+staircase read 0.120 LSB; the two differed by up to 0.116 LSB at single codes
+and by 17 uV on average, which is the residue of the staircase's settling at
+112.5 ns into each step, and code 63 lay 15 uV apart. With nominal devices
+the sweep reads 0.0024 LSB at tt, where the staircase of the 8d94658 run read
+0.135 LSB. On the schematic netlists at tt, ``make transfer-dc`` (an
+operating point of its own at each code, by source stepping, since removed)
+found 63 codes (code 50 failed, as code 50 or another did on earlier
+commits); against the sweep (``signoff sim signoff/vicdac.toml transfer
+--corner tt --samples 0 --schematic``) they differ by a gain of 0.052 %
+(36 uV at the ends; the two runs also differ in their options, since that
+target set no rshunt, and the cause was not traced further) and by at most
+4 uV beside it, and give 0.0002 against 0.0024 LSB of INL over
+those codes. A run of the transfer bench takes about 60 s on one thread at tt
+(seed 29 s, sweep 30 s) in place of 340 s for the staircase; the offset bench
+runs the same deck over codes 31 and 32 alone.
+
+2.27 Run time of the sign-off
+-----------------------------
+
+The run of .ci/run on commit 8d94658 took 5264 s on 8 cores, and the run on
+commit e1829e3 5403 s. Counted from each run folder's start and end, the
+channel's configuration spent about 14400 CPU-seconds on 43 transfer
+staircases, 8200 on 30 offset runs, 2500 on four function runs, 1700 on four
+weight runs and 1200 on four wake-up runs; the six cell configurations ran one
+after another, each a supply bench of about 100 s after its DRC. Single runs
+at tt on this machine (``signoff sim signoff/vicdac.toml BENCH --corner tt
+--samples 0``, 8 runs side by side) then gave function 649 s, pd 717 s,
+power 728 s, weight 527 s, wakeup 305 s, startup 197 s, loop 89 s, model 79 s
+and noise 75 s. The changes below, each checked at the corners named:
+
+- Transfer and offset: the continued DC sweep of 2.26, about 57 s and 33 s a
+  run in place of 340 s and 270 s (all four corners with two samples each,
+  and four offset samples at tt, whose figures matched the old bench's to the
+  printed digits).
+- Seeds: 5 ns steps over 2 us in place of 2 ns (and 0.5 ns in the offset
+  bench), which took 29 s against 50 s at tt. The small-signal results do not
+  move with the seed, because Newton's method finishes the operating point
+  (loop and noise at all four corners gave the same margins and noise as
+  before to the printed digits). On the schematic netlists at tt and 85 C the
+  5 ns seed stopped with "timestep too small" at the quad; seeded.tcl then
+  runs the seed once more with a quarter of the step, which converged there.
+- Weight: the four temperature sweeps each began with a transient operating
+  point of their own, and the two sweeps over the tail current one at each of
+  their 13 steps. The bench is now seeded: 78 s at tt in place of 527 s, with
+  the drift 1.2675 % against 1.2722 %.
+- Clock: a pulse source with 100 ps edges sets four breakpoints a period, and
+  after each ngspice restarts its step at a tenth of the distance to the next,
+  so the function run stepped about three times a nanosecond throughout
+  (15097 points over 5 us). The benches whose sequencer is the behavioural
+  model, which reads the clock through a threshold bridge, now take a sine
+  clipped to the rails (benches/include/clock_model.spice): function 293 s,
+  wakeup 119 s and startup 81 s at tt, with the wake-up 427.8 ns against
+  427.2 ns and every function figure within 0.3 mV. Edges of 1 ns on the
+  pulse gained only a fifth. The power and power-down benches, whose
+  sequencer is the synthesised cells, keep the pulse
+  (benches/include/clock_cells.spice), because with the sine the power bench
+  stopped with "timestep too small" at the quad 110 ns into the run at tt and
+  fast_hot.
+- Supply bench of the cell configurations: 2 ns steps over 2 us in place of
+  0.5 ns, about 40 s a run in place of 100 s. At tt the currents of the bias,
+  CMFB, DAC and op-amp agree with the run of commit 8d94658 within 1e-7 of
+  their value, the level shifters' 7.436 pA within 0.001 %, and the mute
+  cell's leakage reads 1.063 pA against 1.070 pA, against a limit of 100 pA;
+  5 ns steps took over 3 minutes for the mute cell's configuration without
+  finishing. The six cell configurations now run side
+  by side on one core each (scripts/check.tcl), before the channel's.
+
 3 Layout
 ========
 

@@ -136,11 +136,18 @@ are written down in doc/plan_changes.rst.
      - The specification asks for INL from a DC sweep; the transfer bench
        steps the code in a transient.
      - Medium
-     - The staircase stays in CI; `make transfer-dc` runs a DC operating
-       point at all 64 codes at tt, recorded beside the staircase's figure.
-     - `make transfer-dc`, recorded in doc/design_notes.rst 2.10: 0.0004 LSB
-       from DC against 0.028 LSB from the staircase at tt on commit f14c76b;
-       on commit 84b89df 63 of 64 codes converged, 0.0003 LSB over those
+     - The transfer bench is now one continued DC sweep over the 64 codes,
+       with each bit's path held while its code changes and released where
+       Vc is read (design notes 2.26); the offset bench runs it over codes
+       31 and 32. The staircase and `make transfer-dc`, which once stood in
+       and checked it, are removed.
+     - transfer and offset benches in every CI run (inl, inl_tt,
+       transfer_tt, full_scale_temp, offset_sigma). Against the staircase at
+       tt with mismatch sample 1 on the extracted cells: 0.102 against
+       0.120 LSB, single codes up to 0.116 LSB apart (the staircase's
+       settling residue); earlier, 0.0004 LSB from separate DC operating
+       points against 0.028 LSB from the staircase at tt on commit f14c76b
+       (design notes 2.10).
    * - V4
      - The Iptat diode (m = 200) and the bias mirrors (m = 50) were copies
        made with m, which share one mismatch draw.
@@ -233,7 +240,7 @@ datasheet's curves were built, each from a run that contradicted another.
        the schematic netlists alike, and the phase margins were overstated
        (56.0 degrees at fast_hot against 51.0).
      - High
-     - ``scripts/small_signal.tcl`` runs each small-signal bench twice: a
+     - ``scripts/seeded.tcl`` (once ``scripts/small_signal.tcl``) runs each small-signal bench twice: a
        transient gives the node voltages, and a Newton iteration from them as
        nodesets gives the operating point of .ac and .noise. A second run that
        falls back to a transient fails. The model bench's loop deck does the

@@ -40,10 +40,54 @@ foreach test [lsort [glob -directory tests *.test]] {
 # Sign-off
 # ------------------------------------------------------------------------------
 
+# The configurations of the single cells each simulate one bench at one corner
+# on one core, so they run side by side; the channel's configuration follows
+# on every core. Each one's output is printed whole once it ends.
+set cells {}
+set channels {}
 foreach config [lsort [glob -directory signoff *.toml]] {
     if {[string match *.limits.toml $config]} {
         continue
+    } elseif {[file tail $config] eq "vicdac.toml"} {
+        lappend channels $config
+    } else {
+        lappend cells $config
     }
+}
+
+proc collect {stream config} {
+    global output running status
+    append output($config) [read $stream]
+    if {[eof $stream]} {
+        fconfigure $stream -blocking 1
+        set status($config) [catch {close $stream}]
+        incr running -1
+    }
+}
+
+set running 0
+foreach config $cells {
+    set output($config) ""
+    set stream [open |[list signoff run $config -j 1 2>@1] r]
+    fconfigure $stream -blocking 0
+    fileevent $stream readable [list collect $stream $config]
+    incr running
+}
+while {$running > 0} {
+    vwait running
+}
+foreach config $cells {
+    puts "==== signoff run $config"
+    puts -nonewline $output($config)
+    if {$status($config)} {
+        incr failed
+        lappend misses $config
+    } else {
+        incr passed
+    }
+}
+
+foreach config $channels {
     puts "==== signoff run $config"
     if {[run signoff run $config]} {
         incr failed

@@ -3,7 +3,7 @@
 # ==============================================================================
 #
 # Run as a bench's post command, for example
-#   tclsh scripts/measure.tcl staircase $SIGNOFF_DIR/transfer.dat 27 600e-9 120e-9
+#   tclsh scripts/measure.tcl codes $SIGNOFF_DIR/transfer.dat 27
 # Each command prints lines 'name = number'. Any missing, short or garbled input
 # stops it with an error and exit code 1, so no figure is printed from bad data.
 
@@ -261,20 +261,6 @@ proc measure::linearity {values} {
         incr code
     }
     return [list $integral $differential]
-}
-
-# Codes 0 to 63 sampled from a staircase at 15/16 of each step
-proc measure::staircase_codes {times values start step} {
-    foreach {name value} [list start $start step $step] {
-        if {![string is double -strict $value] || $value < 0 || ($name eq "step" && $value == 0)} {
-            error "$name '$value' is not a time in seconds"
-        }
-    }
-    set samples {}
-    for {set code 0} {$code < 64} {incr code} {
-        lappend samples [value_at $times $values [expr {$start + ($code + 15.0 / 16.0) * $step}]]
-    }
-    return $samples
 }
 
 proc measure::full_scale_error_pct {span celsius} {
@@ -571,18 +557,14 @@ proc measure::say_transfer {values celsius} {
     say vc_code63_mv [expr {[lindex $values end] * 1e3}]
 }
 
-# staircase FILE CELSIUS START STEP: column vc against time while the code counts
-# up from 0 to 63 every STEP seconds from START; each code is sampled at 15/16
-# of its step
-proc measure::command_staircase {path celsius start step} {
-    set table [read_table $path]
-    say_transfer [staircase_codes [column $table time] [column $table vc] $start $step] $celsius
-}
-
 # codes FILE CELSIUS: columns code and vc, one row for each code from 0 to 63 in
 # order, each from its own operating point
 proc measure::command_codes {path celsius} {
-    set table [read_table $path]
+    say_transfer [code_values [read_table $path] $path] $celsius
+}
+
+# Column vc of a table whose column code runs from 0 to 63 in order
+proc measure::code_values {table path} {
     set codes [column $table code]
     if {[llength $codes] != 64} {
         error "$path holds [llength $codes] codes, not 64"
@@ -594,7 +576,25 @@ proc measure::command_codes {path celsius} {
         }
         incr expected
     }
-    say_transfer [column $table vc] $celsius
+    return [column $table vc]
+}
+
+# offset FILE: columns code and vc, with codes 31 and 32 in that order, each
+# from its own operating point. They lie half an LSB either side of zero, so
+# the DAC's mismatch cancels in their mean, and what is left is the op-amp's
+# offset (vos_mv, signed).
+proc measure::command_offset {path} {
+    set table [read_table $path]
+    set codes [column $table code]
+    set values [column $table vc]
+    if {[llength $codes] != 2 || [lindex $codes 0] != 31 || [lindex $codes 1] != 32} {
+        error "$path holds codes [join [lmap code $codes {format %g $code}] {, }], not 31 and 32"
+    }
+    lassign $values low high
+    if {$high <= $low} {
+        error "vc does not rise from code 31 to code 32"
+    }
+    say vos_mv [expr {($low + $high) / 2.0 * 1e3}]
 }
 
 # weight FILE...: columns temp (or ngspice's temp-sweep) and weight, holding
@@ -854,7 +854,7 @@ proc measure::command_cmramp {path forced_name returned_name common_name start_t
 }
 
 proc measure::main {arguments} {
-    set commands {staircase codes weight loop signalstep settle decay endpoints startup function kick cmramp}
+    set commands {codes offset weight loop signalstep settle decay endpoints startup function kick cmramp}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

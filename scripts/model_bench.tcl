@@ -112,10 +112,10 @@ if {[string first $seq_path $seq_text] < 0} {
 write_text vicdac_seq.spice [string map [list $seq_path ./seq.vvp] $seq_text]
 
 # Differential loop, probed as in benches/loop.sp with the common-mode loops
-# closed, and run by scripts/small_signal.tcl as that bench is: the deck's
+# closed, and run by scripts/seeded.tcl as that bench is: the deck's
 # transient operating point seeds a Newton iteration, because the small-signal
 # result after a transient operating point depends on the transient's step.
-# small_signal.tcl adds the netlist and the corner's header.
+# seeded.tcl adds the netlist and the corner's header.
 write_text loop.sp [subst -nocommands {* VICDAC differential loop gain for the model
 .include $root/spice/vicdac_core.spice
 .include $root/benches/include/channel.spice
@@ -134,7 +134,7 @@ Isigp  xdut.sump  0  dc 0  ac 0
 Isign  xdut.sumn  0  dc 0  ac 0
 
 .control
-optran 0 0 0 2n 2u 0
+optran 0 0 0 5n 2u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02
@@ -197,6 +197,7 @@ write_text channel.sp [subst -nocommands {* VICDAC wake-up, code step and mute f
 .include $dir/vicdac_seq.spice
 .include $root/benches/include/channel.spice
 .include $root/benches/include/sequencer_inputs.spice
+.include $root/benches/include/clock_model.spice
 
 Ven    en_drive  0  PWL(0 0 $en_rise 0 $rise_end {vddd} $en_fall {vddd} $fall_end 0)
 Ren    en_drive  en  2k
@@ -232,7 +233,7 @@ wrdata channel.dat vc pd mute vcasn vbn vcn vcp cmfb cm1
 # ------------------------------------------------------------------------------
 
 file delete -force loop.dat
-if {[catch {exec tclsh [file join $root scripts small_signal.tcl] loop.sp 2>@1} output]} {
+if {[catch {exec tclsh [file join $root scripts seeded.tcl] loop.sp 2>@1} output]} {
     fail "the loop deck failed: $output"
 }
 set loop [measure loop loop.dat dm]

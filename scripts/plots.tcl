@@ -80,7 +80,7 @@ set describe {slow_cold "slow_cold, -40 C" tt "tt, 27 C" slow_hot "slow_hot, 85 
 set lines {}
 foreach {folder label} {tt_temp_-40 "-40 C" tt "27 C" tt_temp_85 "85 C"} {
     set data [table transfer $folder transfer.dat]
-    set codes [measure::staircase_codes [measure::column $data time] [measure::column $data vc] 1.2e-6 120e-9]
+    set codes [measure::code_values $data "$folder/transfer.dat"]
     set millivolts {}
     set numbers {}
     set code 0

@@ -334,34 +334,6 @@ test fullscale-2 {the ideal full scale follows VT} -body {
     near [expr {[measure::ideal_vc 63 27] * 1e3}] 76.15 0.05
 } -result ok
 
-proc staircase_file {bumps} {
-    set text "time vc\n"
-    set values [ramp $bumps]
-    append text "0 [lindex $values 0]\n"
-    for {set code 0} {$code < 64} {incr code} {
-        set begin [expr {100e-9 + $code * 80e-9}]
-        append text "[expr {$begin + 1e-9}] [lindex $values $code]\n"
-        append text "[expr {$begin + 79e-9}] [lindex $values $code]\n"
-    }
-    return [write_file staircase.dat $text]
-}
-
-test command-staircase {the staircase command samples every code} -body {
-    lassign [run_command staircase [staircase_file {20 0.25}] 27 100e-9 80e-9] status output
-    regexp {inl_lsb = (\S+)} $output -> inl
-    regexp {fs_error_pct = (\S+)} $output -> error
-    regexp {vc_code63_mv = (\S+)} $output -> top
-    list $status [near $inl 0.25 1e-4] [expr {$error < 0.2}] [near $top 76.26 0.01]
-} -result {0 ok 1 ok}
-
-test command-staircase-2 {a run shorter than 64 steps fails} -body {
-    lindex [run_command staircase [staircase_file {}] 27 100e-9 90e-9] 0
-} -result 1
-
-test command-staircase-3 {a garbled step fails} -body {
-    lindex [run_command staircase [staircase_file {}] 27 100e-9 80ns] 0
-} -result 1
-
 proc codes_file {name bumps {count 64}} {
     set text "code vc\n"
     set code 0
@@ -404,6 +376,39 @@ test command-codes-4 {a repeated code fails} -body {
     }
     lassign [run_command codes [write_file repeated_codes.dat $text] 27] status output
     list $status [string match {*code 32 where code 33 belongs*} $output]
+} -result {1 1}
+
+test command-offset {the offset is the mean of codes 31 and 32, signed} -body {
+    lassign [run_command offset [write_file offset.dat "code vc\n31 -1.0e-3\n32 1.6e-3\n"]] status output
+    regexp {vos_mv = (\S+)} $output -> offset
+    list $status [near $offset 0.3 1e-9]
+} -result {0 ok}
+
+test command-offset-2 {a negative offset keeps its sign} -body {
+    lassign [run_command offset [write_file offset_low.dat "code vc\n31 -1.6e-3\n32 1.0e-3\n"]] status output
+    regexp {vos_mv = (\S+)} $output -> offset
+    list $status [near $offset -0.3 1e-9]
+} -result {0 ok}
+
+test command-offset-3 {codes in the wrong order fail} -body {
+    lassign [run_command offset [write_file offset_swapped.dat "code vc\n32 1.6e-3\n31 -1.0e-3\n"]] status output
+    list $status [string match {*holds codes 32, 31, not 31 and 32*} $output]
+} -result {1 1}
+
+test command-offset-4 {an output that falls from code 31 to 32 fails} -body {
+    lassign [run_command offset [write_file offset_falling.dat "code vc\n31 1.6e-3\n32 -1.0e-3\n"]] status output
+    list $status [string match {*does not rise*} $output]
+} -result {1 1}
+
+test command-offset-5 {a missing code or file fails} -body {
+    lassign [run_command offset [write_file offset_short.dat "code vc\n31 -1.0e-3\n"]] short
+    lassign [run_command offset [file join [temporaryDirectory] no_offset.dat]] missing
+    list $short $missing
+} -result {1 1}
+
+test command-offset-6 {a garbled value fails} -body {
+    lassign [run_command offset [write_file offset_garbled.dat "code vc\n31 -1.0e-3\n32 1.6e-3mV\n"]] status output
+    list $status [string match {*is not a finite number*} $output]
 } -result {1 1}
 
 # Vc of code 63 from 0 to 1 us and of code 0 from 1 to 2 us, each one percent

@@ -1,13 +1,11 @@
 * ==============================================================================
-* sequencer_inputs.spice  Clock, reset and hold count from vddd
+* sequencer_inputs.spice  Reset and hold count from vddd
 * ==============================================================================
 
-* 100 MHz clock and reset with 100 ps edges, and count = 30, each through 2 kohm.
-* Reset is released at 20 ns.
-
-Vclk     clk_drive    0  PULSE(0 {vddd} 5n 100p 100p 4.9n 10n)
+* Reset with a 100 ps edge and count = 30, each through 2 kohm. Reset is
+* released at 20 ns. The 100 MHz clock comes from clock_model.spice or
+* clock_cells.spice, which a deck includes beside this file.
 Vrst     rst_drive    0  PWL(0 0 20n 0 20.1n {vddd})
-Rclk     clk_drive    clk     2k
 Rrst     rst_drive    rst_n   2k
 
 Ecount7  count7_drive 0  vddd 0 0

@@ -92,12 +92,6 @@ and judges their two figures, and the following command runs them alone:
 
     make sequencer
 
-The DC transfer at the typical corner, one operating point at each of the 64
-codes, is not part of the test run because it takes about 16 minutes on one
-thread:
-
-    make transfer-dc
-
 The shortest bench of each block, and the function bench, at seven crossed
 corners that the specification's ranges allow (slow and cold at 3.6 V, fast
 and hot at 3.0 V, passives against transistors, fast and cold with best-case
@@ -115,7 +109,7 @@ command, which prints the figures of section 6. `make pictures` then redraws
 
 The datasheet, `doc/datasheet.rst`, takes its result tables and curves from a
 finished `signoff run signoff/vicdac.toml` (by default the one in
-`build/signoff/vicdac`, which `make test` leaves) and from `make transfer-dc`.
+`build/signoff/vicdac`, which `make test` leaves).
 The following command redraws the curves with gnuplot, which it installs from
 Debian's gnuplot-nox when it is missing, and rewrites the tables:
 
@@ -176,19 +170,23 @@ stand in `signoff/pending`. Every wake-up still moves the bench's vcm_ref
 start-up repair of plan change 3, and the code step from 63 to 10 still first
 moves Vc the wrong way by 9 to 10 LSB (`doc/design_notes.rst` 2.19 and 2.21).
 
-The loop and noise benches take their operating point from a Newton iteration
-seeded by a transient (`scripts/small_signal.tcl`), because ngspice's
+The loop, noise, weight, transfer and offset benches take their operating
+point from a Newton iteration seeded by a transient (`scripts/seeded.tcl`):
+a first run takes a transient operating point and writes every node voltage,
+and a second run starts Newton's method from them as nodesets. ngspice's
 transient operating point gave small-signal results that moved with the
-transient's time step (`doc/design_notes.rst` 2.12 and 2.13).
+transient's time step (`doc/design_notes.rst` 2.12 and 2.13), and no analysis
+after it starts from its solution.
 
-The INL comes from a code staircase in a transient, not from a DC sweep: one
-continued DC sweep over the code does not run through, because the level
-shifters' latches fold (`doc/design_notes.rst` 2.18), and an operating point
-of its own at each code takes 15 to 30 s. `make transfer-dc` on commit 84b89df
-found DC operating points at 63 of the 64 codes at tt; over those codes the
-endpoint INL is 0.0003 LSB against 0.012 LSB from the staircase of that
-commit (2.10). The staircase steps every 120 ns, because the closed loop's
-ringing after each code step read as INL with 60 ns steps (2.16).
+The INL comes from one continued DC sweep over the 64 codes
+(`benches/transfer.sp`), in which every block of the channel, the level
+shifters included, is in the path. A level-shifter latch folds on a DC path
+from one state to the other, so while a code changes the bench holds each
+bit's path, from the level shifter's input inverter to the DAC's switch
+gates, with 1 S towards its new levels (rising nodes first, falling nodes in
+two steps), and then lets go; Vc is read at that released point, where the
+channel's own solution holds (`doc/design_notes.rst` 2.26). The offset bench
+runs the same deck over codes 31 and 32.
 
 ## 5 Layout
 
