@@ -56,18 +56,18 @@ foreach config [lsort [glob -directory signoff *.toml]] {
 }
 
 proc collect {stream config} {
-    global output running status
-    append output($config) [read $stream]
+    global config_output config_status running
+    append config_output($config) [read $stream]
     if {[eof $stream]} {
         fconfigure $stream -blocking 1
-        set status($config) [catch {close $stream}]
+        set config_status($config) [catch {close $stream}]
         incr running -1
     }
 }
 
 set running 0
 foreach config $cells {
-    set output($config) ""
+    set config_output($config) ""
     set stream [open |[list signoff run $config -j 1 2>@1] r]
     fconfigure $stream -blocking 0
     fileevent $stream readable [list collect $stream $config]
@@ -78,8 +78,8 @@ while {$running > 0} {
 }
 foreach config $cells {
     puts "==== signoff run $config"
-    puts -nonewline $output($config)
-    if {$status($config)} {
+    puts -nonewline $config_output($config)
+    if {$config_status($config)} {
         incr failed
         lappend misses $config
     } else {

@@ -91,9 +91,6 @@ foreach {folder label} {tt_temp_-40 "-40 C" tt "27 C" tt_temp_85 "85 C"} {
     }
     set file [write_columns vc_$folder.dat [rows $numbers $millivolts]]
     lappend lines "'$file' using 1:2 with linespoints pointsize 0.4 title '$label'"
-    if {$folder eq "tt"} {
-        set tt_codes $codes
-    }
 }
 plot vc_code "set xlabel 'code, tt process, 3.3 V'\nset ylabel 'Vc (mV)'\nset xrange \[0:63\]\nplot [join $lines {, }]"
 
@@ -101,14 +98,23 @@ plot vc_code "set xlabel 'code, tt process, 3.3 V'\nset ylabel 'Vc (mV)'\nset xr
 # INL and DNL
 # ------------------------------------------------------------------------------
 
-lassign [measure::linearity $tt_codes] integral differential
+# INL and DNL of the first three mismatch samples at tt; with nominal devices
+# the INL stays within a few thousandths of an LSB, which the plot would not
+# show.
 set numbers {}
 for {set code 0} {$code < 64} {incr code} {
     lappend numbers $code
 }
-set inl_file [write_columns inl_tt.dat [rows $numbers $integral]]
-set dnl_file [write_columns dnl_tt.dat [rows [lrange $numbers 1 end] $differential]]
-plot linearity "set xlabel 'code'\nset ylabel 'LSB'\nset xrange \[0:63\]\nset yrange \[-0.5:0.5\]\nplot '$inl_file' using 1:2 with linespoints pointsize 0.4 title 'INL', '$dnl_file' using 1:2 with linespoints pointsize 0.4 title 'DNL'"
+set lines {}
+foreach sample {1 2 3} {
+    set data [table transfer tt_sample_$sample transfer.dat]
+    lassign [measure::linearity [measure::code_values $data "tt_sample_$sample/transfer.dat"]] integral differential
+    set inl_file [write_columns inl_tt_$sample.dat [rows $numbers $integral]]
+    set dnl_file [write_columns dnl_tt_$sample.dat [rows [lrange $numbers 1 end] $differential]]
+    lappend lines "'$inl_file' using 1:2 with linespoints pointsize 0.4 title 'INL, sample $sample'"
+    lappend lines "'$dnl_file' using 1:2 with lines dashtype 2 title 'DNL, sample $sample'"
+}
+plot linearity "set xlabel 'code'\nset ylabel 'LSB'\nset xrange \[0:63\]\nset yrange \[-0.5:0.5\]\nplot [join $lines {, }]"
 
 # ------------------------------------------------------------------------------
 # Output noise
