@@ -19,7 +19,7 @@
 .include ../spice/vicdac_seq.spice
 .include include/channel.spice
 .include include/sequencer_inputs.spice
-.include include/clock_model.spice
+.include include/clock_sine.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -48,7 +48,10 @@ Xdut    vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn vcemax vcm_ref
-tran 0.2n 5u 0 1n uic
+* Steps of at most 2 ns: against 1 ns no figure of the four corners moved by
+* more than 0.2 mV (0.5 mV for the quad's Vce), 0.01 LSB or 0.2 ns, and a run
+* took a fifth less time (doc/design_notes.rst 2.27).
+tran 0.2n 5u 0 2n uic
 let vc = v(outp) - v(outn)
 let vcm_mv = ((v(outp) + v(outn))/2 - 2.0)*1e3
 meas tran vcm_high_mv max vcm_mv from=500n to=5u

@@ -15,7 +15,7 @@
 .include ../spice/vicdac_seq_gates.spice
 .include include/channel.spice
 .include include/sequencer_inputs.spice
-.include include/clock_cells.spice
+.include include/clock_sine.spice
 
 .param code = 63
 .include include/code_inputs.spice

@@ -11,7 +11,7 @@
 .include ../spice/vicdac_seq_gates.spice
 .include include/channel.spice
 .include include/sequencer_inputs.spice
-.include include/clock_cells.spice
+.include include/clock_pulse.spice
 
 .param code = 63
 .include include/code_inputs.spice

@@ -16,7 +16,7 @@
 .include ../spice/vicdac_seq.spice
 .include include/channel.spice
 .include include/sequencer_inputs.spice
-.include include/clock_model.spice
+.include include/clock_sine.spice
 
 .param code = 63
 .include include/code_inputs.spice
@@ -30,7 +30,9 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save xdut.pd xdut.mute xdut.xcore.vcasn xdut.xcore.vbn xdut.xcore.vcn xdut.xcore.vcp xdut.cmfb xdut.cm1
-tran 0.2n 1.2u 0 1n uic
+* Steps of at most 2 ns: against 1 ns the bias start-up moved by at most
+* 0.4 ns at the four corners (doc/design_notes.rst 2.27).
+tran 0.2n 1.2u 0 2n uic
 let pd    = v(xdut.pd)
 let mute  = v(xdut.mute)
 let vcasn = v(xdut.xcore.vcasn)

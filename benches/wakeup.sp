@@ -15,7 +15,7 @@
 .include ../spice/vicdac_seq.spice
 .include include/channel.spice
 .include include/sequencer_inputs.spice
-.include include/clock_model.spice
+.include include/clock_sine.spice
 
 .param code = 63
 .include include/code_inputs.spice
@@ -29,7 +29,9 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn ready
-tran 0.2n 2.05u 0 1n uic
+* Steps of at most 2 ns: against 1 ns the wake-up moved by at most 0.9 ns at
+* the four corners (doc/design_notes.rst 2.27).
+tran 0.2n 2.05u 0 2n uic
 let vc = v(outp) - v(outn)
 let vc_mv = vc*1e3
 meas tran vc_final_mv find vc_mv at=2.05u

@@ -187,13 +187,15 @@ VT, so the three lines fan out in proportion to absolute temperature.
 .. figure:: vc_code.png
 
    Vc against code at -40, 27 and 85 C, typical process at 3.3 V, nominal
-   devices, from the transfer bench's code staircase.
+   devices, from the transfer bench's continued DC sweep.
 
-Figure 2 shows the endpoint INL and the DNL at the typical corner.
+Figure 2 shows the endpoint INL and the DNL of the first three mismatch
+samples at the typical corner; with nominal devices the INL stays within a few
+thousandths of an LSB.
 
 .. figure:: linearity.png
 
-   INL and DNL at tt, nominal devices, from the transfer bench.
+   INL and DNL at tt, mismatch samples 1 to 3, from the transfer bench.
 
 Figure 3 shows the differential output noise at code 63.
 
@@ -371,23 +373,23 @@ vicdac_dac  12.48 uA             13 uA
 10 Notes
 ========
 
-- The INL rows take Vc from a code staircase in a transient, one code every
-  120 ns, because an operating point at each code takes 15 to 30 s on this
-  circuit. ``make transfer-dc`` finds one DC operating point at each of the
-  64 codes at tt with nominal devices and the schematic netlists. Its run on
-  commit 84b89df (1813 s on one thread, beside a CI run) found 63 codes; at
-  code 60 neither source stepping nor ngspice's transient fallback
-  converged, so the target failed. Over the other 63 codes, computed from
-  its output file outside the target, the endpoint INL is 0.0003 LSB and the
-  full-scale error 0.67 %, against the staircase's figures at tt in
-  section 4 (inl_tt and transfer_tt).
+- The INL rows take Vc from one continued DC sweep over the 64 codes, with
+  every block in the path. While a code changes, the bench holds each bit's
+  path from the level shifter to the DAC's switch gates towards its new
+  levels and then lets go, because a level-shifter latch has no DC path from
+  one state to the other; Vc is read with the pins off (design notes 2.26).
+  Against the code staircase that the INL rows used before, the sweep gave
+  0.102 against 0.120 LSB at tt for one mismatch sample, the difference being
+  the staircase's settling residue.
 - The noise figures are estimates from .noise at the awake operating point.
   ngspice has no periodic noise analysis, so the feedthrough of the
   sequencer's 100 MHz clock, which runs while the channel is awake, is not
   part of them.
-- The loop and noise benches take their operating point from a Newton
-  iteration seeded by a 2 us transient, because ngspice's transient operating
-  point gives small-signal results that depend on the transient's time step.
+- The loop, noise, weight, transfer and offset benches take their operating
+  point from a Newton iteration seeded by a 2 us transient, because
+  ngspice's transient operating point gives small-signal results that depend
+  on the transient's time step, and no analysis after it starts from its
+  solution.
 - Six crossings that the four corners leave out (ss and ff MOS with wcs or
   bcs passives and HBT at 3.0 and 3.6 V, sf and fs MOS cold) were run with
   corners/crossed.toml on commit 6a5bbac, outside CI, with the op-amp and the
@@ -397,10 +399,9 @@ vicdac_dac  12.48 uA             13 uA
 - A code step first drives Vc the wrong way (9 to 10 LSB from code 63 to 10),
   because the DAC's current step charges the summing nodes before the op-amp
   responds and the outputs follow them through Cf and Rf (design notes 2.21),
-  and the closed loop's ringing then decays with about 20 ns. Sampled 112.5 ns after each step of
-  the staircase, every code lay within 0.001 LSB of its value at 119 ns at
-  fast_hot (scratch run, design notes 2.16); the channel has no row for the
-  settling of a code step.
+  and the closed loop's ringing then decays with about 20 ns; the code step
+  from 63 to 10 settles into 0.8 mV within the figure of the code_step row
+  in section 4.
 - The bench reference vcm_ref (2.0 V through 1 kohm) moves while the parked
   outputs carry the op-amp's start-up current into it, which makes up most of
   the output common-mode excursion. The op-amp's output stage starts as a

@@ -1113,6 +1113,17 @@ signoff/vicdac.toml transfer`` on this commit's parent.
   28 s), fast_hot (1596, 28 s), slow_hot (1659, 29 s), slow_cold (1957, 41 s)
   and the first mismatch samples of slow_cold and slow_hot.
 
+In the run of .ci/run on commit 3f6d51f the sweep of mismatch sample 3 at
+slow_cold stopped at its third point, still at code 0, where nothing had
+changed since the first: Newton's method from the point before diverged, and
+the transient fallback from the diverged iterate stopped at the bench quad's
+lower pair. A 100 kohm resistor across the quad's ideal 2 mA tail source
+(about 3 uA) let that sample run through (1778 iterations), and with it
+``signoff sim signoff/vicdac.toml transfer --corner
+tt,slow_cold,slow_hot,fast_hot --samples 10`` ran all 52 sweeps, with the
+nominal figures unchanged to the printed digits. The bench's tail source now
+has that output resistance (benches/include/bench_load.spice).
+
 At every released point the pins carry no current (each pinned node sits at
 its rail), so the point is the channel's own solution; the pinned and the
 released points of the 3-point form differed by 0.1 nV in Vc. The deck checks
@@ -1172,14 +1183,28 @@ and noise 75 s. The changes below, each checked at the corners named:
   so the function run stepped about three times a nanosecond throughout
   (15097 points over 5 us). The benches whose sequencer is the behavioural
   model, which reads the clock through a threshold bridge, now take a sine
-  clipped to the rails (benches/include/clock_model.spice): function 293 s,
+  clipped to the rails (benches/include/clock_sine.spice): function 293 s,
   wakeup 119 s and startup 81 s at tt, with the wake-up 427.8 ns against
   427.2 ns and every function figure within 0.3 mV. Edges of 1 ns on the
-  pulse gained only a fifth. The power and power-down benches, whose
-  sequencer is the synthesised cells, keep the pulse
-  (benches/include/clock_cells.spice), because with the sine the power bench
-  stopped with "timestep too small" at the quad 110 ns into the run at tt and
-  fast_hot.
+  pulse gained only a fifth. The power-down bench, whose sequencer is the
+  synthesised cells held in power-down, takes the sine too: 0.874 uA at
+  fast_hot against 0.880 uA with the pulse, in about 250 s against 650 s. The
+  power bench, in which those cells wake the channel, keeps the pulse
+  (benches/include/clock_pulse.spice): with the sine (edges of 0.8 or
+  0.2 ns, maximum steps of 1 or 0.5 ns) and with a pulse of 1 ns edges it
+  stopped with "timestep too small" at the bench quad or at iptat, 80 to
+  315 ns into the run, at tt and fast_hot.
+- Function bench: steps of at most 2 ns in place of 1 ns. On ``signoff sim
+  signoff/vicdac.toml function --corner slow_cold,slow_hot,fast_hot,tt``
+  against the CI run of commit 3f6d51f, no figure moved by more than 0.2 mV
+  (the output common mode at tt, 70.79 against 70.98 mV), 0.5 mV for the
+  quad's Vce, 0.01 LSB or 0.2 ns (t_step 157.31 against 157.41 ns at
+  slow_hot, kick 9.936 against 9.939 LSB at slow_cold), and a run at a slow
+  corner took about 290 s against 360 s.
+- Wake-up and start-up benches: steps of at most 2 ns in place of 1 ns; the
+  wake-up moved by at most 0.9 ns and the bias start-up by at most 0.4 ns at
+  the four corners, and the runs took about 110 s and 80 s against 140 s and
+  110 s.
 - Supply bench of the cell configurations: 2 ns steps over 2 us in place of
   0.5 ns, about 40 s a run in place of 100 s. At tt the currents of the bias,
   CMFB, DAC and op-amp agree with the run of commit 8d94658 within 1e-7 of

@@ -197,7 +197,7 @@ write_text channel.sp [subst -nocommands {* VICDAC wake-up, code step and mute f
 .include $dir/vicdac_seq.spice
 .include $root/benches/include/channel.spice
 .include $root/benches/include/sequencer_inputs.spice
-.include $root/benches/include/clock_model.spice
+.include $root/benches/include/clock_sine.spice
 
 Ven    en_drive  0  PWL(0 0 $en_rise 0 $rise_end {vddd} $en_fall {vddd} $fall_end 0)
 Ren    en_drive  en  2k

@@ -3,8 +3,8 @@
 * ==============================================================================
 
 * Reset with a 100 ps edge and count = 30, each through 2 kohm. Reset is
-* released at 20 ns. The 100 MHz clock comes from clock_model.spice or
-* clock_cells.spice, which a deck includes beside this file.
+* released at 20 ns. The 100 MHz clock comes from clock_sine.spice or
+* clock_pulse.spice, which a deck includes beside this file.
 Vrst     rst_drive    0  PWL(0 0 20n 0 20.1n {vddd})
 Rrst     rst_drive    rst_n   2k
 
