@@ -33,12 +33,23 @@ Rmute   mute_drive   mute   2k
 Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
+* During the sweep the bench quad's ideal 2 mA tail source gets 100 kohm of
+* output resistance (about 3 uA), switched on after the seed: with the ideal
+* source Newton's method lost the lower pair at slow_cold for one mismatch
+* sample, and with the resistor in the bench load itself the seed transients
+* crawled. The 52 sweeps of all four corners with ten samples each gave the
+* same nominal figures with and without it, to the printed digits
+* (doc/design_notes.rst 2.26).
+Vtailg  tailg  0  0
+Btailg  xquad.tail  0  I = v(tailg)*v(xquad.tail)/100k
+
 .control
 * The seed comes from a 2 us transient from 0 V with 5 ns steps, which was
 * enough for Newton's method at the first point at every corner (2 ns steps
 * over 2 us took 50 s against 29 s at tt); seeded.tcl replaces this line in
 * the second run.
 optran 0 0 0 5n 2u 0
+alter @vtailg[dc] = 1
 save outp outn vdd code pin xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
 +    xdut.db5 xdut.db4 xdut.db3 xdut.db2 xdut.db1 xdut.db0
 dc Vsweep $&sweep_start $&sweep_stop 1

@@ -1121,8 +1121,15 @@ lower pair. A 100 kohm resistor across the quad's ideal 2 mA tail source
 (about 3 uA) let that sample run through (1778 iterations), and with it
 ``signoff sim signoff/vicdac.toml transfer --corner
 tt,slow_cold,slow_hot,fast_hot --samples 10`` ran all 52 sweeps, with the
-nominal figures unchanged to the printed digits. The bench's tail source now
-has that output resistance (benches/include/bench_load.spice).
+nominal figures unchanged to the printed digits. Put into the bench load
+itself (commit 88c40eb), the resistor made the transient seeds of other runs
+crawl: in that commit's CI run one offset seed at tt failed after 8.7 minutes
+(its retry with 1.25 ns steps took 69 s), and the level shifter's supply
+bench stopped with "timestep too small", as did seeds of 5 ns and 2 ns for
+it by hand. The resistor is now switched on by the transfer deck after its
+seed, for the sweep alone; with it, sample 3 at slow_cold gave 0.132 LSB and
+the nominal figures at slow_cold and two offset samples at tt were unchanged
+to the printed digits.
 
 At every released point the pins carry no current (each pinned node sits at
 its rail), so the point is the channel's own solution; the pinned and the

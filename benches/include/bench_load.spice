@@ -37,13 +37,9 @@ Ccm   vcm_ref     vss         10p
 * carries 1 mA. Each collector has its own 0 V source so that the weight
 * (Ic1 - Ic2) / (Ic1 + Ic2) of the first pair can be read. outp and outn reach
 * the bases through 20 ohm and 100 fF of estimated wiring. vcemax follows the
-* largest collector-emitter voltage of the four quad devices. The tail source
-* has a finite output resistance of 100 kohm (about 3 uA of its 2 mA), because
-* with an ideal one the continued DC sweep of the transfer bench lost Newton's
-* method at the lower pair at slow_cold (design notes 2.26). Self-heating is
-* off (selft=0): with it, the HBT model's thermal node turns to NaN while
-* ngspice searches for the operating point at zero current, and no DC bench
-* converges.
+* largest collector-emitter voltage of the four quad devices. Self-heating is off
+* (selft=0): with it, the HBT model's thermal node turns to NaN while ngspice
+* searches for the operating point at zero current, and no DC bench converges.
 
 .subckt bench_quad outp outn vccq vss vcemax
 Rwirep  outp  basep  20
@@ -68,7 +64,6 @@ Vlower  blower  vss  1.2
 XQ5     e1    blower  tail  vss  npn13G2  Nx=4  selft=0
 XQ6     e2    blower  tail  vss  npn13G2  Nx=4  selft=0
 Itail   tail  vss    2m
-Rtail   tail  vss    100k
 
 Bvcemax vcemax vss V = max(max(v(c1,e1), v(c2,e1)), max(v(c3,e2), v(c4,e2)))
 .ends bench_quad
