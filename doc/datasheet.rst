@@ -94,10 +94,8 @@ fast_hot   ff      3.6 V 85 C   best-case speed
 ========== ======= ===== ====== ======================================
 
 The tables of this section and of sections 6 to 8 were written by
-``scripts/datasheet_tables.tcl`` from the CI run of commit eb2fd96, in which
-only the op-amp and the CMFB were drawn. The run of commit 8d94658, with every
-cell drawn, could not rewrite them, because 12 of its INL staircases gave no
-value; its figures are in the README's section 4. Limits are the specification's. A row with mismatch samples
+``scripts/datasheet_tables.tcl`` from the CI run of commit 5c29fa4, with
+every analog cell drawn and extracted. Limits are the specification's. A row with mismatch samples
 gives its worst sample at each corner. The logic rows come from Icarus and
 the OpenROAD flow, which run once, and stand in the tt column, as do the rows
 that the specification names at one corner. The full-scale row at -40 and
@@ -105,33 +103,37 @@ that the specification names at one corner. The full-scale row at -40 and
 
 .. table rows begin
 
-======================================== ======= ======= ====== ========= ======== ========
-Row                                      Limit   Unit    tt     slow_cold slow_hot fast_hot
-======================================== ======= ======= ====== ========= ======== ========
-Output noise at 1 MHz, code 63           <= 40   nV/rtHz 20.21  18.62     23.17    21.12
-Wake-up, en to 0.8 mV of final           <= 1000 ns      410.4  426.2     432.4    395.1
-Phase margin, worst of three loops       >= 50   deg     55.22  60.29     53.71    50.68
-Bias start-up, to 1 % of final           <= 300  ns      203.2  232.8     201.9    180.1
-Weight drift against 27 C                <= 5    %       1.26   1.77      1.77     0.801
-INL, worst of 10 mismatch samples        <= 0.5  LSB     0.165  0.207     0.15     0.135
-Supply power, awake, code 63             <= 3.2  mW      1.14   -         -        -
-Power-down current, vdd and vddd         <= 1    uA      -      -         -        0.775
-Model wake-up error                      <= 10   %       3.09   3.49      3.43     2.89
-Full-scale error, typical                <= 2    %       0.716  -         -        -
-Function, worst checkpoint error         <= 5    %       0.719  1.37      0.487    0.478
-Sequencer bench, failed checks           <= 0    count   0      -         -        -
-Reset test, unknown outputs              <= 0    count   0      -         -        -
-Flow, route violations                   <= 0    count   0      -         -        -
-Flow, worst slack at slow                >= 0    ns      0.304  -         -        -
-Flow, worst slack at fast                >= 0    ns      0.0975 -         -        -
-Noise, 10 kHz to 10 MHz (stretch)        <= 150  uV rms  67.45  61.45     76.40    71.57
-Mid-code offset sigma (stretch)          <= 1    mV      0.908  -         -        -
-Quad Vce, largest                        <= 1.5  V       1.19   1.16      1.09     1.23
-Output CM excursion after enable         <= 150  mV      112.6  94.19     136.7    138.5
-INL, nominal devices                     <= 0.5  LSB     0.0115 -         -        -
-Full-scale error, -40 and 85 C (stretch) <= 2    %       1.22   -         -        -
-Model full-scale error                   <= 2    %       0.719  -         -        -
-======================================== ======= ======= ====== ========= ======== ========
+======================================== ======= ======= ======= ========= ======== ========
+Row                                      Limit   Unit    tt      slow_cold slow_hot fast_hot
+======================================== ======= ======= ======= ========= ======== ========
+Output noise at 1 MHz, code 63           <= 40   nV/rtHz 20.19   18.59     23.14    21.11
+Wake-up, en to 0.8 mV of final           <= 1000 ns      428.6   447.1     455.3    407.2
+Phase margin, worst of three loops       >= 50   deg     70.42   73.60     73.40    64.52
+Bias start-up, to 1 % of final           <= 300  ns      197.4   241.0     212.2    176.1
+Weight drift against 27 C                <= 5    %       1.27    1.77      1.77     0.797
+INL, worst of 10 mismatch samples        <= 0.5  LSB     0.237   0.296     0.2      0.195
+Supply power, awake, code 63             <= 3.2  mW      1.15    -         -        -
+Power-down current, vdd and vddd         <= 1    uA      -       -         -        0.874
+Model wake-up error                      <= 10   %       4.86    6.19      5.88     3.34
+Full-scale error, typical                <= 2    %       0.719   -         -        -
+Function, worst checkpoint error         <= 5    %       0.719   1.37      0.487    0.521
+Sequencer bench, failed checks           <= 0    count   0       -         -        -
+Reset test, unknown outputs              <= 0    count   0       -         -        -
+Flow, route violations                   <= 0    count   0       -         -        -
+Flow, worst slack at slow                >= 0    ns      0.304   -         -        -
+Flow, worst slack at fast                >= 0    ns      0.0975  -         -        -
+Noise, 10 kHz to 10 MHz (stretch)        <= 150  uV rms  65.79   59.44     73.86    70.59
+Mid-code offset sigma (stretch)          <= 1    mV      0.804   -         -        -
+Quad Vce, largest                        <= 1.5  V       1.17    1.12      1.05     1.23
+Output CM excursion after enable         <= 50   mV      70.79   54.09     94.24    93.34
+Shift of vcm_ref after enable            <= 10   mV      46.68   31.85     47.53    66.30
+Wrong-way step of Vc, code step          <= 1    LSB     9.01    9.94      8.95     9.48
+Code step 63 to 10, into 0.8 mV          <= 150  ns      127.0   145.4     157.3    107.8
+Phase margin against the budget          >= 60   deg     70.42   73.60     73.40    64.52
+INL, nominal devices                     <= 0.5  LSB     0.00239 -         -        -
+Full-scale error, -40 and 85 C (stretch) <= 2    %       1.22    -         -        -
+Model full-scale error                   <= 2    %       0.718   -         -        -
+======================================== ======= ======= ======= ========= ======== ========
 
 .. table rows end
 
@@ -179,7 +181,7 @@ cycle, as a count of 1 does.
 ============================
 
 The curves below are drawn by ``scripts/plots.tcl`` from the bench data of
-the sign-off run named in section 4, with the op-amp and the CMFB extracted.
+the sign-off run named in section 4, with every analog cell extracted.
 
 Figure 1 shows Vc against code at three temperatures. The full scale follows
 VT, so the three lines fan out in proportion to absolute temperature.
@@ -256,22 +258,22 @@ run. The following table lists the parameters and the comparison.
 
 .. table model begin
 
-========================= ===== ========= ======== ========
-Parameter                 tt    slow_cold slow_hot fast_hot
-========================= ===== ========= ======== ========
-Full-scale gain           0.992 0.985     0.994    0.996
-Full-scale error (%)      0.719 1.37      0.484    0.28
-Offset (mV)               5e-05 0.00085   0.00135  0
-Bias start-up (ns)        203.2 232.8     201.9    180.1
-Loop crossover (MHz)      14.35 12.10     12.11    16.02
-Phase margin (deg)        65.83 69.13     68.94    59.84
-Damping                   0.704 0.731     0.731    0.645
-Natural frequency (MHz)   11.87 9.9       9.93     14.01
-Mute time constant (ns)   2     2.2       2.59     1.84
-Wake-up, model (ns)       397.7 411.3     417.5    383.7
-Wake-up, transistors (ns) 410.4 426.2     432.4    395.1
-Wake-up error (%)         3.09  3.49      3.43     2.89
-========================= ===== ========= ======== ========
+========================= ====== ========= ======== ========
+Parameter                 tt     slow_cold slow_hot fast_hot
+========================= ====== ========= ======== ========
+Full-scale gain           0.992  0.985     0.994    0.996
+Full-scale error (%)      0.718  1.38      0.491    0.28
+Offset (mV)               0.0009 0.00295   0.005    0.00025
+Bias start-up (ns)        197.2  240.7     212.1    176.1
+Loop crossover (MHz)      12.94  10.97     10.96    14.32
+Phase margin (deg)        70.42  73.60     73.40    64.52
+Damping                   0.726  0.757     0.756    0.666
+Natural frequency (MHz)   10.76  9.07      9.08     12.54
+Mute time constant (ns)   6.49   7.65      10.17    5.91
+Wake-up, model (ns)       406.9  419.2     427.6    393.3
+Wake-up, transistors (ns) 427.8  446.8     454.2    406.9
+Wake-up error (%)         4.86   6.19      5.88     3.34
+========================= ====== ========= ======== ========
 
 .. table model end
 
@@ -338,8 +340,8 @@ Cell        Supply current at tt Limit
 =========== ==================== =======
 vicdac_tia  259.1 uA             330 uA
 vicdac_cmfb 18.73 uA             20 uA
-vicdac_ls   7.436 pA             1000 pA
-vicdac_mute 1.070 pA             100 pA
+vicdac_ls   7.44 pA              1000 pA
+vicdac_mute 1.06 pA              100 pA
 vicdac_bias 55.68 uA             60 uA
 vicdac_dac  12.48 uA             13 uA
 =========== ==================== =======

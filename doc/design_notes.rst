@@ -1212,6 +1212,12 @@ and noise 75 s. The changes below, each checked at the corners named:
   wake-up moved by at most 0.9 ns and the bias start-up by at most 0.4 ns at
   the four corners, and the runs took about 110 s and 80 s against 140 s and
   110 s.
+- Open: the seed of offset mismatch sample 27 at tt crawled in the CI runs of
+  commits 88c40eb (8.7 minutes, then "timestep too small" and a retry of
+  69 s with 1.25 ns steps) and 5c29fa4 (over 7 minutes), but took about 30 s
+  in the run of 3f6d51f, whose circuit differed only in the bench's tail
+  resistor. A transient seed from 0 V with 5 ns steps is not robust for
+  every sample; that one run sets the CI's wall time.
 - Supply bench of the cell configurations: 2 ns steps over 2 us in place of
   0.5 ns, about 40 s a run in place of 100 s. At tt the currents of the bias,
   CMFB, DAC and op-amp agree with the run of commit 8d94658 within 1e-7 of

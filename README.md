@@ -117,50 +117,49 @@ Debian's gnuplot-nox when it is missing, and rewrites the tables:
 
 ## 4 Results
 
-The figures below come from one run of `.ci/run` on commit 8d94658 in a fresh
+The figures below come from one run of `.ci/run` on commit 5c29fa4 in a fresh
 clone on 8 cores, in which every analog cell was simulated from its extracted
-layout (capacitance only). The six cells' own configurations ended SIGNOFF
-PASS. In signoff/vicdac.toml every locked row was met except INL: 12 of its 40
-staircases (all ten samples at slow_cold, one at slow_hot and one at fast_hot)
-were refused by the staircase's own common-mode guard, the output common mode
-lying 21 to 75 mV from 2.0 V in the check window. A channel started awake from
-0 V now starts its output stage only once the enable keeper has acted, which
-at slow_cold was later than the window's start at 600 ns; the staircase starts
-at 1.2 us from commit 3d5a6ac on, where the first two samples at slow_cold
-gave 0.229 and 0.338 LSB (`signoff sim signoff/vicdac.toml transfer --corner
-slow_cold --samples 2`); the whole run was not repeated in this session. The
-run took 5264 s (92 passed, 1 failed). Each figure is the worst over the corners listed; the limits are the
-specification's, except those of the project rows. `doc/datasheet.rst` gives
-every row at every corner.
+layout (capacitance only); the power and power-down benches also simulate the
+synthesised sequencer's sg13g2 cells from their SPICE netlists, hence "met on
+the schematic". The six cells' own configurations ended SIGNOFF PASS, and in
+signoff/vicdac.toml every locked row was met; the four open project rows
+stand in signoff/pending. The channel's spec check took 1468 s of the run;
+one offset sample's transient seed crawled for over 7 minutes in it
+(`doc/design_notes.rst` 2.27), and the run as a whole did not meet the aim of
+20 minutes on 8 cores (the run of commit 3f6d51f took 1356 s). Each figure is
+the worst over the corners listed; the limits are the specification's, except
+those of the project rows. `doc/datasheet.rst` gives every row at every
+corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.1 nV/rtHz | slow_hot, of all four | met |
-| Wake-up, enable to 0.8 mV of final | 1000 ns | 454 ns | slow_hot, of all four | met |
-| Phase margin, worst of the three loops | 50 deg | 64.5 deg (differential loop) | fast_hot, of all four | met |
+| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.136 nV/rtHz | slow_hot, of all four | met |
+| Wake-up, enable to 0.8 mV of final | 1000 ns | 455.27 ns | slow_hot, of all four | met |
+| Phase margin, worst of the three loops | 50 deg | 64.517 deg | fast_hot, of all four | met |
 | Bias start-up, within 1 % | 300 ns | 241 ns | slow_cold, of all four | met |
-| Weight drift, -40 and 85 C against 27 C | 5 % | 1.77 % | slow_cold, of all four | met |
-| INL, 10 mismatch samples a corner | 0.5 LSB | 0.389 LSB over 28 samples | slow_hot | not measured at 12 samples |
-| Supply power, 3.3 V, 27 C | 3.2 mW | 1.15 mW | tt | met |
-| Power-down current, vdd and vddd | 1 uA | 0.880 uA | fast_hot | met |
-| Model wake-up against the transistors | 10 % | 6.09 % | slow_cold, of all four | met |
-| Full-scale error against 2 x 2.944 VT | 2 % | 0.71 % | tt | met |
-| Function, worst checkpoint | 5 % of full scale | 1.37 % | slow_cold, of all four | met |
+| Weight drift, -40 and 85 C against 27 C | 5 % | 1.772 % | slow_cold, of all four | met |
+| INL, 10 mismatch samples a corner | 0.5 LSB | 0.29577 LSB | slow_cold sample 9, of 40 | met |
+| Supply power, 3.3 V, 27 C | 3.2 mW | 1.1456 mW | tt | met on the schematic |
+| Power-down current, vdd and vddd | 1 uA | 0.8738 uA | fast_hot | met on the schematic |
+| Model wake-up against the transistors | 10 % | 6.1923 % | slow_cold, of all four | met |
+| Full-scale error against 2 x 2.944 VT | 2 % | 0.7189 % | tt | met |
+| Function, worst checkpoint | 5 % of full scale | 1.3722 % | slow_cold, of all four | met |
 | Sequencer bench, failed checks | 0 | 0 | Icarus | met |
 | Reset test, unknown outputs | 0 | 0 | Icarus, RTL and gates | met |
 | Route violations | 0 | 0 | OpenROAD flow | met |
-| Worst slack, slow and fast, 5 % derate | 0 ns | 0.304 and 0.098 ns | OpenROAD flow | met |
-| Loop budget, worst of the three loops (project row) | 60 deg | 64.5 deg | fast_hot, of all four | met |
+| Worst slack at the slow corner, 5 % derate | 0 ns | 0.3041 ns | OpenROAD flow | met |
+| Worst slack at the fast corner, 5 % derate | 0 ns | 0.0975 ns | OpenROAD flow | met |
+| Loop budget, worst of the three loops (project row) | 60 deg | 64.517 deg | fast_hot, of all four | met |
 | Quad Vce over the function run (project row) | 1.5 V | 1.226 V | fast_hot, of all four | met |
-| Output common-mode excursion after enable (project row) | 50 mV | 94.2 mV | slow_hot, of all four | open |
-| Shift of vcm_ref after enable (project row) | 10 mV | 66.3 mV | fast_hot, of all four | open |
-| Wrong-way excursion at unmute and code step (project row) | 1 LSB | 9.94 LSB (code step) | slow_cold, of all four | open |
-| Code step 63 to 10 into 0.8 mV (project row) | 150 ns | 157 ns | slow_hot, of all four | open |
-| INL of the staircase, nominal (project row) | 0.5 LSB | 0.135 LSB | tt | met |
-| Model full-scale error (project row) | 2 % | 0.72 % | tt | met |
-| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 73.9 uV | slow_hot, of all four | met |
-| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.80 mV | tt | met |
-| Full-scale error at -40 and 85 C (stretch) | 2 % | 1.26 % | -40 C, typical process | met |
+| Output common-mode excursion after enable (project row) | 50 mV | 94.236 mV | slow_hot, of all four | open |
+| Shift of vcm_ref after enable (project row) | 10 mV | 66.298 mV | fast_hot, of all four | open |
+| Wrong-way excursion at unmute and code step (project row) | 1 LSB | 9.9369 LSB | slow_cold, of all four | open |
+| Code step 63 to 10 into 0.8 mV (project row) | 150 ns | 157.29 ns | slow_hot, of all four | open |
+| INL, nominal devices (project row) | 0.5 LSB | 0.0023925 LSB | tt | met |
+| Model full-scale error (project row) | 2 % | 0.71773 % | tt | met |
+| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 73.859 uV | slow_hot, of all four | met |
+| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.80393 mV | tt | met |
+| Full-scale error at -40 and 85 C (stretch) | 2 % | 1.221 % | tt temp=-40 | met |
 
 The power-down current counts the synthesised sequencer as sg13g2 cells at
 transistor level on vddd, with the 100 MHz clock running, averaged from 2.7 to
