@@ -123,10 +123,11 @@ layout (capacitance only); the power and power-down benches also simulate the
 synthesised sequencer's sg13g2 cells from their SPICE netlists, hence "met on
 the schematic". The six cells' own configurations ended SIGNOFF PASS, and in
 signoff/vicdac.toml every locked row was met; the four open project rows
-stand in signoff/pending. The channel's spec check took 1468 s of the run;
-one offset sample's transient seed crawled for over 7 minutes in it
-(`doc/design_notes.rst` 2.27), and the run as a whole did not meet the aim of
-20 minutes on 8 cores (the run of commit 3f6d51f took 1356 s). Each figure is
+stand in signoff/pending, and all four planted faults were caught. The run
+took 1821 s (96 passed, 0 failed), of which the channel's spec check took
+1468 s; one offset sample's transient seed crawled for over 7 minutes in it
+(`doc/design_notes.rst` 2.27), and the run did not meet the aim of 20 minutes
+on 8 cores (the run of commit 3f6d51f took 1356 s). Each figure is
 the worst over the corners listed; the limits are the specification's, except
 those of the project rows. `doc/datasheet.rst` gives every row at every
 corner.
