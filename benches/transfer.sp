@@ -44,10 +44,11 @@ Vtailg  tailg  0  0
 Btailg  xquad.tail  0  I = v(tailg)*v(xquad.tail)/100k
 
 .control
-* The seed comes from a 2 us transient from 0 V with 5 ns steps, which was
-* enough for Newton's method at the first point at every corner (2 ns steps
-* over 2 us took 50 s against 29 s at tt); seeded.tcl replaces this line in
-* the second run.
+* The seed comes from a 2 us transient from 0 V with 5 ns steps (2 ns steps
+* over 2 us took 50 s against 29 s at tt). It gave Newton's method its first
+* point at every corner, but the seed of one offset sample at tt crawled for
+* over 7 minutes in two CI runs (doc/design_notes.rst 2.27); seeded.tcl
+* replaces this line in the second run.
 optran 0 0 0 5n 2u 0
 alter @vtailg[dc] = 1
 save outp outn vdd code pin xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
