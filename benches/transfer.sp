@@ -44,12 +44,13 @@ Vtailg  tailg  0  0
 Btailg  xquad.tail  0  I = v(tailg)*v(xquad.tail)/100k
 
 .control
-* The seed comes from a 2 us transient from 0 V with 5 ns steps (2 ns steps
-* over 2 us took 50 s against 29 s at tt). It gave Newton's method its first
-* point at every corner, but the seed of one offset sample at tt crawled for
-* over 7 minutes in two CI runs (doc/design_notes.rst 2.27); seeded.tcl
-* replaces this line in the second run.
-optran 0 0 0 5n 2u 0
+* The seed is a 1 us transient from 0 V with 5 ns steps, run by seeded.tcl
+* as a tran with a limit on its points (an optran seed of one offset sample
+* at tt crawled for over 7 minutes in two CI runs); 1 us in place of 2 us took
+* 28 s against 34 s for that sample, with the same offset to the printed
+* digits (doc/design_notes.rst 2.27). seeded.tcl replaces this line in the
+* second run by a Newton iteration from the seed.
+optran 0 0 0 5n 1u 0
 alter @vtailg[dc] = 1
 save outp outn vdd code pin xdut.d5 xdut.d4 xdut.d3 xdut.d2 xdut.d1 xdut.d0
 +    xdut.db5 xdut.db4 xdut.db3 xdut.db2 xdut.db1 xdut.db0

@@ -30,11 +30,12 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 .control
 save outp outn ready
 * Steps of at most 2 ns: against 1 ns the wake-up moved by at most 0.9 ns at
-* the four corners (doc/design_notes.rst 2.27).
-tran 0.2n 2.05u 0 2n uic
+* the four corners. The run ends 1 us after en, where Vc has settled to well
+* within the band (doc/design_notes.rst 2.27).
+tran 0.2n 1.5u 0 2n uic
 let vc = v(outp) - v(outn)
 let vc_mv = vc*1e3
-meas tran vc_final_mv find vc_mv at=2.05u
+meas tran vc_final_mv find vc_mv at=1.5u
 meas tran t_ready_ns when v(ready) = 0.5 rise=1
 let t_ready_ns = t_ready_ns*1e9
 print t_ready_ns

@@ -1007,6 +1007,16 @@ opens, which gave 0.37 LSB at tt and 0.46 LSB at fast_hot on the schematic.
 The code step keeps its excursion, so the project row kick (at most 1 LSB)
 stays in signoff/pending.
 
+A low-pass of the DAC's current was then weighed on the transimpedance from
+the summing nodes to Vc, taken by .ac from the Newton operating point at
+slow_hot (extracted cells, Rz at 32 um as in 2.28) and turned into a step
+response by its sine integral. The step alone dips to -14.9 % of its final
+value at 6 ns (-15.2 % with Rz at 24 um). A first-order low-pass of 5, 10, 15 and 20 ns leaves -9.8,
+-6.7, -5.1 and -4.1 % and settles into 0.53 % in 99, 108, 122 and 141 ns; a
+second-order one of 10 ns and Q 0.5 leaves -3.5 % in 123 ns. The kick row
+needs less than 1.9 % on the step from 63 to 10, so no filter that keeps the
+code step within 150 ns meets it, and none was built.
+
 2.22 Operating point with the output stage off
 ----------------------------------------------
 
@@ -1212,12 +1222,11 @@ and noise 75 s. The changes below, each checked at the corners named:
   wake-up moved by at most 0.9 ns and the bias start-up by at most 0.4 ns at
   the four corners, and the runs took about 110 s and 80 s against 140 s and
   110 s.
-- Open: the seed of offset mismatch sample 27 at tt crawled in the CI runs of
+- The seed of offset mismatch sample 27 at tt crawled in the CI runs of
   commits 88c40eb (8.7 minutes, then "timestep too small" and a retry of
   69 s with 1.25 ns steps) and 5c29fa4 (over 7 minutes), but took about 30 s
   in the run of 3f6d51f, whose circuit differed only in the bench's tail
-  resistor. A transient seed from 0 V with 5 ns steps is not robust for
-  every sample; that one run sets the CI's wall time.
+  resistor; the second round below mends it.
 - Supply bench of the cell configurations: 2 ns steps over 2 us in place of
   0.5 ns, about 40 s a run in place of 100 s. At tt the currents of the bias,
   CMFB, DAC and op-amp agree with the run of commit 8d94658 within 1e-7 of
@@ -1226,6 +1235,103 @@ and noise 75 s. The changes below, each checked at the corners named:
   5 ns steps took over 3 minutes for the mute cell's configuration without
   finishing. The six cell configurations now run side
   by side on one core each (scripts/check.tcl), before the channel's.
+
+The CI runs of commits 3f6d51f and 5c29fa4 then took 1356 s and 1821 s. In
+the second, the channel's runs ended 1451 s after its first began: the seed of
+offset sample 27 took 519 s, the power bench 729 s from 463 s (sign-off starts
+the runs in the order of the locked rows, so power waited for the 40 INL
+runs), and the spec runs summed to about 8600 CPU-seconds, whose ideal share
+of 8 cores is 1080 s. The cell configurations ended 137 s into CI, and the
+planted faults took 214 s after the spec (the model bench's fault 212 s). A
+second round:
+
+- Seeds: that seed, rerun alone as the same 5 ns optran (file seed.sp of the
+  CI run), crawled for 8 minutes 18 s and stopped with "timestep too small";
+  the same transient as a tran from 0 V (uic) with 5 ns steps reached 2 us in
+  472 points and 31 s, and the Newton run from it gave the same offset,
+  1.49429 mV, as the CI run's retry. Offset sample 26's node voltages from
+  the two seeds agree within 22 uV. seeded.tcl now runs the seed as a tran
+  with ``stop after`` ten times the points of its span at its step, and a
+  seed that stops there, or with too small a step, or that ends short of its
+  span, runs once more with a quarter of the step and four times the points.
+  The nominal transfer seed at slow_cold, and those at -40 C of slow_hot and
+  slow_cold, stopped with "timestep too small" at the quad at 371 ns and
+  passed on the retry in about 70 s more (``signoff sim signoff/vicdac.toml
+  transfer --corner tt,slow_cold,slow_hot,fast_hot --samples 2``, every
+  figure as in CI; CI runs none of those three). Seeds
+  of 10 and 20 ns steps stopped for one of offset samples 26 and 27 each.
+- Seed span: 1 us in place of 2 us in the transfer, offset and power decks:
+  28 s in place of 34 s for an offset run; the 16 transfer runs above gave
+  the CI's figures to the printed digits. The loop, noise, weight and model
+  decks keep 2 us (2.22); with the tran seed they gave every figure of the CI
+  run at the four corners, the model's wake-up error 6.24 % against 6.19 %
+  from the next change.
+- Model bench: the channel transient takes steps of at most 2 ns, as the
+  wake-up bench does (1451 points in place of 2119 at tt).
+- Wake-up bench: the run ends at 1.5 us, 1 us after en, in place of 2.05 us;
+  the wake-up times matched the CI run's to 0.01 ns, in about 108 s in place
+  of 125 s.
+- Power: the awake core draws a DC current, so its power now comes from the
+  Newton operating point (benches/power.sp through seeded.tcl, 30 s), and
+  the synthesised sequencer's from a transient of its cells alone on the
+  100 MHz pulse clock, loaded by the core's pd and mute level shifters
+  (benches/power_logic.sp, 10 clock periods after ready); scripts/power_bench.tcl
+  runs both and measure.tcl power adds them. At tt: core 1.10055 mW (the
+  CI run's vdd share was 1.10054 mW over 0.8 to 1.0 us), sequencer 44.9 uW
+  (45.1 uW from 0.4 to 0.6 us; the CI run's vddd share was 45.06 uW), total
+  1.1455 mW against 1.1456 mW, in 163 s against 729 s. The cells cost about
+  50 ms a time point, so the sequencer's transient is most of it.
+- The cell configurations start together with the channel's
+  (scripts/check.tcl), rather than before it.
+
+The offset row's sigma now reads 0.628 mV where CI read 0.804 mV on commit
+5c29fa4: the longer Rz of 2.28 renumbered the extracted op-amp's instances,
+and ngspice draws each instance's mismatch in netlist order, so the 30
+samples are another draw of the same circuit (sample 27 went from 1.494 to
+0.536 mV).
+
+2.28 Settling of the code step
+------------------------------
+
+The code step from 63 to 10 settled into 0.8 mV in 157.3 ns at slow_hot
+against the project row's 150 ns (CI run of commit 5c29fa4). Vc crossed its
+final value at about 75 ns, undershot by 5.7 mV at 100 ns and came back with
+a time constant of about 31 ns: a slow doublet, not ringing. The Miller
+branch's zero, 1/(Cc (Rz - 1/gm_out)), lay near 8 MHz against a crossover of
+11 to 14 MHz. The transimpedance from the summing nodes to Vc at slow_hot
+(as in 2.21, from .ac at the Newton operating point, extracted cells) was
+turned into step responses for these changes of the Miller branch (settling
+into 0.53 % of the step, which is 0.8 mV of the 152 mV step):
+
+==================  =========  ==========
+Change              settling   overshoot
+==================  =========  ==========
+none (Rz 24 um)     130 ns     2.7 %
+Rz 16 um            157 ns     14.0 %
+Rz 12 um            198 ns     28.1 %
+Rz 32 um            93 ns      0.15 %
+Rz 40 um            141 ns     none
+Rz 48 um            180 ns     none
+Cc 42 um            110 ns     4.2 %
+Rz 40 um, Cc 42 um  94 ns      0.02 %
+==================  =========  ==========
+
+The loop bench with those netlists gave, at tt, slow_cold, slow_hot and
+fast_hot, the worse of the differential and CMFB margins: 74.6, 75.6, 71.7
+and 72.7 deg with Rz at 32 um; 67.1, 70.2, 68.0 and 67.5 deg at 36 um; and
+50.8, 53.8, 54.7 and 52.0 deg with Rz at 40 um and Cc at 42 um. Rz is now
+32 um (8.4 kohm) in the schematic and the layout. On the working tree of
+commit 1820ee5 with that change, ``signoff sim signoff/vicdac.toml function
+loop wakeup noise model --corner tt,slow_cold,slow_hot,fast_hot`` gave the
+code step in 126.1, 95.1, 100.8 and 119.8 ns at those corners, phase
+margins of at least 71.65 deg (CMFB loop, slow_hot; the differential loop's
+crossover rose from 11 to 14 MHz to 17 to 20 MHz), wake-up 415.4 ns at worst
+(was 455.3), noise 23.05 nV/rtHz and model wake-up error 4.53 %; the
+output common mode, vcm_ref and the kick moved by at most 1.2 mV, 1 mV and
+0.4 LSB. What is left of the settling time is a tail of about 1 mV at
+100 ns that decays with some 30 to 55 ns at tt and fast_hot, which the
+small-signal response does not show. signoff/tia.toml passed on the same
+tree (DRC, LVS, supply current).
 
 3 Layout
 ========

@@ -83,7 +83,10 @@ signoff/pending.
      - Medium
      - The pd and power benches replace the co-simulated sequencer by its
        synthesised netlist of sg13g2 cells at transistor level on vddd, held in
-       power-down with the 100 MHz clock running, so i_pd_ua holds both.
+       power-down with the 100 MHz clock running, so i_pd_ua holds both. The
+       power bench takes the awake core's power from its operating point and
+       adds the same cells' power on the clock from a transient of the
+       sequencer alone (doc/design_notes.rst 2.27).
      - pd (pd_current at fast_hot: ff, 3.6 V, vddd 1.32 V, 85 C), power (power)
 
 2 Review of the built channel
@@ -352,7 +355,10 @@ reviewed there (section 6).
      - The park opens 10 to 20 ns after the DAC leaves mute, so the unmute's
        step lands on parked outputs. The code step's excursion comes from
        the feedback network's zeros, not from the switches' charge (design
-       notes 2.21), and is not repaired.
+       notes 2.21), and is not repaired; no low-pass of the DAC's current
+       meets both rows. The code step settled in 157 ns at slow_hot from a
+       slow doublet of the Miller zero; Rz at 8.4 kohm in place of 6.3 kohm
+       brought it to 126 ns at worst (design notes 2.28).
      - function bench: project rows kick (at most 1 LSB, in
        signoff/pending for the code step) and code_step (at most 150 ns)
    * - W4

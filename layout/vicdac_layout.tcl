@@ -71,8 +71,8 @@ set tia_devices {
     CCB    cmim  48     48    1  {o1b    zb}
     CFP    cmim  34     34    1  {fbp    sump}
     CFN    cmim  34     34    1  {fbn    sumn}
-    RZA    rppd  1      24    1  {za     outn}
-    RZB    rppd  1      24    1  {zb     outp}
+    RZA    rppd  1      32    1  {za     outn}
+    RZB    rppd  1      32    1  {zb     outp}
     DR1    rppd  1      2.35  1  {vss    vss}
     DR2    rppd  1      2.35  1  {vss    vss}
     RFP1   rppd  1      2.35  1  {sump   rfp1}

@@ -41,8 +41,10 @@ foreach test [lsort [glob -directory tests *.test]] {
 # ------------------------------------------------------------------------------
 
 # The configurations of the single cells each simulate one bench at one corner
-# on one core, so they run side by side; the channel's configuration follows
-# on every core. Each one's output is printed whole once it ends.
+# on one core, and the channel's configuration takes every core, so all of
+# them start together and the cells' runs fill the cores that the channel's
+# leaves idle. Each one's output is printed whole once all have ended, the
+# cells' first.
 set cells {}
 set channels {}
 foreach config [lsort [glob -directory signoff *.toml]] {
@@ -66,9 +68,10 @@ proc collect {stream config} {
 }
 
 set running 0
-foreach config $cells {
+foreach config [concat $cells $channels] {
     set config_output($config) ""
-    set stream [open |[list signoff run $config -j 1 2>@1] r]
+    set cores [expr {$config in $cells ? [list -j 1] : {}}]
+    set stream [open |[list signoff run $config {*}$cores 2>@1] r]
     fconfigure $stream -blocking 0
     fileevent $stream readable [list collect $stream $config]
     incr running
@@ -76,20 +79,10 @@ foreach config $cells {
 while {$running > 0} {
     vwait running
 }
-foreach config $cells {
+foreach config [concat $cells $channels] {
     puts "==== signoff run $config"
     puts -nonewline $config_output($config)
     if {$config_status($config)} {
-        incr failed
-        lappend misses $config
-    } else {
-        incr passed
-    }
-}
-
-foreach config $channels {
-    puts "==== signoff run $config"
-    if {[run signoff run $config]} {
         incr failed
         lappend misses $config
     } else {

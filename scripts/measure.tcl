@@ -853,8 +853,22 @@ proc measure::command_cmramp {path forced_name returned_name common_name start_t
     }
 }
 
+# power CORE_MW LOGIC_UW: supply power of the awake channel in mW, the core's
+# power at its operating point in mW and the sequencer's average in uW
+proc measure::command_power {core_mw logic_uw} {
+    foreach {label value} [list core $core_mw logic $logic_uw] {
+        if {![string is double -strict $value]} {
+            error "$label power '$value' is not a number"
+        }
+        if {$value <= 0} {
+            error "$label power $value is not positive: a supply that draws no power is a broken run"
+        }
+    }
+    say p_mw [expr {$core_mw + $logic_uw * 1e-3}]
+}
+
 proc measure::main {arguments} {
-    set commands {codes offset weight loop signalstep settle decay endpoints startup function kick cmramp}
+    set commands {codes offset weight loop signalstep settle decay endpoints startup function kick cmramp power}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

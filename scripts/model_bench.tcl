@@ -211,7 +211,8 @@ Xdut   vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn xdut.pd xdut.mute xdut.xcore.vcasn xdut.xcore.vbn xdut.xcore.vcn xdut.xcore.vcp xdut.cmfb xdut.cm1
-tran 0.2n $stop 0 1n uic
+* Steps of at most 2 ns, as in the wake-up bench (doc/design_notes.rst 2.27)
+tran 0.2n $stop 0 2n uic
 let vc    = v(outp) - v(outn)
 let pd    = v(xdut.pd)
 let mute  = v(xdut.mute)

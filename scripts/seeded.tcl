@@ -9,8 +9,8 @@
 # it depends on that step, and no analysis after it starts Newton's method
 # from its solution: each restarts from the devices' junction defaults, from
 # which Newton's method diverges on this channel. The deck is run twice: the
-# first run takes the transient operating point and writes every node voltage,
-# and the second starts a plain Newton iteration from those voltages as
+# first run is a transient from 0 V over the span of the deck's optran line,
+# and writes every node voltage at its end, and the second starts a plain Newton iteration from those voltages as
 # nodesets, for small-signal analyses or a continued .dc. A second run that
 # falls back to a transient fails.
 
@@ -122,19 +122,58 @@ proc ngspice {name} {
     return $text
 }
 
-# The seed is only a start for Newton's method, so a transient that stops
-# with the deck's step (the quad's start from 0 V at 85 C on the schematic
-# netlists did) runs once more with a quarter of it.
-cd $dir
-file delete -force seed.ic
-write_text seed.sp "$title\n$circuit\n.control\n$setup$optran\nop\nwrnodev seed.ic\n.endc\n$tail"
-if {[try_ngspice seed reason] eq {}} {
-    set fine [format %g [expr {[string map {n e-9 u e-6 p e-12} $step] / 4.0}]]
-    puts "seeded.tcl: note: the seed with $step steps stopped (seed_first.log); it runs again with $fine s steps"
-    file rename -force seed.log seed_first.log
+# The seed is a transient from 0 V on every node (uic) with the deck's step as
+# its largest step, run by tran rather than optran: for one offset mismatch
+# sample at tt the same 5 ns transient as an optran operating point crawled for
+# over 7 minutes before it stopped, and as a tran it ended in 472 points. A
+# seed is allowed ten times the points of its span at its step; one that stops
+# there or with too small a step (the quad's start from 0 V at 85 C on the
+# schematic netlists did) runs once more with a quarter of the step and four
+# times the points. The seed is only a start for Newton's method.
+proc seed_deck {step span} {
+    global title circuit setup tail
+    set seconds [string map {f e-15 p e-12 n e-9 u e-6 m e-3} [list $step $span]]
+    set limit [expr {round(10.0 * [lindex $seconds 1] / [lindex $seconds 0])}]
+    write_text seed.sp "$title\n$circuit\n.control\n${setup}stop after $limit\ntran $step $span 0 $step uic\nwrnodev seed.ic\n.endc\n$tail"
+    return $limit
+}
+
+proc seed_run {step span reason_name} {
+    upvar $reason_name reason
     file delete -force seed.ic
-    write_text seed.sp "$title\n$circuit\n.control\n${setup}optran 0 0 0 $fine $span 0\nop\nwrnodev seed.ic\n.endc\n$tail"
-    ngspice seed
+    set limit [seed_deck $step $span]
+    set text [try_ngspice seed reason]
+    if {$text eq {}} {
+        return {}
+    }
+    if {[string match "*simulation interrupted*" $text]} {
+        set reason "the seed stopped at its limit of $limit time points before $span"
+        return {}
+    }
+    if {[regexp -line {^.*(simulation\(s\) aborted|[Tt]imestep too small).*$} $text problem]} {
+        set reason "seed.sp: $problem"
+        return {}
+    }
+    # The seed must end at its span: wrnodev writes whatever time it stopped at.
+    set end [string map {f e-15 p e-12 n e-9 u e-6 m e-3} $span]
+    if {![file exists seed.ic]
+            || ![regexp -line {^\* Recorded at simulation time: (\S+)$} [read_text seed.ic] -> recorded]
+            || ![string is double -strict $recorded]
+            || abs($recorded - $end) > 1e-3 * $end} {
+        set reason "seed.ic is missing or was not recorded at $span"
+        return {}
+    }
+    return $text
+}
+
+cd $dir
+if {[seed_run $step $span reason] eq {}} {
+    set fine [format %g [expr {[string map {f e-15 p e-12 n e-9 u e-6} $step] / 4.0}]]
+    puts "seeded.tcl: note: the seed with $step steps failed ($reason; seed_first.log); it runs again with $fine s steps"
+    file rename -force seed.log seed_first.log
+    if {[seed_run $fine $span reason] eq {}} {
+        fail $reason
+    }
 }
 
 set nodesets {}

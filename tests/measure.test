@@ -411,6 +411,33 @@ test command-offset-6 {a garbled value fails} -body {
     list $status [string match {*is not a finite number*} $output]
 } -result {1 1}
 
+test command-power {the core's mW and the sequencer's uW add in mW} -body {
+    lassign [run_command power 1.1 45] status output
+    regexp {p_mw = (\S+)} $output -> power
+    list $status [near $power 1.145 1e-9]
+} -result {0 ok}
+
+test command-power-2 {the sequencer's power is read in uW, not mW} -body {
+    lassign [run_command power 0.5 500] status output
+    regexp {p_mw = (\S+)} $output -> power
+    list $status [near $power 1.0 1e-9]
+} -result {0 ok}
+
+test command-power-3 {a garbled value fails} -body {
+    lassign [run_command power 1.1 4x5] status output
+    list $status [string match {*logic power '4x5' is not a number*} $output]
+} -result {1 1}
+
+test command-power-4 {a missing value fails} -body {
+    lassign [run_command power 1.1] status output
+    list $status
+} -result {1}
+
+test command-power-5 {a supply that draws nothing fails} -body {
+    lassign [run_command power 0 45] status output
+    list $status [string match {*core power 0 is not positive*} $output]
+} -result {1 1}
+
 # Vc of code 63 from 0 to 1 us and of code 0 from 1 to 2 us, each one percent
 # high and lifted by 0.5 mV
 proc endpoints_file {name sign} {

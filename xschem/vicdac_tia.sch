@@ -194,10 +194,10 @@ C {sg13g2_pr/cap_cmim.sym} 5560 310 0 0 {name=CCA model=cap_cmim w=48u l=48u m=1
 C {devices/lab_pin.sym} 5560 280 0 0 {name=l101 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 5560 340 0 0 {name=l102 sig_type=std_logic lab=za}
 T {3.4 pF for 60 degrees at fast_hot, extracted} 5690 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 5560 420 0 0 {name=RZA w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5560 420 0 0 {name=RZA w=1u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5560 390 0 0 {name=l103 sig_type=std_logic lab=za}
 C {devices/lab_pin.sym} 5560 450 0 0 {name=l104 sig_type=std_logic lab=outn}
-T {6.3 kohm moves the zero into the left half plane} 5690 410 0 0 0.25 0.25 {}
+T {8.4 kohm: more lead from the zero, 72 deg at fast_hot, code step 101 ns at slow_hot} 5690 410 0 0 0.25 0.25 {}
 T {Second stage, side b} 6600 -130 0 0 0.4 0.4 {}
 L 4 6600 -100 7060 -100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6660 -20 0 0 {name=MXSB l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -222,10 +222,10 @@ C {sg13g2_pr/cap_cmim.sym} 6660 310 0 0 {name=CCB model=cap_cmim w=48u l=48u m=1
 C {devices/lab_pin.sym} 6660 280 0 0 {name=l117 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 6660 340 0 0 {name=l118 sig_type=std_logic lab=zb}
 T {3.4 pF for 60 degrees at fast_hot, extracted} 6790 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 6660 420 0 0 {name=RZB w=1u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 6660 420 0 0 {name=RZB w=1u l=32u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 6660 390 0 0 {name=l119 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 6660 450 0 0 {name=l120 sig_type=std_logic lab=outp}
-T {6.3 kohm moves the zero into the left half plane} 6790 410 0 0 0.25 0.25 {}
+T {8.4 kohm: more lead from the zero, 72 deg at fast_hot, code step 101 ns at slow_hot} 6790 410 0 0 0.25 0.25 {}
 T {Power-down and wake-up} 7700 -130 0 0 0.4 0.4 {}
 L 4 7700 -100 8160 -100 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 7760 -20 0 0 {name=MXE l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -1,0 +1,101 @@
+# ==============================================================================
+# power_bench.tcl  Supply power of the awake channel: core and sequencer
+# ==============================================================================
+#
+# tclsh scripts/power_bench.tcl, as a sign-off command bench with the run
+# folder as SIGNOFF_DIR. The awake core's power comes from its operating point
+# (benches/power.sp through scripts/seeded.tcl), the sequencer's from a
+# transient of its synthesised cells on the clock (benches/power_logic.sp),
+# and measure.tcl power adds them into p_mw. The two never exchange more than
+# the static levels of pd and mute once ready has risen.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+
+proc fail {message} {
+    puts stderr "power_bench.tcl: error: $message"
+    exit 1
+}
+
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set stream [open $path r]
+    set text [read $stream]
+    close $stream
+    return $text
+}
+
+proc write_text {path text} {
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# The value of the one line NAME = VALUE in TEXT
+proc printed {text name what} {
+    set lines [regexp -all -inline -line "^$name = (\\S+)\$" $text]
+    if {[llength $lines] != 2 || ![string is double -strict [lindex $lines 1]]} {
+        fail "$what printed no single value of $name"
+    }
+    return [lindex $lines 1]
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+set dir $env(SIGNOFF_DIR)
+
+# ------------------------------------------------------------------------------
+# Core at its operating point
+# ------------------------------------------------------------------------------
+
+if {[catch {exec tclsh [file join $root scripts seeded.tcl] [file join $root benches power.sp] 2>@1} core]} {
+    fail "the core's operating point failed: $core"
+}
+puts $core
+set p_core_mw [printed $core p_core_mw "benches/power.sp"]
+
+# ------------------------------------------------------------------------------
+# Sequencer on the clock
+# ------------------------------------------------------------------------------
+
+# Includes are made absolute, because the run takes place in the run folder,
+# and the corner's netlist and header come last.
+set deck [file join $root benches power_logic.sp]
+set body {}
+foreach line [split [string trimright [read_text $deck] "\n"] "\n"] {
+    if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] ne "absolute"} {
+        set line ".include [file normalize [file join [file dirname $deck] $path]]"
+    }
+    if {[string equal -nocase $line ".end"]} {
+        continue
+    }
+    lappend body $line
+}
+lappend body ".include $env(SIGNOFF_NETLIST)" ".include $env(SIGNOFF_HEADER)" ".end"
+set logic_sp [file join $dir logic.sp]
+set logic_log [file join $dir logic.log]
+write_text $logic_sp "[join $body \n]\n"
+if {[catch {exec ngspice -b $logic_sp > $logic_log 2>@1} message]} {
+    fail "ngspice logic.sp failed: $message; see $logic_log"
+}
+set text [read_text $logic_log]
+if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*[Tt]imestep too small).*$} $text problem]} {
+    fail "logic.sp: $problem; see $logic_log"
+}
+set t_ready_ns [printed $text t_ready_ns "benches/power_logic.sp"]
+set p_logic_uw [printed $text p_logic_uw "benches/power_logic.sp"]
+puts "t_ready_ns = $t_ready_ns"
+puts "p_logic_uw = $p_logic_uw"
+
+# ------------------------------------------------------------------------------
+# Sum
+# ------------------------------------------------------------------------------
+
+if {[catch {exec tclsh [file join $root scripts measure.tcl] power $p_core_mw $p_logic_uw 2>@1} output]} {
+    fail $output
+}
+puts $output
