@@ -25,6 +25,14 @@ proc measure::read_table {path} {
     set stream [open $path r]
     set lines [split [string trim [read $stream]] "\n"]
     close $stream
+
+    # Comment lines above the header
+    set comments 0
+    while {[string match "#*" [string trimleft [lindex $lines $comments]]]} {
+        incr comments
+    }
+    set lines [lrange $lines $comments end]
+
     if {[llength $lines] < 2} {
         error "$path holds no data rows"
     }
@@ -35,7 +43,7 @@ proc measure::read_table {path} {
         }
         dict set table $name {}
     }
-    set row 1
+    set row [expr {$comments + 1}]
     foreach line [lrange $lines 1 end] {
         incr row
         set words [regexp -all -inline {\S+} $line]
@@ -542,6 +550,111 @@ proc measure::identity_crossings {forced returned common first last} {
 }
 
 # ------------------------------------------------------------------------------
+# Phase states
+# ------------------------------------------------------------------------------
+
+# State k of the 6-bit phase shifter sits at k * 5.625 degrees.
+proc measure::state_angle {state} {
+    return [expr {$state * 360.0 / 64}]
+}
+
+# An angle in degrees, brought into -180 up to but not including +180
+proc measure::wrap_degrees {angle} {
+    set wrapped [expr {fmod($angle + 180.0, 360.0)}]
+    if {$wrapped < 0} {
+        set wrapped [expr {$wrapped + 360.0}]
+    }
+    return [expr {$wrapped - 180.0}]
+}
+
+proc measure::phase_error {weight_i weight_q state} {
+    set angle [expr {atan2($weight_q, $weight_i) * 180.0 / acos(-1.0)}]
+    return [wrap_degrees [expr {$angle - [state_angle $state]}]]
+}
+
+proc measure::magnitude_db {weight_i weight_q} {
+    set magnitude [expr {hypot($weight_i, $weight_q)}]
+    if {$magnitude <= 0} {
+        error "the vector ($weight_i, $weight_q) has no magnitude"
+    }
+    return [expr {20.0 * log10($magnitude)}]
+}
+
+# RMS phase error in degrees and RMS amplitude error in dB of the 64 states,
+# given as {w_i w_q} pairs in state order. The amplitude error is taken from
+# the mean of the magnitudes in dB, so a common gain does not count.
+proc measure::state_errors {vectors} {
+    if {[llength $vectors] != 64} {
+        error "[llength $vectors] states given, not 64"
+    }
+    set phase_sum 0.0
+    set magnitudes {}
+    set state 0
+    foreach vector $vectors {
+        lassign $vector weight_i weight_q
+        set phase [phase_error $weight_i $weight_q $state]
+        set phase_sum [expr {$phase_sum + $phase * $phase}]
+        lappend magnitudes [magnitude_db $weight_i $weight_q]
+        incr state
+    }
+    set mean [expr {[tcl::mathop::+ {*}$magnitudes] / 64.0}]
+    set gain_sum 0.0
+    foreach magnitude $magnitudes {
+        set gain_sum [expr {$gain_sum + ($magnitude - $mean) ** 2}]
+    }
+    return [list [expr {sqrt($phase_sum / 64.0)}] [expr {sqrt($gain_sum / 64.0)}]]
+}
+
+# A channel code from a table column, which the reader holds as a double
+proc measure::channel_code {value path} {
+    if {$value != round($value) || $value < 0 || $value > 63} {
+        error "$path holds [format %g $value], not a code from 0 to 63"
+    }
+    return [expr {int(round($value))}]
+}
+
+# Code pairs {code_i code_q} of a code table (columns state, code_i and
+# code_q), in state order. Every state from 0 to 63 must appear exactly once.
+proc measure::read_code_table {path} {
+    set table [read_table $path]
+    set pairs {}
+    foreach state [column $table state] code_i [column $table code_i] code_q [column $table code_q] {
+        if {$state != round($state) || $state < 0 || $state > 63} {
+            error "$path holds state [format %g $state], not a state from 0 to 63"
+        }
+        set state [expr {int(round($state))}]
+        if {[dict exists $pairs $state]} {
+            error "$path lists state $state twice"
+        }
+        dict set pairs $state [list [channel_code $code_i $path] [channel_code $code_q $path]]
+    }
+    for {set state 0} {$state < 64} {incr state} {
+        if {![dict exists $pairs $state]} {
+            error "$path has no row for state $state"
+        }
+    }
+    return [lmap state [lsort -integer [dict keys $pairs]] {dict get $pairs $state}]
+}
+
+# Measured weights {w_i w_q} of a table with columns code_i, code_q, w_i and
+# w_q, keyed by the code pair. A pair may repeat only with the same weights.
+proc measure::read_pair_weights {path} {
+    set table [read_table $path]
+    set weights {}
+    foreach code_i [column $table code_i] code_q [column $table code_q] weight_i [column $table w_i] weight_q [column $table w_q] {
+        set pair [list [channel_code $code_i $path] [channel_code $code_q $path]]
+        if {[dict exists $weights $pair]} {
+            lassign [dict get $weights $pair] first_i first_q
+            if {$first_i != $weight_i || $first_q != $weight_q} {
+                error "$path gives code pair [join $pair /] twice, with weights $first_i/$first_q and $weight_i/$weight_q"
+            }
+        }
+        dict set weights $pair [list $weight_i $weight_q]
+    }
+    return $weights
+}
+
+# ------------------------------------------------------------------------------
 # Commands
 # ------------------------------------------------------------------------------
 
@@ -867,8 +980,36 @@ proc measure::command_power {core_mw logic_uw} {
     say p_mw [expr {$core_mw + $logic_uw * 1e-3}]
 }
 
+# states TABLE WEIGHTS: phase and amplitude errors of the 64 states that the
+# code table TABLE selects, from the weights measured at each code pair, and
+# the I/Q gain error at code pair 63/63
+proc measure::command_states {table_path weights_path} {
+    set pairs [read_code_table $table_path]
+    set weights [read_pair_weights $weights_path]
+    set vectors {}
+    set state 0
+    foreach pair $pairs {
+        if {![dict exists $weights $pair]} {
+            error "$weights_path has no weights for code pair [join $pair /] of state $state"
+        }
+        lappend vectors [dict get $weights $pair]
+        incr state
+    }
+    if {![dict exists $weights {63 63}]} {
+        error "$weights_path has no weights for code pair 63/63, so the I/Q gain error is unknown"
+    }
+    lassign [dict get $weights {63 63}] full_i full_q
+    if {$full_q == 0} {
+        error "w_q at code pair 63/63 is zero"
+    }
+    lassign [state_errors $vectors] phase_rms gain_rms
+    say vm_phase_rms_deg $phase_rms
+    say vm_gain_rms_db $gain_rms
+    say iq_gain_error_pct [expr {abs($full_i / $full_q - 1.0) * 100.0}]
+}
+
 proc measure::main {arguments} {
-    set commands {codes offset weight loop signalstep settle decay endpoints startup function kick cmramp power}
+    set commands {codes offset weight loop signalstep settle decay endpoints startup function kick cmramp power states}
     set command [lindex $arguments 0]
     if {$command ni $commands} {
         error "usage: measure.tcl [join $commands |] FILE ..."

@@ -68,6 +68,11 @@ test table-7 {an absent column fails} -body {
     measure::column [measure::read_table [write_file one.dat "time v\n0 1\n"]] vc
 } -returnCodes error -match glob -result {no column vc*}
 
+test table-8 {comment lines above the header are skipped} -body {
+    set table [measure::read_table [write_file comments.dat "# one\n  # two\ntime v\n0 1\n"]]
+    measure::column $table v
+} -result 1.0
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
@@ -833,6 +838,168 @@ test cmramp-7 {samples before the start are left out} -body {
     set path [write_file closed.dat "time forced returned vcm\n0 0.5 0.5 2\n1e-6 1.0 1.0 2\n2e-6 0.99 1.5 2\n3e-6 1.01 0.5 2\n4e-6 0.99 1.5 2\n"]
     list [lindex [run_command cmramp $path forced returned vcm 0] 0] \
         [figure [lindex [run_command cmramp $path forced returned vcm 1e-6] 1] up_crossings]
+} -result {1 1}
+
+# ------------------------------------------------------------------------------
+# Phase states
+# ------------------------------------------------------------------------------
+
+# Vectors of magnitude 0.9 exactly at the 64 state angles, with the Q axis
+# scaled by GAIN
+proc state_vectors {{gain 1.0}} {
+    set pi [expr {acos(-1.0)}]
+    set vectors {}
+    for {set state 0} {$state < 64} {incr state} {
+        set angle [expr {$state * $pi / 32.0}]
+        lappend vectors [list [expr {0.9 * cos($angle)}] [expr {$gain * 0.9 * sin($angle)}]]
+    }
+    return $vectors
+}
+
+# A code table that gives state k the pair k/63-k, so no two states share a
+# pair and none uses 63/63
+proc states_table_text {} {
+    set text "# test table\nstate code_i code_q\n"
+    for {set state 0} {$state < 64} {incr state} {
+        append text "$state $state [expr {63 - $state}]\n"
+    }
+    return $text
+}
+
+# Weights of the pairs of states_table_text, and of 63/63 unless FULL is empty
+proc states_weights_text {vectors {full {0.9 0.9}}} {
+    set text "code_i code_q w_i w_q\n"
+    set state 0
+    foreach vector $vectors {
+        append text "$state [expr {63 - $state}] [join $vector { }]\n"
+        incr state
+    }
+    if {$full ne {}} {
+        append text "63 63 [join $full { }]\n"
+    }
+    return $text
+}
+
+proc run_states {name vectors {full {0.9 0.9}}} {
+    set table [write_file $name.table [states_table_text]]
+    set weights [write_file $name.weights [states_weights_text $vectors $full]]
+    return [run_command states $table $weights]
+}
+
+proc rms {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+test states-1 {exact vectors have no phase, amplitude or I/Q gain error} -body {
+    lassign [run_states exact [state_vectors]] status output
+    list $status [near [figure $output vm_phase_rms_deg] 0.0 1e-9] \
+        [near [figure $output vm_gain_rms_db] 0.0 1e-9] \
+        [near [figure $output iq_gain_error_pct] 0.0 1e-9]
+} -result {0 ok ok ok}
+
+test states-2 {a Q axis 1 % high gives its phase and amplitude errors and a 0.990 % gain error} -body {
+    lassign [run_states high_q [state_vectors 1.01] {0.9 0.909}] status output
+    set pi [expr {acos(-1.0)}]
+    set phases {}
+    set magnitudes {}
+    for {set state 0} {$state < 64} {incr state} {
+        set angle [expr {$state * $pi / 32.0}]
+        set difference [expr {atan2(1.01 * sin($angle), cos($angle)) - $angle}]
+        lappend phases [expr {atan2(sin($difference), cos($difference)) * 180.0 / $pi}]
+        lappend magnitudes [expr {10.0 * log10(cos($angle) ** 2 + (1.01 * sin($angle)) ** 2)}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$magnitudes] / 64.0}]
+    set gains [lmap magnitude $magnitudes {expr {$magnitude - $mean}}]
+    list $status [near [figure $output vm_phase_rms_deg] [rms $phases] 1e-5] \
+        [near [figure $output vm_phase_rms_deg] 0.2016 0.001] \
+        [near [figure $output vm_gain_rms_db] [rms $gains] 1e-6] \
+        [near [figure $output iq_gain_error_pct] 0.990099 1e-5]
+} -result {0 ok ok ok ok}
+
+test states-3 {a state at 180 degrees realised across the cut is 1 degree off, either way} -body {
+    set below [lreplace [state_vectors] 32 32 [list [expr {0.9 * cos(-179.0 * acos(-1.0) / 180.0)}] [expr {0.9 * sin(-179.0 * acos(-1.0) / 180.0)}]]]
+    set above [lreplace [state_vectors] 32 32 [list [expr {0.9 * cos(179.0 * acos(-1.0) / 180.0)}] [expr {0.9 * sin(179.0 * acos(-1.0) / 180.0)}]]]
+    lassign [run_states below $below] status_below output_below
+    lassign [run_states above $above] status_above output_above
+    list $status_below [near [figure $output_below vm_phase_rms_deg] 0.125 1e-5] \
+        $status_above [near [figure $output_above vm_phase_rms_deg] 0.125 1e-5]
+} -result {0 ok 0 ok}
+
+test states-4 {swapped axes or a negated Q axis show as large phase errors} -body {
+    set swapped [lmap vector [state_vectors] {lreverse $vector}]
+    set negated [lmap vector [state_vectors] {list [lindex $vector 0] [expr {-[lindex $vector 1]}]}]
+    lassign [run_states swapped $swapped] status_swapped output_swapped
+    lassign [run_states negated $negated {0.9 -0.9}] status_negated output_negated
+    list $status_swapped [expr {[figure $output_swapped vm_phase_rms_deg] > 90}] \
+        $status_negated [expr {[figure $output_negated vm_phase_rms_deg] > 90}] \
+        [near [figure $output_negated iq_gain_error_pct] 200.0 1e-6]
+} -result {0 1 0 1 ok}
+
+test states-5 {the I/Q gain error is read at 63/63 alone} -body {
+    lassign [run_states full [state_vectors] {0.891 0.9}] status output
+    list $status [near [figure $output vm_phase_rms_deg] 0.0 1e-9] [near [figure $output iq_gain_error_pct] 1.0 1e-6]
+} -result {0 ok ok}
+
+# Each case must fail with its own message and print no figure.
+proc states_failures {cases} {
+    set results {}
+    foreach {files message} $cases {
+        lassign [run_command states {*}$files] status output
+        lappend results [list $status [string match *=* $output] [string match $message $output]]
+    }
+    return $results
+}
+
+test states-6 {a missing state, 63/63 point, pair or file fails} -body {
+    set table [write_file good.table [states_table_text]]
+    set weights [write_file good.weights [states_weights_text [state_vectors]]]
+    set short_table [write_file short.table [regsub -line {^5 5 58\n} [states_table_text] {}]]
+    set no_full [write_file no_full.weights [states_weights_text [state_vectors] {}]]
+    set no_pair [write_file no_pair.weights [regsub -line {^7 56 .*\n} [states_weights_text [state_vectors]] {}]]
+    set absent [file join [temporaryDirectory] absent.table]
+    states_failures [list \
+        [list $short_table $weights] {*no row for state 5*} \
+        [list $table $no_full]       {*no weights for code pair 63/63*} \
+        [list $table $no_pair]       {*no weights for code pair 7/56 of state 7*} \
+        [list $absent $weights]      {*no data file*} \
+        [list $table $absent]        {*no data file*} \
+        [list $table]                {*wrong # args*}]
+} -result [lrepeat 6 {1 0 1}]
+
+test states-7 {a garbled number, a zero vector or a state listed twice fails} -body {
+    set table [write_file plain.table [states_table_text]]
+    set text [states_weights_text [state_vectors]]
+    set weights [write_file plain.weights $text]
+    set garbled_weights [write_file garbled.weights [regsub -line {^(3 60 \S+) \S+$} $text {\1 0.2x}]]
+    set zero_weights [write_file zero.weights [regsub -line {^3 60 .*$} $text {3 60 0 0}]]
+    set garbled_table [write_file garbled.table [regsub -line {^3 3 60$} [states_table_text] {3 3 6O}]]
+    set twice_table [write_file twice.table "[states_table_text]3 3 60\n"]
+    states_failures [list \
+        [list $table $garbled_weights] {*'0.2x' is not a finite number*} \
+        [list $table $zero_weights]    {*has no magnitude*} \
+        [list $garbled_table $weights] {*'6O' is not a finite number*} \
+        [list $twice_table $weights]   {*lists state 3 twice*}]
+} -result [lrepeat 4 {1 0 1}]
+
+test states-8 {a pair listed twice must keep its weights} -body {
+    set table [write_file repeat.table [states_table_text]]
+    set weights [states_weights_text [state_vectors]]
+    set same [write_file same.weights "${weights}63 63 0.9 0.9\n"]
+    set other [write_file other.weights "${weights}63 63 0.9 0.8\n"]
+    lassign [run_command states $table $same] same_status same_output
+    lassign [run_command states $table $other] other_status other_output
+    list $same_status $other_status [string match *=* $other_output] [string match {*63/63 twice*} $other_output]
+} -result {0 1 0 1}
+
+test states-9 {a code out of range fails} -body {
+    set table [write_file range.table [regsub -line {^4 4 59$} [states_table_text] {4 64 59}]]
+    set weights [write_file range.weights "[states_weights_text [state_vectors]]64 59 0.9 0.1\n"]
+    lassign [run_command states $table $weights] status output
+    list $status [string match {*not a code from 0 to 63*} $output]
 } -result {1 1}
 
 foreach leftover [glob -nocomplain -directory $scratch *] {
