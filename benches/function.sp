@@ -48,10 +48,10 @@ Xdut    vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0
 
 .control
 save outp outn vcemax vcm_ref
-* Steps of at most 2 ns: against 1 ns no figure of the four corners moved by
-* more than 0.2 mV (0.5 mV for the quad's Vce), 0.01 LSB or 0.2 ns, and a run
-* took a fifth less time (doc/design_notes.rst 2.27).
-tran 0.2n 5u 0 2n uic
+* Steps of at most 4 ns: against 2 ns no figure of the four corners moved by
+* more than 0.3 mV or 0.6 ns, and a run took about 275 s against 320 s
+* (doc/design_notes.rst 2.27).
+tran 0.2n 5u 0 4n uic
 let vc = v(outp) - v(outn)
 let vcm_mv = ((v(outp) + v(outn))/2 - 2.0)*1e3
 meas tran vcm_high_mv max vcm_mv from=500n to=5u

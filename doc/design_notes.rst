@@ -1281,8 +1281,21 @@ second round:
   (45.1 uW from 0.4 to 0.6 us; the CI run's vddd share was 45.06 uW), total
   1.1455 mW against 1.1456 mW, in 163 s against 729 s. The cells cost about
   50 ms a time point, so the sequencer's transient is most of it.
+- Function bench: steps of at most 4 ns in place of 2 ns. Against the run
+  of 2.28 (2 ns), the output common mode moved by at most 0.26 mV, vcm_ref
+  by 0.18 mV, the quad's Vce by 0.2 mV, the code step by 0.6 ns, and the
+  checkpoint error and the kick not at all, at the four corners; a run took
+  267 to 291 s against 315 to 324 s (2500 to 2590 points against 3570 to
+  3670).
+- Model bench: the channel transient runs beside the loop deck, 144 s in
+  place of about 180 s at tt with the same figures.
 - The cell configurations start together with the channel's
-  (scripts/check.tcl), rather than before it.
+  (scripts/check.tcl), rather than before it. The CI run of commit 25f7477
+  (1297 s, 101 passed, 0 failed) showed that started at the same priority
+  they slowed the channel's runs by a third at first (noise 73 to 79 s
+  against 40 s, wake-up 160 s against 110 s), and the channel's spec took
+  1066 s; they now run at nice 10, so that they take the cores that the
+  channel's runs leave idle.
 
 The offset row's sigma now reads 0.628 mV where CI read 0.804 mV on commit
 5c29fa4: the longer Rz of 2.28 renumbered the extracted op-amp's instances,

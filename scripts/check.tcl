@@ -41,10 +41,10 @@ foreach test [lsort [glob -directory tests *.test]] {
 # ------------------------------------------------------------------------------
 
 # The configurations of the single cells each simulate one bench at one corner
-# on one core, and the channel's configuration takes every core, so all of
-# them start together and the cells' runs fill the cores that the channel's
-# leaves idle. Each one's output is printed whole once all have ended, the
-# cells' first.
+# on one core, and the channel's configuration takes every core. All of them
+# start together, the cells' at a lower priority, so that they take the cores
+# that the channel's runs leave idle rather than slow its longest runs. Each
+# one's output is printed whole once all have ended, the cells' first.
 set cells {}
 set channels {}
 foreach config [lsort [glob -directory signoff *.toml]] {
@@ -70,8 +70,12 @@ proc collect {stream config} {
 set running 0
 foreach config [concat $cells $channels] {
     set config_output($config) ""
-    set cores [expr {$config in $cells ? [list -j 1] : {}}]
-    set stream [open |[list signoff run $config {*}$cores 2>@1] r]
+    if {$config in $cells} {
+        set command [list nice -n 10 signoff run $config -j 1]
+    } else {
+        set command [list signoff run $config]
+    }
+    set stream [open |[list {*}$command 2>@1] r]
     fconfigure $stream -blocking 0
     fileevent $stream readable [list collect $stream $config]
     incr running

@@ -53,14 +53,17 @@ proc nanoseconds {seconds} {
     return [format %.6g [expr {$seconds * 1e9}]]
 }
 
-# Runs one ngspice deck in the run folder. ngspice exits 0 after many failures,
-# so its log is searched for them too.
-proc run_deck {deck} {
+# Waits for an ngspice run started as a pipe that writes DECK's log. ngspice
+# exits 0 after many failures, so the log is searched for them too.
+proc finish_deck {stream deck} {
     set log [file rootname $deck].log
-    set status [catch {exec ngspice -b $deck > $log 2>@1}]
-    set stream [open $log r]
-    set text [read $stream]
-    close $stream
+    set status [catch {close $stream}]
+    if {![file readable $log]} {
+        fail "ngspice run of [file tail $deck] wrote no log $log"
+    }
+    set in [open $log r]
+    set text [read $in]
+    close $in
     set problems [regexp -all -inline -line {^.*(?:[Ee]rror|aborted|[Tt]imestep too small).*$} $text]
     if {$status || [llength $problems]} {
         fail "ngspice run of [file tail $deck] failed (see $log): [join [lrange $problems 0 4] {; }]"
@@ -233,8 +236,12 @@ wrdata channel.dat vc pd mute vcasn vbn vcn vcp cmfb cm1
 # Block runs on transistors
 # ------------------------------------------------------------------------------
 
-file delete -force loop.dat
+# The channel transient runs beside the loop deck, because each takes one
+# core and the transient is the longer.
+file delete -force loop.dat channel.dat
+set channel_run [open |[list ngspice -b channel.sp > channel.log 2>@1] w]
 if {[catch {exec tclsh [file join $root scripts seeded.tcl] loop.sp 2>@1} output]} {
+    catch {close $channel_run}
     fail "the loop deck failed: $output"
 }
 set loop [measure loop loop.dat dm]
@@ -244,7 +251,7 @@ set closed  [measure signalstep loop.dat zt]
 set damping [figure $closed zeta]
 set natural [figure $closed f_natural_mhz]
 
-run_deck channel.sp
+finish_deck $channel_run channel.sp
 set t_wake [figure [measure settle channel.dat t_wake_ns vc $en_rise $band $code_step] t_wake_ns]
 set t_bias [figure [measure startup channel.dat pd mute vcasn vbn vcn vcp cmfb cm1] t_bias_ns]
 set tau_mute [figure [measure decay channel.dat tau_mute_ns vc $en_fall $stop] tau_mute_ns]
