@@ -30,11 +30,11 @@ Vinj1  cm1i   cm1o   dc 0  ac 0
 Iinj1  0      cm1o   dc 0  ac 0
 
 .control
-* The seed comes from a 2 us transient from 0 V with 5 ns steps, because source
+* The seed comes from a 1 us transient from 0 V with 5 ns steps, because source
 * stepping and ngspice's default transient fallback (100 ns steps) both fail on
 * this circuit at the slow and fast corners. seeded.tcl then takes the
 * operating point from a Newton iteration seeded by it (design notes 2.13).
-optran 0 0 0 5n 2u 0
+optran 0 0 0 5n 1u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02

@@ -21,11 +21,11 @@ Xdut  vdd 0 vddd iptat vcm_ref code5 code4 code3 code2 code1 code0 pd mute
 +     outp outn outp outn cm1 cm1 cmfb cmfb vicdac_core
 
 .control
-* The seed comes from a 2 us transient from 0 V with 5 ns steps at 27 C,
+* The seed comes from a 1 us transient from 0 V with 5 ns steps at 27 C,
 * where every sweep starts, as in transfer.sp; seeded.tcl replaces the optran
 * line in the second run.
 option temp=27
-optran 0 0 0 5n 2u 0
+optran 0 0 0 5n 1u 0
 save outp outn v.xquad.vic1#branch v.xquad.vic2#branch
 set wr_singlescale
 set wr_vecnames

@@ -1263,9 +1263,14 @@ second round:
 - Seed span: 1 us in place of 2 us in the transfer, offset and power decks:
   28 s in place of 34 s for an offset run; the 16 transfer runs above gave
   the CI's figures to the printed digits. The loop, noise, weight and model
-  decks keep 2 us (2.22); with the tran seed they gave every figure of the CI
-  run at the four corners, the model's wake-up error 6.24 % against 6.19 %
-  from the next change.
+  decks first kept 2 us (2.22); with the tran seed they gave every figure of
+  the CI run at the four corners, the model's wake-up error 6.24 % against
+  6.19 % from the next change. With Rz at 32 um (2.28) the loop, noise and
+  weight decks then gave the same figures at the four corners with 1 us
+  seeds as with 2 us, to the printed digits (``signoff sim
+  signoff/vicdac.toml noise loop weight transfer --corner
+  tt,slow_cold,slow_hot,fast_hot --samples 0``), and all four now seed over
+  1 us.
 - Model bench: the channel transient takes steps of at most 2 ns, as the
   wake-up bench does (1451 points in place of 2119 at tt).
 - Wake-up bench: the run ends at 1.5 us, 1 us after en, in place of 2.05 us;
@@ -1289,6 +1294,17 @@ second round:
   3670).
 - Model bench: the channel transient runs beside the loop deck, 144 s in
   place of about 180 s at tt with the same figures.
+- The CI run of commit 2bc79d7 took 1284 s (125 passed, 0 failed). Its
+  channel spec ran 8219 CPU-seconds in 1062 s, the cores busy 97 % of that
+  time, and each run took 20 to 30 % longer than alone (function 312 to
+  357 s against 267 to 291 s), so the cell configurations at nice 10 gained
+  nothing there; they ended within the run. The planted faults then took
+  173 s, almost all of it the model bench that the fault rf_8ru_model reran
+  for the row model_fs. That row now reads the model's full scale from the
+  transfer bench: after its sweep, ``model_bench.tcl static`` runs the model
+  in Icarus with the gain and offset of the DC table (0.71889 % at tt,
+  against 0.71941 % from the model bench's transient endpoints), so the
+  fault reruns one DC sweep.
 - The cell configurations start together with the channel's
   (scripts/check.tcl), rather than before it. The CI run of commit 25f7477
   (1297 s, 101 passed, 0 failed) showed that started at the same priority

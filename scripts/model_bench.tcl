@@ -4,16 +4,28 @@
 
 set root [pwd]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
+# tclsh scripts/model_bench.tcl takes every parameter from channel runs;
+# tclsh scripts/model_bench.tcl static TABLE takes the gain and offset alone
+# from a DC table of the channel (columns code and vc) and prints the model's
+# full-scale error.
+set mode full
+set required {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}
+if {[lindex $argv 0] eq "static" && [llength $argv] == 2} {
+    set mode static
+    set table [file normalize [lindex $argv 1]]
+    set required {SIGNOFF_DIR SIGNOFF_TEMP}
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh scripts/model_bench.tcl \[static TABLE\]"
+    exit 2
+}
+foreach name $required {
     if {![info exists env($name)] || $env($name) eq ""} {
         puts stderr "model_bench.tcl: error: $name is not set"
         exit 1
     }
 }
-set dir    $env(SIGNOFF_DIR)
-set header $env(SIGNOFF_HEADER)
-set cells  $env(SIGNOFF_NETLIST)
-set temp   $env(SIGNOFF_TEMP)
+set dir  $env(SIGNOFF_DIR)
+set temp $env(SIGNOFF_TEMP)
 
 # ------------------------------------------------------------------------------
 # Sequence of the channel run and the model run, in seconds
@@ -90,6 +102,64 @@ proc figure {figures name} {
     return [dict get $figures $name]
 }
 
+# Gain against Iu Rf = (9 ln 8 / 400) VT, the ideal of the circuit, and the
+# offset in mV, from Vc at codes 63 and 0
+proc gain_offset {top bottom} {
+    global temp
+    set vt [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set gain [expr {($top - $bottom) / (126.0 * 9.0 * log(8.0) / 400.0 * $vt)}]
+    return [list $gain [expr {($top + $bottom) / 2.0 * 1e3}]]
+}
+
+# Runs the model in Icarus with the parameters given as NAME VALUE pairs
+# (the others keep the testbench's defaults) and returns the figures of its
+# endpoints, and of its wake-up when asked.
+proc run_model {parameters {wakeup 0}} {
+    global root dir temp en_rise code_step en_fall stop hold band
+    set cell_models [file join $root build seq sg13g2_clock_cells.v]
+    if {![file exists $cell_models]} {
+        fail "$cell_models is missing: run make build first"
+    }
+    set options {}
+    foreach {name value} [concat $parameters [list TEMP_C $temp \
+            EN_RISE_NS [nanoseconds $en_rise] CODE_STEP_NS [nanoseconds $code_step] \
+            EN_FALL_NS [nanoseconds $en_fall] STOP_NS [nanoseconds $stop] HOLD $hold]] {
+        lappend options -P vicdac_model_tb.$name=[format %.10g $value]
+    }
+    if {[catch {exec iverilog -g2012 -Wall -s vicdac_model_tb -o model.vvp {*}$options \
+            [file join $root model vicdac_model_tb.sv] [file join $root model vicdac_model.sv] \
+            [file join $root rtl vicdac_seq.sv] $cell_models 2>@1} output]} {
+        fail "iverilog failed: $output"
+    }
+    if {[catch {exec vvp -n model.vvp > model.log 2>@1}]} {
+        fail "the model run failed (see $dir/model.log)"
+    }
+    set figures [measure endpoints model.dat $temp $code_step $en_fall]
+    if {$wakeup} {
+        dict set figures t_wake_ns [figure [measure settle model.dat t_wake_ns vc $en_rise $band $code_step] t_wake_ns]
+    }
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Model from a DC table
+# ------------------------------------------------------------------------------
+
+# The model's dynamics keep their defaults, because the endpoints are read
+# after settling.
+if {$mode eq "static"} {
+    cd $dir
+    set ends [measure codes $table $temp]
+    lassign [gain_offset [expr {[figure $ends vc_code63_mv] * 1e-3}] [expr {[figure $ends vc_code0_mv] * 1e-3}]] gain offset_mv
+    set model_ends [run_model [list FS_GAIN $gain OFFSET_MV $offset_mv]]
+    say model_gain         $gain
+    say model_fs_error_pct [figure $model_ends fs_error_pct]
+    exit 0
+}
+
+set header $env(SIGNOFF_HEADER)
+set cells  $env(SIGNOFF_NETLIST)
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -137,7 +207,7 @@ Isigp  xdut.sump  0  dc 0  ac 0
 Isign  xdut.sumn  0  dc 0  ac 0
 
 .control
-optran 0 0 0 5n 2u 0
+optran 0 0 0 5n 1u 0
 op
 let vcm = (v(outp) + v(outn))/2
 if abs(vcm - 2.0) gt 0.02
@@ -259,37 +329,12 @@ set ends [measure endpoints channel.dat $temp $code_step $en_fall]
 set top    [expr {[figure $ends vc_code63_mv] * 1e-3}]
 set bottom [expr {[figure $ends vc_code0_mv] * 1e-3}]
 
-# Gain against Iu Rf = (9 ln 8 / 400) VT, the ideal of the circuit
-set vt [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
-set gain [expr {($top - $bottom) / (126.0 * 9.0 * log(8.0) / 400.0 * $vt)}]
-set offset_mv [expr {($top + $bottom) / 2.0 * 1e3}]
+lassign [gain_offset $top $bottom] gain offset_mv
 
-# ------------------------------------------------------------------------------
-# Model run in Icarus
-# ------------------------------------------------------------------------------
+set model_ends [run_model [list FS_GAIN $gain OFFSET_MV $offset_mv T_BIAS_NS $t_bias \
+        ZETA $damping F_NATURAL_MHZ $natural TAU_MUTE_NS $tau_mute] 1]
+set t_wake_model [figure $model_ends t_wake_ns]
 
-set cell_models [file join $root build seq sg13g2_clock_cells.v]
-if {![file exists $cell_models]} {
-    fail "$cell_models is missing: run make build first"
-}
-set parameters {}
-foreach {name value} [list \
-        TEMP_C $temp FS_GAIN $gain OFFSET_MV $offset_mv T_BIAS_NS $t_bias \
-        ZETA $damping F_NATURAL_MHZ $natural TAU_MUTE_NS $tau_mute \
-        EN_RISE_NS [nanoseconds $en_rise] CODE_STEP_NS [nanoseconds $code_step] \
-        EN_FALL_NS [nanoseconds $en_fall] STOP_NS [nanoseconds $stop] HOLD $hold] {
-    lappend parameters -P vicdac_model_tb.$name=[format %.10g $value]
-}
-if {[catch {exec iverilog -g2012 -Wall -s vicdac_model_tb -o model.vvp {*}$parameters \
-        [file join $root model vicdac_model_tb.sv] [file join $root model vicdac_model.sv] \
-        [file join $root rtl vicdac_seq.sv] $cell_models 2>@1} output]} {
-    fail "iverilog failed: $output"
-}
-if {[catch {exec vvp -n model.vvp > model.log 2>@1}]} {
-    fail "the model run failed (see $dir/model.log)"
-}
-set t_wake_model [figure [measure settle model.dat t_wake_ns vc $en_rise $band $code_step] t_wake_ns]
-set model_ends [measure endpoints model.dat $temp $code_step $en_fall]
 
 # ------------------------------------------------------------------------------
 # Figures

@@ -170,13 +170,17 @@ stand in `signoff/pending`. Every wake-up still moves the bench's vcm_ref
 start-up repair of plan change 3, and the code step from 63 to 10 still first
 moves Vc the wrong way by 9 to 10 LSB (`doc/design_notes.rst` 2.19 and 2.21).
 
-The loop, noise, weight, transfer and offset benches take their operating
-point from a Newton iteration seeded by a transient (`scripts/seeded.tcl`):
-a first run takes a transient operating point and writes every node voltage,
-and a second run starts Newton's method from them as nodesets. ngspice's
-transient operating point gave small-signal results that moved with the
-transient's time step (`doc/design_notes.rst` 2.12 and 2.13), and no analysis
-after it starts from its solution.
+The loop, noise, weight, transfer, offset and power benches take their
+operating point from a Newton iteration seeded by a transient
+(`scripts/seeded.tcl`): a first run is a transient from 0 V, limited in its
+number of time points, that writes every node voltage at its end, and a
+second run starts Newton's method from them as nodesets. ngspice's transient
+operating point gave small-signal results that moved with the transient's
+time step (`doc/design_notes.rst` 2.12 and 2.13), and no analysis after it
+starts from its solution. The supply power adds the awake core's power at
+its operating point and the synthesised sequencer's average power on the
+100 MHz clock, from a transient of its cells alone (`doc/design_notes.rst`
+2.27).
 
 The INL comes from one continued DC sweep over the 64 codes
 (`benches/transfer.sp`), in which every block of the channel, the level
@@ -387,9 +391,12 @@ but neither the two-pole loop that they describe nor the step of T / (1 + T)
 settled as late as the transistors (`doc/design_notes.rst` 2.14). The bench
 then runs the model with the same sequence and measures both wake-ups as `measure.tcl settle` does, from the
 enable edge to Vc within 0.8 mV of its value at 1.2 us. The locked row
-model_wakeup holds their difference (wakeup_error_pct) to 10 %, and the
+model_wakeup holds their difference (wakeup_error_pct) to 10 %. The
 project row model_fs holds the model's Vc(63) - Vc(0) against 2 x 2.944 VT
-(fs_error_pct) to 2 % at tt.
+to 2 % at tt; the transfer bench runs the model for it with the gain and
+offset of its own DC sweep (`tclsh scripts/model_bench.tcl static`, figure
+model_fs_error_pct), so that the planted fault that moves it reruns a DC sweep
+rather than the model bench's transients.
 
 The following table gives the bench's figures at the four corners from the CI
 run of commit eb2fd96, with the op-amp and the CMFB extracted and the other
