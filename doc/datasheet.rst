@@ -94,7 +94,7 @@ fast_hot   ff      3.6 V 85 C   best-case speed
 ========== ======= ===== ====== ======================================
 
 The tables of this section and of sections 6 to 8 were written by
-``scripts/datasheet_tables.tcl`` from the CI run of commit 5c29fa4, with
+``scripts/datasheet_tables.tcl`` from the CI run of commit e900bdd, with
 every analog cell drawn and extracted. Limits are the specification's. A row with mismatch samples
 gives its worst sample at each corner. The logic rows come from Icarus and
 the OpenROAD flow, which run once, and stand in the tt column, as do the rows
@@ -106,33 +106,33 @@ that the specification names at one corner. The full-scale row at -40 and
 ======================================== ======= ======= ======= ========= ======== ========
 Row                                      Limit   Unit    tt      slow_cold slow_hot fast_hot
 ======================================== ======= ======= ======= ========= ======== ========
-Output noise at 1 MHz, code 63           <= 40   nV/rtHz 20.19   18.59     23.14    21.11
-Wake-up, en to 0.8 mV of final           <= 1000 ns      428.6   447.1     455.3    407.2
-Phase margin, worst of three loops       >= 50   deg     70.42   73.60     73.40    64.52
-Bias start-up, to 1 % of final           <= 300  ns      197.4   241.0     212.2    176.1
+Output noise at 1 MHz, code 63           <= 40   nV/rtHz 20.13   18.52     23.05    21.08
+Wake-up, en to 0.8 mV of final           <= 1000 ns      388.1   411.3     415.4    406.8
+Phase margin, worst of three loops       >= 50   deg     74.61   75.57     71.65    72.75
+Bias start-up, to 1 % of final           <= 300  ns      192.3   238.2     206.8    169.0
 Weight drift against 27 C                <= 5    %       1.27    1.77      1.77     0.797
 INL, worst of 10 mismatch samples        <= 0.5  LSB     0.237   0.296     0.2      0.195
 Supply power, awake, code 63             <= 3.2  mW      1.15    -         -        -
-Power-down current, vdd and vddd         <= 1    uA      -       -         -        0.874
-Model wake-up error                      <= 10   %       4.86    6.19      5.88     3.34
+Power-down current, vdd and vddd         <= 1    uA      -       -         -        0.875
+Model wake-up error                      <= 10   %       2.15    2.95      2.79     4.53
 Full-scale error, typical                <= 2    %       0.719   -         -        -
-Function, worst checkpoint error         <= 5    %       0.719   1.37      0.487    0.521
+Function, worst checkpoint error         <= 5    %       0.719   1.37      0.487    0.51
 Sequencer bench, failed checks           <= 0    count   0       -         -        -
 Reset test, unknown outputs              <= 0    count   0       -         -        -
 Flow, route violations                   <= 0    count   0       -         -        -
 Flow, worst slack at slow                >= 0    ns      0.304   -         -        -
 Flow, worst slack at fast                >= 0    ns      0.0975  -         -        -
-Noise, 10 kHz to 10 MHz (stretch)        <= 150  uV rms  65.79   59.44     73.86    70.59
-Mid-code offset sigma (stretch)          <= 1    mV      0.804   -         -        -
+Noise, 10 kHz to 10 MHz (stretch)        <= 150  uV rms  62.34   56.14     69.56    67.05
+Mid-code offset sigma (stretch)          <= 1    mV      0.628   -         -        -
 Quad Vce, largest                        <= 1.5  V       1.17    1.12      1.05     1.23
-Output CM excursion after enable         <= 50   mV      70.79   54.09     94.24    93.34
-Shift of vcm_ref after enable            <= 10   mV      46.68   31.85     47.53    66.30
-Wrong-way step of Vc, code step          <= 1    LSB     9.01    9.94      8.95     9.48
-Code step 63 to 10, into 0.8 mV          <= 150  ns      127.0   145.4     157.3    107.8
-Phase margin against the budget          >= 60   deg     70.42   73.60     73.40    64.52
+Output CM excursion after enable         <= 50   mV      71.76   55.29     95.58    94.47
+Shift of vcm_ref after enable            <= 10   mV      47.34   30.29     48.37    67.18
+Wrong-way step of Vc, code step          <= 1    LSB     9.17    10.32     8.99     9.93
+Code step 63 to 10, into 0.8 mV          <= 150  ns      126.6   94.48     99.93    119.6
+Phase margin against the budget          >= 60   deg     74.61   75.57     71.65    72.75
 INL, nominal devices                     <= 0.5  LSB     0.00239 -         -        -
 Full-scale error, -40 and 85 C (stretch) <= 2    %       1.22    -         -        -
-Model full-scale error                   <= 2    %       0.718   -         -        -
+Model full-scale error                   <= 2    %       0.719   -         -        -
 ======================================== ======= ======= ======= ========= ======== ========
 
 .. table rows end
@@ -258,22 +258,22 @@ run. The following table lists the parameters and the comparison.
 
 .. table model begin
 
-========================= ====== ========= ======== ========
-Parameter                 tt     slow_cold slow_hot fast_hot
-========================= ====== ========= ======== ========
-Full-scale gain           0.992  0.985     0.994    0.996
-Full-scale error (%)      0.718  1.38      0.491    0.28
-Offset (mV)               0.0009 0.00295   0.005    0.00025
-Bias start-up (ns)        197.2  240.7     212.1    176.1
-Loop crossover (MHz)      12.94  10.97     10.96    14.32
-Phase margin (deg)        70.42  73.60     73.40    64.52
-Damping                   0.726  0.757     0.756    0.666
-Natural frequency (MHz)   10.76  9.07      9.08     12.54
-Mute time constant (ns)   6.49   7.65      10.17    5.91
-Wake-up, model (ns)       406.9  419.2     427.6    393.3
-Wake-up, transistors (ns) 427.8  446.8     454.2    406.9
-Wake-up error (%)         4.86   6.19      5.88     3.34
-========================= ====== ========= ======== ========
+========================= ======= ========= ======== ========
+Parameter                 tt      slow_cold slow_hot fast_hot
+========================= ======= ========= ======== ========
+Full-scale gain           0.992   0.985     0.994    0.996
+Full-scale error (%)      0.719   1.37      0.483    0.28
+Offset (mV)               0.00025 0.00215   0.00355  5e-05
+Bias start-up (ns)        192.3   238.2     206.8    169.0
+Loop crossover (MHz)      19.77   17.11     17.13    20.31
+Phase margin (deg)        75.94   79.17     79.25    72.76
+Damping                   0.868   0.899     0.9      0.819
+Natural frequency (MHz)   10.66   8.82      8.85     12.76
+Mute time constant (ns)   6.49    7.65      10.16    5.91
+Wake-up, model (ns)       379.8   399.2     403.8    388.4
+Wake-up, transistors (ns) 388.1   411.3     415.4    406.8
+Wake-up error (%)         2.15    2.95      2.79     4.53
+========================= ======= ========= ======== ========
 
 .. table model end
 
@@ -387,17 +387,18 @@ vicdac_dac  12.48 uA             13 uA
   ngspice has no periodic noise analysis, so the feedthrough of the
   sequencer's 100 MHz clock, which runs while the channel is awake, is not
   part of them.
-- The loop, noise, weight, transfer and offset benches take their operating
-  point from a Newton iteration seeded by a 2 us transient, because
-  ngspice's transient operating point gives small-signal results that depend
-  on the transient's time step, and no analysis after it starts from its
-  solution.
-- Six crossings that the four corners leave out (ss and ff MOS with wcs or
-  bcs passives and HBT at 3.0 and 3.6 V, sf and fs MOS cold) were run with
-  corners/crossed.toml on commit 6a5bbac, outside CI, with the op-amp and the
-  CMFB then drawn, and every row it held was met. The configuration now also
-  holds the function bench and a seventh crossing; it was not run on the
-  present circuit.
+- The loop, noise, weight, transfer, offset and power benches take their
+  operating point from a Newton iteration seeded by a 1 us transient from
+  0 V, because ngspice's transient operating point gives small-signal results
+  that depend on the transient's time step, and no analysis after it starts
+  from its solution. The supply power adds the sequencer's cells on the
+  clock, from a transient of the sequencer alone.
+- Seven crossings that the four corners leave out (ss and ff MOS with wcs or
+  bcs passives and HBT at 3.0 and 3.6 V, ff MOS cold with bcs passives, sf
+  and fs MOS cold) were run with corners/crossed.toml on the tree of commit
+  e900bdd, outside CI, with every analog cell extracted. Every row was met
+  except the shift of vcm_ref (33.7 to 54.3 mV against 10 mV), which is open
+  at the four corners too (design notes 2.29).
 - A code step first drives Vc the wrong way (9 to 10 LSB from code 63 to 10),
   because the DAC's current step charges the summing nodes before the op-amp
   responds and the outputs follow them through Cf and Rf (design notes 2.21),

@@ -1305,6 +1305,10 @@ second round:
   in Icarus with the gain and offset of the DC table (0.71889 % at tt,
   against 0.71941 % from the model bench's transient endpoints), so the
   fault reruns one DC sweep.
+
+The CI run of commit e900bdd then took 1116 s on 8 cores (125 passed, 0
+failed): the channel's spec 1003 s and its planted faults 80 s, with every
+figure as in the runs above.
 - The cell configurations start together with the channel's
   (scripts/check.tcl), rather than before it. The CI run of commit 25f7477
   (1297 s, 101 passed, 0 failed) showed that started at the same priority
@@ -1361,6 +1365,36 @@ output common mode, vcm_ref and the kick moved by at most 1.2 mV, 1 mV and
 100 ns that decays with some 30 to 55 ns at tt and fast_hot, which the
 small-signal response does not show. signoff/tia.toml passed on the same
 tree (DRC, LVS, supply current).
+
+2.29 Crossed corners after the repairs
+--------------------------------------
+
+``signoff run corners/crossed.toml -j 8`` (outside CI) on the tree of commit
+e900bdd, with every analog cell extracted, met every row of the
+configuration at all seven crossings except vref_shift, which stands in
+signoff/pending for the four corners too. The following table gives the worst
+crossing of each row; the function bench's other figures are given for the
+crossings where W1 and W3 were worst.
+
+==============================  ==========  ===========  =================
+Row                             Limit       Worst        Crossing
+==============================  ==========  ===========  =================
+Bias start-up                   300 ns      224.1 ns     ss_cold_3v6
+Phase margin, worst loop        50 deg      69.35 deg    ss_bcs_hot
+Loop budget                     60 deg      69.35 deg    ss_bcs_hot
+INL, nominal devices            0.5 LSB     0.0036 LSB   ff_wcs_cold
+Full-scale error                2 %         1.354 %      ss_cold_3v6
+Wake-up                         1000 ns     412.4 ns     ss_bcs_hot
+Function, worst checkpoint      5 %         1.354 %      ss_cold_3v6
+Shift of vcm_ref                10 mV       54.35 mV     ff_hot_3v0
+==============================  ==========  ===========  =================
+
+At ss_bcs_hot the differential, CMFB and first-stage loops had 69.4, 72.5 and
+86.3 deg, where the CMFB loop had 50.5 deg before W2 and 2.28. At
+ff_bcs_cold, where a review run of the first channel gave 177.2 mV of output
+common-mode excursion and 144.5 mV on vcm_ref, the function bench gave
+56.5 mV and 44.7 mV, a kick of 11.3 LSB and a code step of 111.2 ns; at
+ss_cold_3v6 the code step took 135.3 ns, the longest of the crossings.
 
 3 Layout
 ========

@@ -337,7 +337,8 @@ reviewed there (section 6).
        2.19).
      - function bench at every corner: project rows vref_shift (at most
        10 mV) and vcm_excursion (now at most 50 mV); both stand in
-       signoff/pending with their attempts
+       signoff/pending with their attempts (67.2 and 95.6 mV at worst in the
+       CI run of commit e900bdd)
    * - W2
      - The CMFB loop had 50.7 degrees at fast_hot and 50.5 degrees at the
        crossed corner ss_bcs_hot, from two slow mirror nodes (c1 and
@@ -346,7 +347,8 @@ reviewed there (section 6).
      - CMFB loads MP1 to MP3 at 3u/1u and the Miller capacitors at 48 um
        squares (design notes 2.20), within the CMFB's 20 uA.
      - loop bench at every corner: project row loop_budget (at least 60
-       degrees)
+       degrees), 71.65 deg at worst in the CI run of commit e900bdd; the
+       crossed corners of corners/crossed.toml (design notes 2.11)
    * - W3
      - Vc first moved the wrong way by 7 to 10 LSB at unmute and 9 to 11 LSB
        at the code step from 63 to 10, which delays settling and made the
@@ -360,7 +362,9 @@ reviewed there (section 6).
        slow doublet of the Miller zero; Rz at 8.4 kohm in place of 6.3 kohm
        brought it to 126 ns at worst (design notes 2.28).
      - function bench: project rows kick (at most 1 LSB, in
-       signoff/pending for the code step) and code_step (at most 150 ns)
+       signoff/pending for the code step, 10.3 LSB at worst) and code_step
+       (at most 150 ns, met with 126.6 ns at worst), CI run of commit
+       e900bdd
    * - W4
      - cm_operating_points stood with five DC attempts.
      - Low
@@ -369,8 +373,9 @@ reviewed there (section 6).
        notes 2.6): the CMFB loop crossed the identity exactly once each way at
        tt, slow_cold and fast_hot; the broken first-stage loop oscillated at
        about 5 MHz below its equilibrium, and no run completed its map.
-     - ``make cm-ramp`` (outside CI); signoff/pending, cm_operating_points,
-       for the first-stage loop
+     - ``make cm-ramp`` (outside CI; hand runs of ngspice on the netlists
+       of commits e7ff620 and 59398c2, design notes 2.6); signoff/pending,
+       cm_operating_points, for the first-stage loop
 
 6 Review of plan change 3
 =========================

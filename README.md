@@ -96,7 +96,9 @@ The shortest bench of each block, and the function bench, at seven crossed
 corners that the specification's ranges allow (slow and cold at 3.6 V, fast
 and hot at 3.0 V, passives against transistors, fast and cold with best-case
 passives, and the skewed MOS corners) is run by the following command, outside
-CI; `doc/design_notes.rst` 2.11 and 2.16 record its earlier results.
+CI; `doc/design_notes.rst` 2.11 and 2.16 record its earlier results, and 2.29
+its run on the tree of commit e900bdd, in which only the shift of vcm_ref
+(open at the four corners too) was missed.
 
     make crossed
 
@@ -117,32 +119,30 @@ Debian's gnuplot-nox when it is missing, and rewrites the tables:
 
 ## 4 Results
 
-The figures below come from one run of `.ci/run` on commit 5c29fa4 in a fresh
+The figures below come from one run of `.ci/run` on commit e900bdd in a fresh
 clone on 8 cores, in which every analog cell was simulated from its extracted
 layout (capacitance only); the power and power-down benches also simulate the
 synthesised sequencer's sg13g2 cells from their SPICE netlists, hence "met on
 the schematic". The six cells' own configurations ended SIGNOFF PASS, and in
-signoff/vicdac.toml every locked row was met; the four open project rows
+signoff/vicdac.toml every locked row was met; the three open project rows
 stand in signoff/pending, and all four planted faults were caught. The run
-took 1821 s (96 passed, 0 failed), of which the channel's spec check took
-1468 s; one offset sample's transient seed crawled for over 7 minutes in it
-(`doc/design_notes.rst` 2.27), and the run did not meet the aim of 20 minutes
-on 8 cores (the run of commit 3f6d51f took 1356 s). Each figure is
-the worst over the corners listed; the limits are the specification's, except
-those of the project rows. `doc/datasheet.rst` gives every row at every
-corner.
+took 1116 s (125 passed, 0 failed), within the aim of 20 minutes on 8 cores;
+the channel's spec check took 1003 s and its planted faults 80 s
+(`doc/design_notes.rst` 2.27). Each figure is the worst over the corners
+listed; the limits are the specification's, except those of the project
+rows. `doc/datasheet.rst` gives every row at every corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.136 nV/rtHz | slow_hot, of all four | met |
-| Wake-up, enable to 0.8 mV of final | 1000 ns | 455.27 ns | slow_hot, of all four | met |
-| Phase margin, worst of the three loops | 50 deg | 64.517 deg | fast_hot, of all four | met |
-| Bias start-up, within 1 % | 300 ns | 241 ns | slow_cold, of all four | met |
+| Output noise at 1 MHz, code 63 | 40 nV/rtHz | 23.046 nV/rtHz | slow_hot, of all four | met |
+| Wake-up, enable to 0.8 mV of final | 1000 ns | 415.36 ns | slow_hot, of all four | met |
+| Phase margin, worst of the three loops | 50 deg | 71.651 deg | slow_hot, of all four | met |
+| Bias start-up, within 1 % | 300 ns | 238.15 ns | slow_cold, of all four | met |
 | Weight drift, -40 and 85 C against 27 C | 5 % | 1.772 % | slow_cold, of all four | met |
-| INL, 10 mismatch samples a corner | 0.5 LSB | 0.29577 LSB | slow_cold sample 9, of 40 | met |
-| Supply power, 3.3 V, 27 C | 3.2 mW | 1.1456 mW | tt | met on the schematic |
-| Power-down current, vdd and vddd | 1 uA | 0.8738 uA | fast_hot | met on the schematic |
-| Model wake-up against the transistors | 10 % | 6.1923 % | slow_cold, of all four | met |
+| INL, 10 mismatch samples a corner | 0.5 LSB | 0.29576 LSB | slow_cold sample 9, of 40 | met |
+| Supply power, 3.3 V, 27 C | 3.2 mW | 1.1455 mW | tt | met on the schematic |
+| Power-down current, vdd and vddd | 1 uA | 0.8749 uA | fast_hot | met on the schematic |
+| Model wake-up against the transistors | 10 % | 4.5343 % | fast_hot, of all four | met |
 | Full-scale error against 2 x 2.944 VT | 2 % | 0.7189 % | tt | met |
 | Function, worst checkpoint | 5 % of full scale | 1.3722 % | slow_cold, of all four | met |
 | Sequencer bench, failed checks | 0 | 0 | Icarus | met |
@@ -150,25 +150,30 @@ corner.
 | Route violations | 0 | 0 | OpenROAD flow | met |
 | Worst slack at the slow corner, 5 % derate | 0 ns | 0.3041 ns | OpenROAD flow | met |
 | Worst slack at the fast corner, 5 % derate | 0 ns | 0.0975 ns | OpenROAD flow | met |
-| Loop budget, worst of the three loops (project row) | 60 deg | 64.517 deg | fast_hot, of all four | met |
-| Quad Vce over the function run (project row) | 1.5 V | 1.226 V | fast_hot, of all four | met |
-| Output common-mode excursion after enable (project row) | 50 mV | 94.236 mV | slow_hot, of all four | open |
-| Shift of vcm_ref after enable (project row) | 10 mV | 66.298 mV | fast_hot, of all four | open |
-| Wrong-way excursion at unmute and code step (project row) | 1 LSB | 9.9369 LSB | slow_cold, of all four | open |
-| Code step 63 to 10 into 0.8 mV (project row) | 150 ns | 157.29 ns | slow_hot, of all four | open |
+| Loop budget, worst of the three loops (project row) | 60 deg | 71.651 deg | slow_hot, of all four | met |
+| Quad Vce over the function run (project row) | 1.5 V | 1.2271 V | fast_hot, of all four | met |
+| Output common-mode excursion after enable (project row) | 50 mV | 95.580 mV | slow_hot, of all four | open |
+| Shift of vcm_ref after enable (project row) | 10 mV | 67.180 mV | fast_hot, of all four | open |
+| Wrong-way excursion at unmute and code step (project row) | 1 LSB | 10.316 LSB | slow_cold, of all four | open |
+| Code step 63 to 10 into 0.8 mV (project row) | 150 ns | 126.62 ns | tt, of all four | met |
 | INL, nominal devices (project row) | 0.5 LSB | 0.0023925 LSB | tt | met |
-| Model full-scale error (project row) | 2 % | 0.71773 % | tt | met |
-| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 73.859 uV | slow_hot, of all four | met |
-| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.80393 mV | tt | met |
+| Model full-scale error (project row) | 2 % | 0.71889 % | tt | met |
+| Integrated noise, 10 kHz to 10 MHz (stretch) | 150 uV | 69.563 uV | slow_hot, of all four | met |
+| Mid-code offset sigma, 30 samples (stretch) | 1 mV | 0.62811 mV | tt | met |
 | Full-scale error at -40 and 85 C (stretch) | 2 % | 1.221 % | tt temp=-40 | met |
 
 The power-down current counts the synthesised sequencer as sg13g2 cells at
 transistor level on vddd, with the 100 MHz clock running, averaged from 2.7 to
 3.0 us of a cold start (`doc/design_notes.rst` 2.23). The open project rows
 stand in `signoff/pending`. Every wake-up still moves the bench's vcm_ref
-(2.0 V through 1 kohm, 10 pF), by up to 66 mV against 79 to 104 mV before the
+(2.0 V through 1 kohm, 10 pF), by up to 67 mV against 79 to 104 mV before the
 start-up repair of plan change 3, and the code step from 63 to 10 still first
 moves Vc the wrong way by 9 to 10 LSB (`doc/design_notes.rst` 2.19 and 2.21).
+The code step settles within 127 ns at every corner since Rz went from 6.3 to
+8.4 kohm (`doc/design_notes.rst` 2.28). The offset sigma of 0.628 mV is a new
+draw of the same mismatch: the longer Rz renumbered the extracted op-amp's
+instances, and ngspice draws mismatch in netlist order (0.804 mV on commit
+5c29fa4).
 
 The loop, noise, weight, transfer, offset and power benches take their
 operating point from a Newton iteration seeded by a transient
@@ -399,21 +404,19 @@ model_fs_error_pct), so that the planted fault that moves it reruns a DC sweep
 rather than the model bench's transients.
 
 The following table gives the bench's figures at the four corners from the CI
-run of commit eb2fd96, with the op-amp and the CMFB extracted and the other
-cells from their xschem netlists. The offset was below 0.002 mV at every
-corner.
+run of commit e900bdd, with every analog cell extracted. The offset was below
+0.004 mV at every corner.
 
 | Corner | gain | t_bias_ns | f_cross_mhz | pm_deg | zeta | f_natural_mhz | tau_mute_ns | t_wake_ns | t_wake_model_ns | wakeup_error_pct | fs_error_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9917 | 203.2 | 14.35 | 65.8 | 0.704 | 11.87 | 2.00 | 410.4 | 397.7 | 3.09 | 0.72 |
-| slow_cold | 0.9852 | 232.8 | 12.10 | 69.1 | 0.731 | 9.90 | 2.20 | 426.2 | 411.3 | 3.49 | 1.37 |
-| slow_hot | 0.9941 | 201.9 | 12.11 | 68.9 | 0.731 | 9.93 | 2.59 | 432.4 | 417.5 | 3.43 | 0.48 |
-| fast_hot | 0.9961 | 180.1 | 16.02 | 59.8 | 0.645 | 14.01 | 1.84 | 395.1 | 383.7 | 2.89 | 0.28 |
+| tt | 0.9917 | 192.3 | 19.77 | 75.9 | 0.868 | 10.66 | 6.49 | 388.1 | 379.8 | 2.15 | 0.72 |
+| slow_cold | 0.9853 | 238.2 | 17.11 | 79.2 | 0.899 | 8.82 | 7.65 | 411.3 | 399.2 | 2.95 | 1.37 |
+| slow_hot | 0.9941 | 206.8 | 17.13 | 79.2 | 0.900 | 8.85 | 10.16 | 415.4 | 403.8 | 2.79 | 0.48 |
+| fast_hot | 0.9961 | 169.0 | 20.31 | 72.8 | 0.819 | 12.76 | 5.91 | 406.8 | 388.4 | 4.53 | 0.28 |
 
 The model settles earlier than the transistors at every corner, because it
-leaves out the DAC's switching kick at unmute and at every code step (-21 mV
-at unmute and +26 mV at the step from code 63 to 0, at tt in the same run),
-and the op-amp's offset in mute.
+leaves out the wrong-way excursion of Vc at a code step
+(`doc/design_notes.rst` 2.21) and the op-amp's offset in mute.
 
 `make model-run` runs the model alone with its default parameters, the figures
 of tt, and writes `build/model/model.dat`.
