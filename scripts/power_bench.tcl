@@ -16,21 +16,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-proc write_text {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
+source [file join $root scripts deck.tcl]
 
 # The value of the one line NAME = VALUE in TEXT
 proc printed {text name what} {
@@ -62,29 +48,17 @@ set p_core_mw [printed $core p_core_mw "benches/power.sp"]
 # Sequencer on the clock
 # ------------------------------------------------------------------------------
 
-# Includes are made absolute, because the run takes place in the run folder,
-# and the corner's netlist and header come last.
-set deck [file join $root benches power_logic.sp]
-set body {}
-foreach line [split [string trimright [read_text $deck] "\n"] "\n"] {
-    if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] ne "absolute"} {
-        set line ".include [file normalize [file join [file dirname $deck] $path]]"
-    }
-    if {[string equal -nocase $line ".end"]} {
-        continue
-    }
-    lappend body $line
+# The corner's netlist and header come last, before the deck's .end.
+set lines [deck_lines [file join $root benches power_logic.sp]]
+if {![string equal -nocase [lindex $lines end] ".end"]} {
+    fail "benches/power_logic.sp does not end with .end"
 }
+set body [lrange $lines 0 end-1]
 lappend body ".include $env(SIGNOFF_NETLIST)" ".include $env(SIGNOFF_HEADER)" ".end"
-set logic_sp [file join $dir logic.sp]
-set logic_log [file join $dir logic.log]
-write_text $logic_sp "[join $body \n]\n"
-if {[catch {exec ngspice -b $logic_sp > $logic_log 2>@1} message]} {
-    fail "ngspice logic.sp failed: $message; see $logic_log"
-}
-set text [read_text $logic_log]
-if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*[Tt]imestep too small).*$} $text problem]} {
-    fail "logic.sp: $problem; see $logic_log"
+write_text [file join $dir logic.sp] "[join $body \n]\n"
+set text [run_ngspice $dir logic reason]
+if {$text eq {}} {
+    fail $reason
 }
 set t_ready_ns [printed $text t_ready_ns "benches/power_logic.sp"]
 set p_logic_uw [printed $text p_logic_uw "benches/power_logic.sp"]

@@ -9,10 +9,10 @@
 # it depends on that step, and no analysis after it starts Newton's method
 # from its solution: each restarts from the devices' junction defaults, from
 # which Newton's method diverges on this channel. The deck is run twice: the
-# first run is a transient from 0 V over the span of the deck's optran line,
-# and writes every node voltage at its end, and the second starts a plain Newton iteration from those voltages as
-# nodesets, for small-signal analyses or a continued .dc. A second run that
-# falls back to a transient fails.
+# first run is a transient from 0 V over the span of the deck's optran line
+# and writes every node voltage at its end, and the second starts a plain
+# Newton iteration from those voltages as nodesets, for small-signal analyses
+# or a continued .dc. A second run that falls back to a transient fails.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -21,21 +21,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set stream [open $path r]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
-proc write_text {path text} {
-    set stream [open $path w]
-    puts -nonewline $stream $text
-    close $stream
-}
+source [file join $root scripts deck.tcl]
 
 if {[llength $argv] < 1} {
     puts stderr "usage: tclsh scripts/seeded.tcl DECK \[NAME=VALUE ...\]"
@@ -62,17 +48,9 @@ set cells  $env(SIGNOFF_NETLIST)
 # Deck
 # ------------------------------------------------------------------------------
 
-# Includes are made absolute, because the runs take place in the run folder.
-set lines [split [read_text $deck] "\n"]
+set lines [deck_lines $deck]
 set title [lindex $lines 0]
-set body {}
-foreach line [lrange $lines 1 end] {
-    if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] ne "absolute"} {
-        set line ".include [file normalize [file join [file dirname $deck] $path]]"
-    }
-    lappend body $line
-}
-set body [join $body "\n"]
+set body [join [lrange $lines 1 end] "\n"]
 
 set start [string first "\n.control\n" $body]
 set end [string first "\n.endc" $body]
@@ -96,26 +74,9 @@ set tail ".include $cells\n.include $header\n$params.end\n"
 # First run: transient operating point
 # ------------------------------------------------------------------------------
 
-# Runs NAME.sp and returns its log, or an empty string and the reason when
-# ngspice fails or logs an error.
-proc try_ngspice {name reason_name} {
-    global dir
-    upvar $reason_name reason
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > $log 2>@1} message]} {
-        set reason "ngspice $name.sp failed: $message; see $log"
-        return {}
-    }
-    set text [read_text $log]
-    if {[regexp -line {^Error.*$} $text error]} {
-        set reason "$name.sp: $error; see $log"
-        return {}
-    }
-    return $text
-}
-
 proc ngspice {name} {
-    set text [try_ngspice $name reason]
+    global dir
+    set text [run_ngspice $dir $name reason]
     if {$text eq {}} {
         fail $reason
     }
@@ -132,17 +93,17 @@ proc ngspice {name} {
 # times the points. The seed is only a start for Newton's method.
 proc seed_deck {step span} {
     global title circuit setup tail
-    set seconds [string map {f e-15 p e-12 n e-9 u e-6 m e-3} [list $step $span]]
-    set limit [expr {round(10.0 * [lindex $seconds 1] / [lindex $seconds 0])}]
+    set limit [expr {round(10.0 * [seconds $span] / [seconds $step])}]
     write_text seed.sp "$title\n$circuit\n.control\n${setup}stop after $limit\ntran $step $span 0 $step uic\nwrnodev seed.ic\n.endc\n$tail"
     return $limit
 }
 
 proc seed_run {step span reason_name} {
+    global dir
     upvar $reason_name reason
     file delete -force seed.ic
     set limit [seed_deck $step $span]
-    set text [try_ngspice seed reason]
+    set text [run_ngspice $dir seed reason]
     if {$text eq {}} {
         return {}
     }
@@ -150,12 +111,8 @@ proc seed_run {step span reason_name} {
         set reason "the seed stopped at its limit of $limit time points before $span"
         return {}
     }
-    if {[regexp -line {^.*(simulation\(s\) aborted|[Tt]imestep too small).*$} $text problem]} {
-        set reason "seed.sp: $problem"
-        return {}
-    }
     # The seed must end at its span: wrnodev writes whatever time it stopped at.
-    set end [string map {f e-15 p e-12 n e-9 u e-6 m e-3} $span]
+    set end [seconds $span]
     if {![file exists seed.ic]
             || ![regexp -line {^\* Recorded at simulation time: (\S+)$} [read_text seed.ic] -> recorded]
             || ![string is double -strict $recorded]
@@ -168,7 +125,7 @@ proc seed_run {step span reason_name} {
 
 cd $dir
 if {[seed_run $step $span reason] eq {}} {
-    set fine [format %g [expr {[string map {f e-15 p e-12 n e-9 u e-6} $step] / 4.0}]]
+    set fine [format %g [expr {[seconds $step] / 4.0}]]
     puts "seeded.tcl: note: the seed with $step steps failed ($reason; seed_first.log); it runs again with $fine s steps"
     file rename -force seed.log seed_first.log
     if {[seed_run $fine $span reason] eq {}} {
