@@ -1285,7 +1285,18 @@ second round:
   CI run's vdd share was 1.10054 mW over 0.8 to 1.0 us), sequencer 44.9 uW
   (45.1 uW from 0.4 to 0.6 us; the CI run's vddd share was 45.06 uW), total
   1.1455 mW against 1.1456 mW, in 163 s against 729 s. The cells cost about
-  50 ms a time point, so the sequencer's transient is most of it.
+  50 ms a time point, so the sequencer's transient is most of it. With the
+  clipped sine clock in place of the pulse, the sequencer alone stopped
+  before 0.11 us at tt, so its transient keeps the pulse.
+- Supply bench of the cell configurations, tried as a command bench through
+  seeded.tcl (1 us seed): all six configurations printed the same currents,
+  the schematic's (10.258 pA for the level shifters where the deck bench
+  reads 7.436 pA from the drawn cell). A command bench gets only the cells
+  of its own list in SIGNOFF_NETLIST, after the deck's own includes of every
+  schematic netlist, and ngspice keeps the first definition of a
+  subcircuit, so no drawn cell was simulated. The change was dropped; the
+  supply bench stays a deck bench, whose schematic includes sign-off
+  replaces.
 - Function bench: steps of at most 4 ns in place of 2 ns. Against the run
   of 2.28 (2 ns), the output common mode moved by at most 0.26 mV, vcm_ref
   by 0.18 mV, the quad's Vce by 0.2 mV, the code step by 0.6 ns, and the
@@ -1395,6 +1406,19 @@ ff_bcs_cold, where a review run of the first channel gave 177.2 mV of output
 common-mode excursion and 144.5 mV on vcm_ref, the function bench gave
 56.5 mV and 44.7 mV, a kick of 11.3 LSB and a code step of 111.2 ns; at
 ss_cold_3v6 the code step took 135.3 ns, the longest of the crossings.
+
+2.30 Code table of the phase states
+-----------------------------------
+
+scripts/phase_table.tcl takes for each of the 64 states the code pair with
+the least phase error among those within 0.3 dB of 0.9. On ideal tanh weights
+states 8 and 56 each have two pairs of exactly equal phase error. Breaking
+the tie by the magnitude nearer 0.9 (48/48 and 48/15, +0.155 dB) gave
+0.584 deg and 0.110 dB RMS, against the floor of 0.58 deg and 0.096 dB that
+the plan computes for this table, because the amplitude error is taken from
+the mean of the 64 magnitudes (-1.07 dB), which lies below 0.9 (-0.92 dB).
+Equal errors now go to the lower code_i (47/47 and 47/16, -0.228 dB), which
+gives 0.5838 deg and 0.0961 dB (tests/phase_table.test).
 
 3 Layout
 ========
